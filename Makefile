@@ -1,0 +1,59 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+LEAVES := iwf_ladder iwf_cmp iwf_srl iwf_mux2 iwf_clkdrv
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all build netlists seq typical test pytest signoff pending clean
+
+all: build typical
+
+build: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt line unless it writes an LVS netlist,
+# which would drop the junction areas, so the markers are restored here
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(HOME)/.xschem build/xschem/$*
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(CURDIR)/build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1 || true
+	$(PYTHON) scripts/subckt_from_xschem.py build/xschem/$*/$*.spice $* > $@
+
+seq: build/seq/iwf_seq.spice
+
+build/seq/iwf_seq.v: rtl/iwf_seq.sv rtl/iwf_seq_synth.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp HD_LIB=$(HD_LIB) yosys -q -l build/seq/yosys.log -c rtl/iwf_seq_synth.tcl
+
+build/seq/iwf_seq.spice: build/seq/iwf_seq.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py build/seq/iwf_seq.v $(STDCELLS) \
+		--extra sky130_fd_sc_hd__buf_4 > $@
+
+typical: build
+	signoff sim signoff/iwf.toml codes --corner tt_1v80_27C
+	signoff sim signoff/iwf.toml sndr --corner tt_1v80_27C
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: build
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build

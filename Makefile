@@ -9,11 +9,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := iwf_ladder iwf_cmp iwf_srl iwf_mux2 iwf_clkdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists seq typical test pytest signoff pending clean
+.PHONY: all build netlists seq stim typical test pytest signoff pending clean
 
 all: build typical
 
-build: netlists seq
+build: netlists seq stim
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 		-o $(CURDIR)/build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1 || true
 	$(PYTHON) scripts/subckt_from_xschem.py build/xschem/$*/$*.spice $* > $@
 
+stim: build/stim/codes.inc
+
+build/stim/codes.inc: scripts/gen_stimuli.py
+	$(PYTHON) scripts/gen_stimuli.py build/stim
+
 seq: build/seq/iwf_seq.spice
 
 build/seq/iwf_seq.v: rtl/iwf_seq.sv rtl/iwf_seq_synth.tcl
@@ -33,7 +38,7 @@ build/seq/iwf_seq.v: rtl/iwf_seq.sv rtl/iwf_seq_synth.tcl
 
 build/seq/iwf_seq.spice: build/seq/iwf_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/seq/iwf_seq.v $(STDCELLS) \
-		--extra sky130_fd_sc_hd__buf_4 > $@
+		--extra sky130_fd_sc_hd__buf_1 > $@
 
 typical: build
 	signoff sim signoff/iwf.toml codes --corner tt_1v80_27C

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Clock-to-output delay of every comparator of iwf_adc at 1 mV and 0.1 mV from its own trip point.
+
+Each run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets the
+latch against the answer expected from the second, so the second decision must move it.
+The trip point is searched with the same two-decision history for each side.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from meas.search import (adc_deck, clock_to_output, parse_sar, run_ngspice,  # noqa: E402
+                         sar_loop, trip_offset)
+from meas.wave import MeasurementError  # noqa: E402
+
+FIRST_STEP = 0.016
+STEPS = 9
+PRESET = 0.015
+STOP = 79e-9
+SECOND_EDGE_AFTER = 50e-9
+OVERDRIVES = {"1mv": 1e-3, "100uv": 1e-4}
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)"
+UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
+SIDES = {1: "up", -1: "down"}
+
+
+def preset_input(sign):
+    def lines(_comparator):
+        return [
+            f"let pp = vp - {sign * PRESET / 2!r}",
+            f"let pn = vn + {sign * PRESET / 2!r}",
+            "alter vsrcp pwl = [ 0 $&pp 31n $&pp 31.5n $&vp ]",
+            "alter vsrcn pwl = [ 0 $&pn 31n $&pn 31.5n $&vn ]",
+        ]
+    return lines
+
+
+def test_runs(comparator, threshold, vcm, sign):
+    lines = []
+    for label, overdrive in OVERDRIVES.items():
+        lines += [
+            "setplot const",
+            f"let vp = {vcm!r} + ({threshold!r} + x + {sign * overdrive!r}) / 2",
+            f"let vn = {vcm!r} - ({threshold!r} + x + {sign * overdrive!r}) / 2",
+            *preset_input(sign)(comparator),
+            "set tripx = $&x",
+            f"tran 10p {STOP!r}",
+            f"wrdata tcq_{comparator}_{SIDES[sign]}_{label}.txt xdut.clkc xdut.th{comparator}",
+            f"echo \"trip {comparator} {sign} {label} $tripx\"",
+            "destroy all",
+        ]
+    return lines
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        run_dir = os.environ["SIGNOFF_DIR"]
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + UPPER
+        lsb = vdd / 16
+        saves = " ".join(f"xdut.op{k} xdut.on{k} xdut.th{k}" for k in range(1, 8))
+        control = [f"save xdut.clkc {saves}"]
+        for comparator in range(1, 8):
+            threshold = (comparator - 4) * lsb
+            for sign in SIDES:
+                # searches are numbered 10k+1 (rising output) and 10k+2 (falling output)
+                tag = 10 * comparator + (1 if sign > 0 else 2)
+                loop = sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(sign))
+                control += [line.replace(f"sar {comparator} ", f"sar {tag} ") for line in loop]
+                control += test_runs(comparator, threshold, vdd / 2, sign)
+        deck = adc_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
+        log = run_ngspice(deck, run_dir, "delay")
+
+        tags = [10 * k + side for k in range(1, 8) for side in (1, 2)]
+        rows = parse_sar(log, tags, STEPS)
+        delays = {label: [] for label in OVERDRIVES}
+        for comparator in range(1, 8):
+            for sign in SIDES:
+                tag = 10 * comparator + (1 if sign > 0 else 2)
+                trip_offset(rows[tag], FIRST_STEP, vdd, STOP)
+                for label in OVERDRIVES:
+                    path = os.path.join(run_dir, f"tcq_{comparator}_{SIDES[sign]}_{label}.txt")
+                    delay = clock_to_output(path, vdd, SECOND_EDGE_AFTER, sign, f"xdut.th{comparator}")
+                    delays[label].append((delay, comparator, sign))
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
+
+    worst, comparator, sign = max(delays["1mv"])
+    print(f"tcq_ns = {worst * 1e9:.4f}")
+    print(f"tcq_worst_comparator = {comparator}")
+    print(f"tcq_100uv_ns = {max(delays['100uv'])[0] * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

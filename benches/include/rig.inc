@@ -1,0 +1,20 @@
+* supplies, measured apart
+vvdda vdda 0 {vdd}
+vvccd vccd 0 {vdd}
+vvbuf vbuf 0 {vdd}
+
+* clk and pd through kit buffers from 200 ps source edges
+xbufclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_1
+xbufpd pd_src 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_1
+
+* 1 kOhm source impedance on each pin
+rsrcp srcp inp 1k
+rsrcn srcn inn 1k
+
+xdut vdda 0 vccd 0 inp inn clk pd code2 code1 code0 ready iwf_top
+
+* outputs loaded by kit buffers
+xload2 code2 0 0 vbuf vbuf load2 sky130_fd_sc_hd__buf_1
+xload1 code1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1
+xload0 code0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1
+xloadr ready 0 0 vbuf vbuf loadr sky130_fd_sc_hd__buf_1

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
+
+One ngspice process a sample. Each step starts from the precharged operating point and takes one
+decision; the outputs are read just before clkc falls.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from meas.search import adc_deck, parse_sar, run_ngspice, sar_loop, trip_offset  # noqa: E402
+from meas.wave import MeasurementError  # noqa: E402
+
+FIRST_STEP = 0.064
+STEPS = 8
+STOP = 29e-9
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)"
+UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
+
+
+def dc_input(_comparator):
+    return ["alter vsrcp dc = $&vp", "alter vsrcn dc = $&vn"]
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        run_dir = os.environ["SIGNOFF_DIR"]
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + UPPER
+        lsb = vdd / 16
+        control = ["save " + " ".join(f"xdut.op{k} xdut.on{k}" for k in range(1, 8))]
+        for comparator in range(1, 8):
+            control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, FIRST_STEP, STEPS, STOP, dc_input)
+        deck = adc_deck("offset: successive-approximation search of every comparator", includes, vdd,
+                        CLOCK, control)
+        log = run_ngspice(deck, run_dir, "offset")
+        rows = parse_sar(log, range(1, 8), STEPS)
+        offsets = {k: trip_offset(rows[k], FIRST_STEP, vdd, STOP) for k in range(1, 8)}
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    for comparator, offset in offsets.items():
+        print(f"os{comparator}_mv = {offset * 1e3:.4f}")
+    span = (6 * lsb + offsets[7] - offsets[1]) / lsb
+    print(f"trip_span_lsb = {span:.5f}")
+    print(f"gain_error_pct = {(span / 6 - 1) * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+"""Converter figures: ideal codes, registered codes, SNDR, DNL and power."""
+import numpy as np
+from scipy import fft
+
+from .wave import MeasurementError, crossings, logic_level, sample, window_average
+
+LEVELS = 8
+
+
+def lsb(vdda):
+    return vdda / 16
+
+
+def ideal_code(vdiff, vdda):
+    """Code of an ideal converter: thresholds at (k - 4) LSB for k = 1 to 7."""
+    code = np.floor(np.asarray(vdiff, dtype=float) / lsb(vdda)) + 4
+    return np.clip(code, 0, LEVELS - 1).astype(int)
+
+
+def code_centre(code, vdda):
+    return (np.asarray(code, dtype=float) - 3.5) * lsb(vdda)
+
+
+def clock_edges(record, vdd, clock="clk"):
+    """Rising and falling edges of the clock at half the supply."""
+    time, clk = record["time"], record[clock]
+    rising = crossings(time, clk, vdd / 2, +1)
+    falling = crossings(time, clk, vdd / 2, -1)
+    if len(rising) < 2 or len(falling) < 2:
+        raise MeasurementError("fewer than two clock edges in the record")
+    return rising, falling
+
+
+def registered_codes(record, vdd, bits=("code2", "code1", "code0")):
+    """Codes held by the sequencer after each falling clock edge.
+
+    Returns the falling-edge times, the decision (rising-edge) times and the codes.
+    A code is read halfway to the next falling edge. Only falling edges with an
+    earlier rising edge and a later falling edge are used.
+    """
+    time = record["time"]
+    rising, falling = clock_edges(record, vdd)
+    falls, decisions, codes = [], [], []
+    for index in range(len(falling) - 1):
+        earlier = rising[rising < falling[index]]
+        if not len(earlier):
+            continue
+        read_at = 0.5 * (falling[index] + falling[index + 1])
+        value = 0
+        for bit in bits:
+            level = logic_level(sample(time, record[bit], read_at), vdd, bit)[0]
+            value = 2 * value + int(level)
+        falls.append(falling[index])
+        decisions.append(earlier[-1])
+        codes.append(value)
+    return np.array(falls), np.array(decisions), np.array(codes, dtype=int)
+
+
+def expected_codes(record, vdd, decisions, positive="srcp", negative="srcn"):
+    """Ideal codes of the source voltages at the decision instants."""
+    time = record["time"]
+    vdiff = sample(time, record[positive], decisions) - sample(time, record[negative], decisions)
+    return ideal_code(vdiff, vdd)
+
+
+def sndr_db(codes, signal_bin):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if count < 8 or count % 2:
+        raise MeasurementError(f"a coherent record needs an even length of at least 8, got {count}")
+    if not 0 < signal_bin < count // 2:
+        raise MeasurementError(f"signal bin {signal_bin} outside 1 to {count // 2 - 1}")
+    spectrum = np.abs(fft.rfft(codes - codes.mean())) ** 2
+    spectrum[1:-1] *= 2
+    signal = spectrum[signal_bin]
+    rest = spectrum[1:].sum() - signal
+    if signal <= 0:
+        raise MeasurementError("no signal in the signal bin")
+    if rest <= 0:
+        raise MeasurementError("no noise or distortion at all: the record is not a conversion")
+    return float(10 * np.log10(signal / rest))
+
+
+def code_histogram(codes):
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        raise MeasurementError("no codes")
+    if codes.min() < 0 or codes.max() >= LEVELS:
+        raise MeasurementError("code outside 0 to 7")
+    return np.bincount(codes, minlength=LEVELS)
+
+
+def ramp_linearity(codes):
+    """Largest |DNL| of codes 1 to 6 and the number of missing codes, from a full-scale ramp.
+
+    The LSB is the mean width of codes 1 to 6, so gain error stays out of DNL.
+    """
+    counts = code_histogram(codes)
+    missing = int(np.count_nonzero(counts == 0))
+    inner = counts[1:LEVELS - 1].astype(float)
+    if inner.sum() == 0:
+        raise MeasurementError("no inner code on the ramp")
+    dnl = inner / inner.mean() - 1
+    return float(np.max(np.abs(dnl))), missing, dnl
+
+
+def average_power(record, current, vdd, start, stop):
+    """Mean power of a supply from its source current (ngspice's sign: negative when delivering)."""
+    return -vdd * window_average(record["time"], record[current], start, stop)

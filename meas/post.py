@@ -1,0 +1,155 @@
+"""Figures of the whole-IP decks, read from the wrdata file that each deck leaves."""
+import argparse
+import json
+import os
+import sys
+
+import numpy as np
+
+from . import adc
+from .wave import MeasurementError, crossings, read_wrdata
+
+CODE_BITS = ["clk", "srcp", "srcn", "code2", "code1", "code0", "ready"]
+
+
+def conversions(record, vdd, timing):
+    """Registered codes whose decisions fall inside the stimulus window, with their decision times."""
+    falls, decisions, codes = adc.registered_codes(record, vdd)
+    inside = decisions > timing["start"]
+    falls, decisions, codes = falls[inside], decisions[inside], codes[inside]
+    if len(codes) < timing["count"]:
+        raise MeasurementError(f"{len(codes)} conversions in the window, {timing['count']} expected")
+    count = timing["count"]
+    return falls[:count], decisions[:count], codes[:count]
+
+
+def ready_at(record, vdd, times):
+    return np.interp(times, record["time"], record["ready"]) > vdd / 2
+
+
+def staircase_errors(record, vdd, timing):
+    falls, decisions, codes = conversions(record, vdd, timing)
+    expected = adc.expected_codes(record, vdd, decisions)
+    wrong = codes != expected
+    not_ready = ~ready_at(record, vdd, falls + timing["period"] / 4)
+    return int(np.count_nonzero(wrong | not_ready)), codes
+
+
+def codes(record, vdd, timing):
+    errors, _ = staircase_errors(record, vdd, timing)
+    return {"code_errors": errors}
+
+
+def ramp(record, vdd, timing):
+    _, _, codes = conversions(record, vdd, timing)
+    dnl, missing, _ = adc.ramp_linearity(codes)
+    return {"dnl_lsb": dnl, "missing_codes": missing}
+
+
+def sndr(record, vdd, timing):
+    falls, _, codes = conversions(record, vdd, timing)
+    period = timing["period"]
+    begin = falls[0] - period / 2
+    end = begin + timing["count"] * period
+    analog = adc.average_power(record, "vvdda#branch", vdd, begin, end) * 1e6
+    logic = adc.average_power(record, "vvccd#branch", vdd, begin, end) * 1e6
+    return {
+        "sndr_db": adc.sndr_db(codes, timing["bin"]),
+        "power_uw": analog + logic,
+        "power_vdda_uw": analog,
+        "power_vccd_uw": logic,
+    }
+
+
+def wake(record, vdd, timing):
+    time = record["time"]
+    released = crossings(time, record["pd"], vdd / 2, -1)
+    if len(released) != 1:
+        raise MeasurementError(f"pd falls {len(released)} times, once expected")
+    raised = crossings(time, record["ready"], vdd / 2, +1)
+    raised = raised[raised > released[0]]
+    if not len(raised):
+        raise MeasurementError("ready never rises after the release")
+    falls, _, codes = adc.registered_codes(record, vdd)
+    after = np.nonzero(falls >= raised[0] - timing["period"] / 4)[0][: timing["count"]]
+    if len(after) < timing["count"]:
+        raise MeasurementError(f"{len(after)} codes after ready, {timing['count']} expected")
+    wrong = codes[after] != 7
+    lost = ~ready_at(record, vdd, falls[after] + timing["period"] / 4)
+    return {
+        "t_ready_ns": (raised[0] - released[0]) * 1e9,
+        "code_errors": int(np.count_nonzero(wrong | lost)),
+    }
+
+
+HELD_NODES = [f"{kind}{index}" for kind in ("th", "thb") for index in range(1, 8)] + ["d2", "d1", "d0"]
+
+
+def held_nodes(copy):
+    return [f"x{copy}.xadc.{node}" for node in HELD_NODES]
+
+
+def power_down(record, vdd, timing):
+    """Mean vdda current of both copies over whole periods, at least 2 us into power-down.
+
+    A latch or decoder node between 10% and 90% of vdd anywhere in the window fails the bench.
+    """
+    begin, end = timing["window"]
+    time = record["time"]
+    inside = (time >= begin) & (time <= end)
+    figures = {}
+    for copy in ("a", "b"):
+        for node in held_nodes(copy):
+            values = record[node][inside]
+            middle = (values > 0.1 * vdd) & (values < 0.9 * vdd)
+            if np.any(middle):
+                raise MeasurementError(f"{node} sits at {values[middle][0]:.3f} V in power-down")
+        current = adc.average_power(record, f"vvdda{copy}#branch", 1.0, begin, end)
+        figures[f"ipd_{copy}_na"] = current * 1e9
+    figures = {"ipd_na": max(figures.values()), **figures}
+    return figures
+
+
+BENCHES = {
+    "pd": (power_down, ["clk", "pda", "pdb", "vvddaa#branch", "vvddab#branch"]
+           + held_nodes("a") + held_nodes("b")),
+    "codes": (codes, CODE_BITS),
+    "ramp": (ramp, CODE_BITS),
+    "sndr": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
+    "sndr40": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
+    "wake": (wake, ["pd"] + CODE_BITS),
+}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def run(bench, run_dir, vdd, stim_dir):
+    function, vectors = BENCHES[bench]
+    with open(os.path.join(stim_dir, f"{bench}.json")) as handle:
+        timing = json.load(handle)
+    record = read_wrdata(os.path.join(run_dir, "wave.txt"), vectors)
+    return function(record, vdd, timing)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a whole-IP deck")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--stim", default="build/stim")
+    args = parser.parse_args(argv)
+    try:
+        figures = run(args.bench, environment("SIGNOFF_DIR"), float(environment("SIGNOFF_VDD")), args.stim)
+    except (MeasurementError, OSError, ValueError, KeyError) as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

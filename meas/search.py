@@ -1,0 +1,183 @@
+"""Successive-approximation search of a comparator's trip point, run inside one ngspice process.
+
+ngspice's control loop moves the differential input and prints one line a step:
+    sar COMPARATOR STEP X VOP VON TEND
+Python checks every line again: the decision, the step arithmetic and the end time.
+"""
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from .wave import MeasurementError, crossings, read_wrdata
+
+SAR_LINE = re.compile(r"^sar\s")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
+STOP_TOLERANCE = 1e-12
+
+
+def decision(vop, von, vdd):
+    """+1 when outp won, -1 when outn won; outputs not at opposite rails are no decision."""
+    high, low = 0.9 * vdd, 0.1 * vdd
+    if vop > high and von < low:
+        return 1
+    if von > high and vop < low:
+        return -1
+    raise MeasurementError(f"no decision: outp {vop:.3f} V, outn {von:.3f} V (vdd {vdd} V)")
+
+
+def parse_sar(text, comparators, steps):
+    """Step lines of every comparator, in order; a missing, repeated or garbled line fails."""
+    found = {comparator: {} for comparator in comparators}
+    for line in text.splitlines():
+        line = line.strip()
+        if not SAR_LINE.match(line):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 7:
+                raise ValueError
+            comparator, step = int(fields[1]), int(fields[2])
+            values = [float(item) for item in fields[3:]]
+        except ValueError:
+            raise MeasurementError(f"garbled search line: {line!r}") from None
+        if comparator not in found or not 0 <= step < steps:
+            raise MeasurementError(f"unexpected search line: {line!r}")
+        if step in found[comparator]:
+            raise MeasurementError(f"repeated search line: {line!r}")
+        found[comparator][step] = values
+    result = {}
+    for comparator, rows in found.items():
+        missing = [step for step in range(steps) if step not in rows]
+        if missing:
+            raise MeasurementError(f"comparator {comparator}: search steps {missing} are missing")
+        result[comparator] = [rows[step] for step in range(steps)]
+    return result
+
+
+def trip_offset(rows, first_step, vdd, stop):
+    """Trip point less the starting point, from checked step lines (x, vop, von, tend)."""
+    x, step = 0.0, first_step
+    for index, (shown, vop, von, tend) in enumerate(rows):
+        if abs(tend - stop) > STOP_TOLERANCE:
+            raise MeasurementError(f"step {index}: the run ended at {tend:.4g} s, not {stop:.4g} s")
+        if abs(shown - x) > 1e-9:
+            raise MeasurementError(f"step {index}: input {shown:.6g} V, the search expected {x:.6g} V")
+        x -= step * decision(vop, von, vdd)
+        step /= 2
+    if abs(x) >= 2 * first_step - 2 * step - 1e-12:
+        raise MeasurementError(f"the trip point lies outside the search range of {2 * first_step:.4g} V")
+    return x
+
+
+def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus):
+    """Control-language lines of one search. stimulus(x) gives the lines that set the input."""
+    lines = [
+        "setplot const",
+        "let x = 0",
+        f"let step = {first_step!r}",
+        "let n = 0",
+        f"repeat {steps}",
+        f"  let vp = {vcm!r} + ({threshold!r} + x) / 2",
+        f"  let vn = {vcm!r} - ({threshold!r} + x) / 2",
+        *[f"  {line}" for line in stimulus(comparator)],
+        f"  tran 10p {stop!r}",
+        "  let last = length(time) - 1",
+        f"  let vop = v(xdut.op{comparator})[last]",
+        f"  let von = v(xdut.on{comparator})[last]",
+        "  let tend = time[last]",
+        f"  echo \"sar {comparator} $&n $&x $&vop $&von $&tend\"",
+        "  set won = 0",
+        "  if vop gt von",
+        "    set won = 1",
+        "  end",
+        "  setplot const",
+        "  if $won",
+        "    let x = x - step",
+        "  else",
+        "    let x = x + step",
+        "  end",
+        "  let step = step / 2",
+        "  let n = n + 1",
+        "  destroy all",
+        "end",
+    ]
+    return lines
+
+
+def adc_deck(title, includes, vdd, clock, control):
+    """A deck around iwf_adc: kit buffers on clk and pd, 1 kOhm sources, d loaded by kit buffers."""
+    lines = [title]
+    lines += [f".include {os.path.abspath(path)}" for path in includes]
+    lines += [
+        "vvdda vdda 0 {vdd}",
+        "vvbuf vbuf 0 {vdd}",
+        clock,
+        "vpd pd_src 0 0",
+        "xbufclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_1",
+        "xbufpd pd_src 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_1",
+        f"vsrcp srcp 0 dc {vdd / 2!r}",
+        f"vsrcn srcn 0 dc {vdd / 2!r}",
+        "rsrcp srcp inp 1k",
+        "rsrcn srcn inn 1k",
+        "xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc",
+        "xload2 d2 0 0 vbuf vbuf load2 sky130_fd_sc_hd__buf_1",
+        "xload1 d1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1",
+        "xload0 d0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_text, run_dir, name):
+    """Run one deck in batch mode; a non-zero exit or an error line fails."""
+    os.makedirs(run_dir, exist_ok=True)
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    deck = os.path.join(run_dir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}; see {name}.log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
+            raise MeasurementError(f"ngspice: {line.strip()}; see {name}.log")
+    return log
+
+
+def clock_to_output(path, vdd, edge_after, sign, latch):
+    """tcq: clkc at 50% rising after edge_after, to the latch output at 50% towards the right value.
+
+    sign +1 expects the latch output to rise, -1 to fall. A latch already on the right side at the
+    edge, or one that moves the wrong way, fails.
+    """
+    record = read_wrdata(path, ["xdut.clkc", latch])
+    time, clock, output = record["time"], record["xdut.clkc"], record[latch]
+    edges = crossings(time, clock, vdd / 2, +1)
+    edges = edges[edges > edge_after]
+    if not len(edges):
+        raise MeasurementError(f"{path}: no rising clkc edge after {edge_after:.3g} s")
+    edge = edges[0]
+    before = np.interp(edge, time, output)
+    if (sign > 0 and before > vdd / 2) or (sign < 0 and before < vdd / 2):
+        raise MeasurementError(f"{path}: the latch already stood on the expected side at the edge")
+    wrong = crossings(time, output, vdd / 2, -sign)
+    if np.any(wrong > edge):
+        raise MeasurementError(f"{path}: the latch moved the wrong way")
+    right = crossings(time, output, vdd / 2, sign)
+    right = right[right > edge]
+    if not len(right):
+        raise MeasurementError(f"{path}: no decision after the edge")
+    return right[0] - edge

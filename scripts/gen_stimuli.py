@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Write the benches' stimuli into build/stim: sources as .inc and their timing as .json.
+
+Levels are written as expressions of the corner's vdd, so one file serves every corner.
+The clock rises at FIRST_RISE + n T and falls half a period later.
+"""
+import json
+import os
+import sys
+
+FIRST_RISE = 10e-9
+EDGE = 200e-12
+STEP_EDGE = 500e-12
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.4f}n"
+
+
+def clock(period):
+    high = period / 2 - EDGE
+    return f"vclk clk_src 0 pulse(0 {{vdd}} {ns(FIRST_RISE)} {ns(EDGE)} {ns(EDGE)} {ns(high)} {ns(period)})"
+
+
+def falling_edge(period, index):
+    return FIRST_RISE + period / 2 + index * period
+
+
+def power_down(release):
+    return f"vpd pd_src 0 pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + EDGE)} 0)"
+
+
+def level(lsb_count, sign):
+    return f"{{vdd/2{'+' if sign > 0 else '-'}({lsb_count:.6f})*vdd/32}}"
+
+
+def staircase(name, period, start, levels, per_level):
+    """Differential steps (in LSB) changing just after falling edges."""
+    lines = []
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        points = [f"0 {level(levels[0], sign)}"]
+        for index, value in enumerate(levels):
+            begin = start + index * per_level * period
+            if index:
+                points.append(f"{ns(begin)} {level(levels[index - 1], sign)}")
+                points.append(f"{ns(begin + STEP_EDGE)} {level(value, sign)}")
+        body = "\n+ ".join(points)
+        lines.append(f"v{node} {node} 0 pwl(\n+ {body})")
+    return lines
+
+
+def converting(period):
+    """pd released 1 ns before the third falling edge; ready is due 500 ns later."""
+    release = falling_edge(period, 2) - 1e-9
+    first = 2
+    while falling_edge(period, first) < release + 600e-9:
+        first += 1
+    return release, first
+
+
+def codes_bench(period=50e-9):
+    release, first = converting(period)
+    start = falling_edge(period, first) + 1e-9
+    centres = list(range(8)) + list(range(6, -1, -1))
+    levels = [code - 3.5 for code in centres]
+    per_level = 2
+    count = len(levels) * per_level
+    stop = start + (count + 1) * period
+    lines = [clock(period), power_down(release)] + staircase("codes", period, start, levels, per_level)
+    return lines, {"period": period, "release": release, "start": start, "count": count, "stop": stop}
+
+
+def ramp_bench(period=50e-9, steps=256):
+    release, first = converting(period)
+    start = falling_edge(period, first) + 1e-9
+    levels = [-4 + 8 * (index + 0.5) / steps for index in range(steps)]
+    stop = start + (steps + 1) * period
+    lines = [clock(period), power_down(release)] + staircase("ramp", period, start, levels, 1)
+    return lines, {"period": period, "release": release, "start": start, "count": steps, "stop": stop}
+
+
+def sine_bench(period, signal_bin, points=128):
+    release, first = converting(period)
+    start = falling_edge(period, first) + 1e-9
+    frequency = signal_bin / (points * period)
+    stop = start + (points + 1) * period
+    lines = [clock(period), power_down(release)]
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        lines.append(f"v{node} {node} 0 sin({{vdd/2}} {{{'' if sign > 0 else '-'}vdd/8}} {frequency:.6g} 0)")
+    timing = {"period": period, "release": release, "start": start, "count": points, "stop": stop,
+              "bin": signal_bin, "frequency": frequency}
+    return lines, timing
+
+
+def wake_bench(period=50e-9, after_ready=8):
+    """pd from power-up, released 1 ns before a falling edge, input at the centre of code 7."""
+    release = falling_edge(period, 4) - 1e-9
+    stop = release + 500e-9 + (after_ready + 2) * period
+    lines = [clock(period), power_down(release)]
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        lines.append(f"v{node} {node} 0 dc {level(3.5, sign)}")
+    return lines, {"period": period, "release": release, "count": after_ready, "stop": stop}
+
+
+def pd_bench(period=50e-9, wait=2e-6, periods=10):
+    """Two copies enter power-down from conversion, one with clk high and one with clk low."""
+    release, first = converting(period)
+    high = FIRST_RISE + (first + 1) * period + 5e-9
+    low = high + period / 2
+    begin = FIRST_RISE + (first + 1) * period + wait
+    begin = FIRST_RISE + period * (int((begin - FIRST_RISE) / period) + 1)
+    end = begin + periods * period
+    lines = [clock(period)]
+    for copy, enter in (("a", high), ("b", low)):
+        lines.append(f"vpd{copy} pd_src_{copy} 0 pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + EDGE)} 0 "
+                     f"{ns(enter)} 0 {ns(enter + EDGE)} {{vdd}})")
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        lines.append(f"v{node} {node} 0 dc {level(0.5, sign)}")
+    timing = {"period": period, "release": release, "enter_high": high, "enter_low": low,
+              "start": begin, "stop": end + period / 5}
+    timing["window"] = [begin, end]
+    return lines, timing
+
+
+BENCHES = {
+    "pd": pd_bench,
+    "codes": codes_bench,
+    "ramp": ramp_bench,
+    "sndr": lambda: sine_bench(50e-9, 5),
+    "sndr40": lambda: sine_bench(25e-9, 5),
+    "wake": wake_bench,
+}
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: gen_stimuli.py OUTDIR")
+    outdir = sys.argv[1]
+    os.makedirs(outdir, exist_ok=True)
+    for name, make in BENCHES.items():
+        lines, timing = make()
+        timing["bench"] = name
+        with open(os.path.join(outdir, f"{name}.inc"), "w") as handle:
+            handle.write(f"* generated by scripts/gen_stimuli.py\n.param tstop={timing['stop']:.6e}\n")
+            handle.write("\n".join(lines) + "\n")
+        with open(os.path.join(outdir, f"{name}.json"), "w") as handle:
+            json.dump(timing, handle, indent=1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+import os
+
+import numpy as np
+import pytest
+
+from meas import search
+from meas.wave import MeasurementError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.62
+STOP = 29e-9
+
+
+def read(case):
+    with open(os.path.join(CASES, case)) as handle:
+        return handle.read()
+
+
+def emulate(trip, first_step, steps, swapped=False):
+    """Step lines of an ideal comparator with the given trip point, as the control loop prints them."""
+    rows, x, step = [], 0.0, first_step
+    for _ in range(steps):
+        won = x > trip
+        if swapped:
+            won = not won
+        vop, von = (VDD, 0.0) if won else (0.0, VDD)
+        rows.append([x, vop, von, STOP])
+        x += -step if won else step
+        step /= 2
+    return rows
+
+
+def test_decision_needs_opposite_rails():
+    assert search.decision(1.6, 0.01, VDD) == 1
+    assert search.decision(0.01, 1.6, VDD) == -1
+    for vop, von in ((1.6, 1.6), (0.8, 0.0), (0.0, 0.0)):
+        with pytest.raises(MeasurementError):
+            search.decision(vop, von, VDD)
+
+
+@pytest.mark.parametrize("trip", [3.3e-3, -11.7e-3, 0.2e-3])
+def test_search_finds_the_trip_point(trip):
+    rows = emulate(trip, 0.064, 8)
+    assert search.trip_offset(rows, 0.064, VDD, STOP) == pytest.approx(trip, abs=0.5e-3)
+
+
+def test_swapped_outputs_do_not_pass():
+    rows = emulate(3.3e-3, 0.064, 8, swapped=True)
+    with pytest.raises(MeasurementError):
+        search.trip_offset(rows, 0.064, VDD, STOP)
+
+
+def test_trip_outside_range_fails():
+    with pytest.raises(MeasurementError, match="outside"):
+        search.trip_offset(emulate(0.3, 0.064, 8), 0.064, VDD, STOP)
+
+
+def test_short_run_fails():
+    rows = emulate(1e-3, 0.064, 8)
+    rows[4][3] = 20e-9
+    with pytest.raises(MeasurementError, match="ended"):
+        search.trip_offset(rows, 0.064, VDD, STOP)
+
+
+def test_input_that_strays_from_the_search_fails():
+    rows = emulate(1e-3, 0.064, 8)
+    rows[2][0] += 1e-3
+    with pytest.raises(MeasurementError, match="expected"):
+        search.trip_offset(rows, 0.064, VDD, STOP)
+
+
+def test_reused_decision_fails():
+    rows = emulate(1e-3, 0.064, 8)
+    rows[5][1], rows[5][2] = 0.9, 0.9
+    with pytest.raises(MeasurementError, match="no decision"):
+        search.trip_offset(rows, 0.064, VDD, STOP)
+
+
+def test_parse_good_missing_and_garbled_logs():
+    rows = search.parse_sar(read("sar_log_good.txt"), [3], 3)
+    assert rows[3][1] == [-0.064, 0.0, 1.62, 2.9e-08]
+    with pytest.raises(MeasurementError, match="missing"):
+        search.parse_sar(read("sar_log_missing.txt"), [3], 3)
+    with pytest.raises(MeasurementError, match="garbled"):
+        search.parse_sar(read("sar_log_garbled.txt"), [3], 3)
+    with pytest.raises(MeasurementError, match="missing"):
+        search.parse_sar(read("sar_log_good.txt"), [3, 4], 3)
+
+
+def write_tcq_case(path, latch_start, latch_end, switch_at):
+    time = np.linspace(0, 80e-9, 8001)
+    clkc = np.where(((time > 5e-9) & (time < 30e-9)) | ((time > 55e-9) & (time < 80e-9)), VDD, 0.0)
+    latch = np.where(time < switch_at, latch_start, latch_end)
+    with open(path, "w") as handle:
+        handle.write(" time xdut.clkc xdut.th3\n")
+        for row in zip(time, clkc, latch):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
+def test_tcq_rising_and_falling(tmp_path):
+    rising = write_tcq_case(tmp_path / "up.txt", 0.0, VDD, 58e-9)
+    falling = write_tcq_case(tmp_path / "down.txt", VDD, 0.0, 61e-9)
+    assert search.clock_to_output(rising, VDD, 50e-9, +1, "xdut.th3") == pytest.approx(3e-9, abs=0.05e-9)
+    assert search.clock_to_output(falling, VDD, 50e-9, -1, "xdut.th3") == pytest.approx(6e-9, abs=0.05e-9)
+
+
+def test_tcq_wrong_way_or_no_move_fails(tmp_path):
+    falling = write_tcq_case(tmp_path / "down.txt", VDD, 0.0, 61e-9)
+    with pytest.raises(MeasurementError):
+        search.clock_to_output(falling, VDD, 50e-9, +1, "xdut.th3")
+    still = write_tcq_case(tmp_path / "still.txt", VDD, VDD, 61e-9)
+    with pytest.raises(MeasurementError):
+        search.clock_to_output(still, VDD, 50e-9, +1, "xdut.th3")
+    with pytest.raises(MeasurementError):
+        search.clock_to_output(str(tmp_path / "none.txt"), VDD, 50e-9, +1, "xdut.th3")

@@ -9,6 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := iwf_ladder iwf_cmp iwf_srl iwf_mux2 iwf_clkdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
+.DELETE_ON_ERROR:
+
 .PHONY: all build netlists seq stim typical test pytest signoff pending clean
 
 all: build typical
@@ -18,9 +20,11 @@ build: netlists seq stim
 netlists: $(NETLISTS)
 
 # xschem comments out the top .subckt line unless it writes an LVS netlist,
-# which would drop the junction areas, so the markers are restored here
+# which would drop the junction areas, so the markers are restored here.
+# Its exit code is not reliable, so the converter fails on a missing netlist.
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(HOME)/.xschem build/xschem/$*
+	@rm -f build/xschem/$*/$*.spice
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o $(CURDIR)/build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1 || true
 	$(PYTHON) scripts/subckt_from_xschem.py build/xschem/$*/$*.spice $* > $@

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
+L 4 -80 0 -60 0 {}
+T {vdda} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vssa dir=inout}
+L 4 -80 20 -60 20 {}
+T {vssa} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=s dir=in}
+L 4 -80 40 -60 40 {}
+T {s} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=r dir=in}
+L 4 -80 60 -60 60 {}
+T {r} -55 54 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=q dir=out}
+L 4 80 0 60 0 {}
+T {q} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=qb dir=out}
+L 4 80 20 60 20 {}
+T {qb} 55 14 0 1 0.2 0.2 {}
+T {@symname} -60 -45 0 0 0.25 0.25 {}
+T {@name} -60 85 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@ codes: code-centre staircase up and down, whole IP
 .include $ROOT/build/stim/codes.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 set wr_singlescale

@@ -45,7 +45,7 @@ def test_runs(comparator, threshold, vcm, sign):
             f"let vn = {vcm!r} - ({threshold!r} + x + {sign * overdrive!r}) / 2",
             *preset_input(sign)(comparator),
             "set tripx = $&x",
-            f"tran 10p {STOP!r}",
+            f"tran 20p {STOP!r}",
             f"wrdata tcq_{comparator}_{SIDES[sign]}_{label}.txt xdut.clkc xdut.th{comparator}",
             f"echo \"trip {comparator} {sign} {label} $tripx\"",
             "destroy all",
@@ -66,7 +66,8 @@ def main():
             for sign in SIDES:
                 # searches are numbered 10k+1 (rising output) and 10k+2 (falling output)
                 tag = 10 * comparator + (1 if sign > 0 else 2)
-                loop = sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(sign))
+                loop = sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(sign),
+                                print_step=50e-12)
                 control += [line.replace(f"sar {comparator} ", f"sar {tag} ") for line in loop]
                 control += test_runs(comparator, threshold, vdd / 2, sign)
         deck = adc_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)

@@ -2,7 +2,8 @@
 """Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
 
 One ngspice process a sample. Each step starts from the precharged operating point and takes one
-decision; the outputs are read just before clkc falls.
+decision 12 ns after clk rises (the slowest decision takes about 3 ns); the outputs are read then,
+while clkc is still high.
 """
 import os
 import sys
@@ -14,8 +15,8 @@ from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.064
 STEPS = 8
-STOP = 29e-9
-CLOCK = "vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)"
+STOP = 15e-9
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} 3n 200p 200p 24.8n 50n)"
 UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
 
 

@@ -28,7 +28,7 @@ xload1b code1b 0 0 vbuf vbuf load1b sky130_fd_sc_hd__buf_1
 xload0b code0b 0 0 vbuf vbuf load0b sky130_fd_sc_hd__buf_1
 xloadrb readyb 0 0 vbuf vbuf loadrb sky130_fd_sc_hd__buf_1
 
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 set wr_singlescale
@@ -37,17 +37,17 @@ option numdgt=7
 save clk pda pdb vvddaa#branch vvddab#branch
 + xa.xadc.th1 xa.xadc.th2 xa.xadc.th3 xa.xadc.th4 xa.xadc.th5 xa.xadc.th6 xa.xadc.th7
 + xa.xadc.thb1 xa.xadc.thb2 xa.xadc.thb3 xa.xadc.thb4 xa.xadc.thb5 xa.xadc.thb6 xa.xadc.thb7
-+ xa.xadc.d2 xa.xadc.d1 xa.xadc.d0
++ xa.d2 xa.d1 xa.d0
 + xb.xadc.th1 xb.xadc.th2 xb.xadc.th3 xb.xadc.th4 xb.xadc.th5 xb.xadc.th6 xb.xadc.th7
 + xb.xadc.thb1 xb.xadc.thb2 xb.xadc.thb3 xb.xadc.thb4 xb.xadc.thb5 xb.xadc.thb6 xb.xadc.thb7
-+ xb.xadc.d2 xb.xadc.d1 xb.xadc.d0
++ xb.d2 xb.d1 xb.d0
 run
 wrdata wave.txt clk pda pdb vvddaa#branch vvddab#branch
 + xa.xadc.th1 xa.xadc.th2 xa.xadc.th3 xa.xadc.th4 xa.xadc.th5 xa.xadc.th6 xa.xadc.th7
 + xa.xadc.thb1 xa.xadc.thb2 xa.xadc.thb3 xa.xadc.thb4 xa.xadc.thb5 xa.xadc.thb6 xa.xadc.thb7
-+ xa.xadc.d2 xa.xadc.d1 xa.xadc.d0
++ xa.d2 xa.d1 xa.d0
 + xb.xadc.th1 xb.xadc.th2 xb.xadc.th3 xb.xadc.th4 xb.xadc.th5 xb.xadc.th6 xb.xadc.th7
 + xb.xadc.thb1 xb.xadc.thb2 xb.xadc.thb3 xb.xadc.thb4 xb.xadc.thb5 xb.xadc.thb6 xb.xadc.thb7
-+ xb.xadc.d2 xb.xadc.d1 xb.xadc.d0
++ xb.d2 xb.d1 xb.d0
 .endc
 .end

@@ -3,7 +3,7 @@ ramp: 256-step full-scale ramp, one conversion a step, whole IP
 .include $ROOT/build/stim/ramp.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 set wr_singlescale

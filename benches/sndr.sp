@@ -3,7 +3,7 @@ sndr: full-scale sine, 128-point coherent record, whole IP
 .include $ROOT/build/stim/sndr.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 set wr_singlescale

@@ -3,7 +3,7 @@ sndr40: full-scale sine, 128-point coherent record, whole IP
 .include $ROOT/build/stim/sndr40.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 set wr_singlescale

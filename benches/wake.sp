@@ -3,7 +3,7 @@ wake: power-down release to ready, input at the centre of code 7
 .include $ROOT/build/stim/wake.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 20p {tstop}
+.tran 0.5n {tstop}
 .control
 set num_threads=1
 set wr_singlescale

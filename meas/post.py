@@ -82,11 +82,12 @@ def wake(record, vdd, timing):
     }
 
 
-HELD_NODES = [f"{kind}{index}" for kind in ("th", "thb") for index in range(1, 8)] + ["d2", "d1", "d0"]
+LATCH_NODES = [f"{kind}{index}" for kind in ("th", "thb") for index in range(1, 8)]
 
 
 def held_nodes(copy):
-    return [f"x{copy}.xadc.{node}" for node in HELD_NODES]
+    """Latch outputs inside the macro, and the decoder outputs on iwf_top's own nets."""
+    return [f"x{copy}.xadc.{node}" for node in LATCH_NODES] + [f"x{copy}.d{bit}" for bit in (2, 1, 0)]
 
 
 def power_down(record, vdd, timing):

@@ -71,8 +71,12 @@ def trip_offset(rows, first_step, vdd, stop):
     return x
 
 
-def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus):
-    """Control-language lines of one search. stimulus(x) gives the lines that set the input."""
+def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12):
+    """Control-language lines of one search. stimulus(x) gives the lines that set the input.
+
+    ngspice takes the print step as its largest time step, so it is kept well above the 10 ps
+    that edges need; the step control still resolves every edge and the regeneration.
+    """
     lines = [
         "setplot const",
         "let x = 0",
@@ -82,7 +86,7 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus):
         f"  let vp = {vcm!r} + ({threshold!r} + x) / 2",
         f"  let vn = {vcm!r} - ({threshold!r} + x) / 2",
         *[f"  {line}" for line in stimulus(comparator)],
-        f"  tran 10p {stop!r}",
+        f"  tran {print_step!r} {stop!r}",
         "  let last = length(time) - 1",
         f"  let vop = v(xdut.op{comparator})[last]",
         f"  let von = v(xdut.on{comparator})[last]",

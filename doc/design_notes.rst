@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each entry is a failure met while designing a block, with its cause and the fix. Figures come from
+scratch decks at the block level on the schematic, at the corner named, unless another run is
+named.
+
+Comparator
+----------
+
+Offset too large with the first sizing
+   Inputs of 2/1 um, a 1/0.15 latch tail and 1/0.15 reset devices gave about 15 mV of offset on
+   two seeds at tt. Moving one gate at a time by 10 mV showed that the latch PMOS referred
+   0.69 mV per mV to the input, as much as the input pairs. Stronger reset devices (2/0.15) and a
+   stronger latch tail (2/0.3) brought that to 0.29, and the pooled sigma over 20 seeds to 10.5 mV.
+   This is under the specification's 15 mV but over the 8 mV budget.
+
+Kickback of 12 to 13 mV on the inputs
+   With 2/1 um inputs the gate charge that leaves as the common source falls reached 12 to 13 mV
+   at the pins at tt, behind 1 kOhm and 2 pF. Narrow, long inputs of the same area (0.7/3 um)
+   slow the first stage, so the source recovers part of the charge before the decision. The pins
+   still see 8.7 mV at tt and 12.4 mV at ff 1.98 V 0 C, over the LSB/16 budget.
+
+Energy of 788 fJ per comparison
+   Reset devices of 3/0.15 and a 4/0.15 latch tail drew crowbar current against each other while
+   the first-stage nodes fell. Smaller tails brought it to 312 fJ at 1.8 V, still over 250 fJ.
+
+Leakage of 34 nA at ff 1.98 V 70 C
+   The 4/0.15 latch tail leaked with clkcb high. An L of 0.3 um on both tails gives 27 pA.
+
+PMOS drain and source swapped
+   The first generated schematic had the PMOS pins the wrong way round, because the kit's pfet
+   symbol has its source on top. The generator now places pins by device type.
+
+Ladder
+------
+
+Common mode 24.6 mV off 200 ns after release
+   The tap capacitors were lopsided about the power-down switch, because t16's capacitor had no
+   partner on the switch's drain side. Charge that crossed the switch pulled the cluster's common
+   mode down by up to 76 mV. A 1 pF capacitor on the drain node makes the string symmetric about
+   the switch, which left about 8 mV.
+
+Remaining 8 mV from the switch's gate charge
+   The charge that the switch gate injects as en rises decays with the cluster's time constant of
+   about 150 ns. A PMOS transmission gate was tried and reached only 4.8 mV at ss, because its
+   channel barely forms at 0.81 V. A small inverter from en drives a 10.5 x 10.5 um MIM capacitor
+   onto the drain node with the opposite edge, which leaves at most 1.34 mV at every corner. The
+   value was balanced between ss and ff on the schematic and must be checked again after layout.
+
+Clock driver
+------------
+
+Power-down current of 265 nA at ff 1.98 V 70 C
+   pfet_01v8 at L = 0.15 um leaks about 31 nA/um there, against 0.05 nA/um at 0.2 um. Every PMOS
+   of the driver is now 0.2 um long, which leaves 0.40 nA.
+
+Edges of 608 ps at ss
+   The first sizing was too small for seven comparator clocks. Upsizing gave 324 ps rise and
+   229 ps fall at ss, 1.62 V, 0 C, against the 200 ps budget, at 23 uW at tt against 20 uW.
+   Edge speed and power are not both met yet.
+
+Latch, decoder and sequencer
+----------------------------
+
+Latches metastable at the operating point
+   With both comparator outputs at 0 the NOR latch is symmetric, and the operating point at tt
+   has q = qb = 0.855 V, as design-review finding 3 predicted. The first evaluation resolves it.
+   The pd bench therefore enters power-down from conversion.
+
+Eight inverters on pd after flop mapping
+   dfflibmap gave every flop its own inverter on the clear. Legalising to an active-low clear
+   before abc lets one clkinv_1 serve all nine flops.
+
+An isolation cell in the netlist
+   abc chose lpflow_isobufsrc_1. The lpflow cells are excluded from mapping.
+
+conb_1 cannot be simulated
+   Its res_generic_po model is missing in ngspice. The netlist converter ties the tie cell's nets
+   to vccd and vssd and drops the cell.
+
+Six wake cycles miss the 400 ns budget
+   With the release just after a falling edge, ready rises (2 + W) periods later, so W = 6 gives
+   400 ns plus the flop delay. W = 5 gives 350 ns, and its earliest registered decision is taken
+   275 ns after release, more than the ladder's 200 ns. W = 4 would register a decision taken
+   225 ns after release, so 5 is the only value that meets both.
+
+Benches
+-------
+
+Whole-IP transient at 10 minutes for 2.3 us
+   ngspice limits the largest time step to the print step, and the decks asked for 20 ps. With a
+   0.5 ns print step the step control still resolves every edge, and the codes bench at tt takes
+   57 s with the same result.

@@ -17,10 +17,10 @@ from meas.wave import MeasurementError  # noqa: E402
 FIRST_STEP = 0.016
 STEPS = 9
 PRESET = 0.015
-STOP = 79e-9
-SECOND_EDGE_AFTER = 50e-9
+STOP = 61e-9
+SECOND_EDGE_AFTER = 40e-9
 OVERDRIVES = {"1mv": 1e-3, "100uv": 1e-4}
-CLOCK = "vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)"
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
 UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
 SIDES = {1: "up", -1: "down"}
 
@@ -30,8 +30,8 @@ def preset_input(sign):
         return [
             f"let pp = vp - {sign * PRESET / 2!r}",
             f"let pn = vn + {sign * PRESET / 2!r}",
-            "alter vsrcp pwl = [ 0 $&pp 31n $&pp 31.5n $&vp ]",
-            "alter vsrcn pwl = [ 0 $&pn 31n $&pn 31.5n $&vn ]",
+            "alter vsrcp pwl = [ 0 $&pp 27n $&pp 27.5n $&vp ]",
+            "alter vsrcn pwl = [ 0 $&pn 27n $&pn 27.5n $&vn ]",
         ]
     return lines
 

@@ -2,8 +2,9 @@
 """Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
 
 One ngspice process a sample. Each step starts from the precharged operating point and takes one
-decision 12 ns after clk rises (the slowest decision takes about 3 ns); the outputs are read then,
-while clkc is still high.
+decision 9 ns after clk rises (the slowest decision takes about 3 ns); the outputs are read then,
+while clkc is still high. A 100 ps largest step once left a comparator with both outputs low
+for 10 ns where a 10 ps run decided in 4 ns, so the steps are kept at 20 ps.
 """
 import os
 import sys
@@ -15,8 +16,9 @@ from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.064
 STEPS = 8
-STOP = 15e-9
-CLOCK = "vclk clk_src 0 pulse(0 {vdd} 3n 200p 200p 24.8n 50n)"
+STOP = 10e-9
+PRINT_STEP = 20e-12
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
 UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
 
 
@@ -32,7 +34,8 @@ def main():
         lsb = vdd / 16
         control = ["save " + " ".join(f"xdut.op{k} xdut.on{k}" for k in range(1, 8))]
         for comparator in range(1, 8):
-            control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, FIRST_STEP, STEPS, STOP, dc_input)
+            control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, FIRST_STEP, STEPS, STOP, dc_input,
+                                PRINT_STEP)
         deck = adc_deck("offset: successive-approximation search of every comparator", includes, vdd,
                         CLOCK, control)
         log = run_ngspice(deck, run_dir, "offset")

@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim typical test pytest signoff pending clean
+.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures
 
 all: build typical
 
@@ -66,3 +66,9 @@ test: build
 
 clean:
 	rm -rf build
+
+# datasheet plot and CI time log from the last whole sign-off run
+RUN ?= the last signoff run of signoff/iwf.toml in this work tree
+doc-figures:
+	$(PYTHON) scripts/plot_sndr.py build/signoff/iwf/spec/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
+	$(PYTHON) scripts/ci_time.py build/signoff/iwf/spec "Sign-off run time" "$(RUN)" > doc/ci_time.rst

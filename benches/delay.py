@@ -3,14 +3,15 @@
 
 Each run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets the
 latch against the answer expected from the second, so the second decision must move it.
-The trip point is searched with the same two-decision history for each side.
+The trip point is searched once, with the history of a rising output. Searches with each
+side's own history agreed to within the last search step (62 uV) on every comparator at ss.
 """
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.search import (adc_deck, clock_to_output, parse_sar, run_ngspice,  # noqa: E402
+from meas.search import (adc_deck, bench_setting, clock_to_output, parse_sar, run_ngspice,  # noqa: E402
                          sar_loop, trip_offset)
 from meas.wave import MeasurementError  # noqa: E402
 
@@ -21,7 +22,6 @@ STOP = 61e-9
 SECOND_EDGE_AFTER = 40e-9
 OVERDRIVES = {"1mv": 1e-3, "100uv": 1e-4}
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
-UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
 SIDES = {1: "up", -1: "down"}
 
 
@@ -55,36 +55,29 @@ def test_runs(comparator, threshold, vcm, sign):
 
 def main():
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        run_dir = os.environ["SIGNOFF_DIR"]
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + UPPER
+        vdd, run_dir, includes = bench_setting()
         lsb = vdd / 16
         saves = " ".join(f"xdut.op{k} xdut.on{k} xdut.th{k}" for k in range(1, 8))
         control = [f"save xdut.clkc {saves}"]
         for comparator in range(1, 8):
             threshold = (comparator - 4) * lsb
-            for sign in SIDES:
-                # searches are numbered 10k+1 (rising output) and 10k+2 (falling output)
-                tag = 10 * comparator + (1 if sign > 0 else 2)
-                loop = sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(sign),
+            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(+1),
                                 print_step=50e-12)
-                control += [line.replace(f"sar {comparator} ", f"sar {tag} ") for line in loop]
+            for sign in SIDES:
                 control += test_runs(comparator, threshold, vdd / 2, sign)
         deck = adc_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
         log = run_ngspice(deck, run_dir, "delay")
 
-        tags = [10 * k + side for k in range(1, 8) for side in (1, 2)]
-        rows = parse_sar(log, tags, STEPS)
+        rows = parse_sar(log, range(1, 8), STEPS)
         delays = {label: [] for label in OVERDRIVES}
         for comparator in range(1, 8):
+            trip_offset(rows[comparator], FIRST_STEP, vdd, STOP)
             for sign in SIDES:
-                tag = 10 * comparator + (1 if sign > 0 else 2)
-                trip_offset(rows[tag], FIRST_STEP, vdd, STOP)
                 for label in OVERDRIVES:
                     path = os.path.join(run_dir, f"tcq_{comparator}_{SIDES[sign]}_{label}.txt")
                     delay = clock_to_output(path, vdd, SECOND_EDGE_AFTER, sign, f"xdut.th{comparator}")
                     delays[label].append((delay, comparator, sign))
-    except (MeasurementError, KeyError, OSError) as error:
+    except (MeasurementError, OSError) as error:
         print(f"delay: {error}", file=sys.stderr)
         return 1
 

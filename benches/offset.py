@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.search import adc_deck, parse_sar, run_ngspice, sar_loop, trip_offset  # noqa: E402
+from meas.search import adc_deck, bench_setting, parse_sar, run_ngspice, sar_loop, trip_offset  # noqa: E402
 from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.064
@@ -19,7 +19,6 @@ STEPS = 8
 STOP = 10e-9
 PRINT_STEP = 20e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
-UPPER = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
 
 
 def dc_input(_comparator):
@@ -28,9 +27,7 @@ def dc_input(_comparator):
 
 def main():
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        run_dir = os.environ["SIGNOFF_DIR"]
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + UPPER
+        vdd, run_dir, includes = bench_setting()
         lsb = vdd / 16
         control = ["save " + " ".join(f"xdut.op{k} xdut.on{k}" for k in range(1, 8))]
         for comparator in range(1, 8):
@@ -41,7 +38,7 @@ def main():
         log = run_ngspice(deck, run_dir, "offset")
         rows = parse_sar(log, range(1, 8), STEPS)
         offsets = {k: trip_offset(rows[k], FIRST_STEP, vdd, STOP) for k in range(1, 8)}
-    except (MeasurementError, KeyError, OSError) as error:
+    except (MeasurementError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,8 @@ The plan was reviewed against the requirements before design work started, by wo
 cases through it at the worst corner. A second reading of the plan and the requirements added the
 last row. Each finding below holds for the plan. The fix is in the architecture, and the last column
 names the bench or test that covers it. The status column says what that bench showed in the
-sign-off run recorded in the README, or that it does not cover the finding yet.
+sign-off run recorded in the README (schematic netlists), or that it does not cover the finding
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +27,16 @@ sign-off run recorded in the README, or that it does not cover the finding yet.
        vdda/2 in power-down. It sits in an isolated p-well with its body at its source.
      - wake and wake_code rows at every corner, release 1 ns before a falling clk edge; ladder
        bench rows ladder_cm and ladder_settle (200 ns after en).
-     - see README
+     - met: ready after 301.5 ns at worst, no wrong code, and 1.25 mV of tap common-mode error
+       at ss
    * - 2
      - Kickback of seven comparators on each signal pin through 1 kOhm droops the differential
        input by 0.1 V while the first stage integrates, so codes 0 and 7 go missing and SNDR falls.
      - serious
      - 2 pF of cap_mim_m3_1 from each input to vssa inside iwf_adc.
      - convert, missing_codes and dnl rows at every corner; gain_error_pct of the offset bench.
-     - see README
+     - met: no wrong or missing code at any corner; the kickback leaves a gain error of 2.0% at
+       tt (trip points of comparators 1 and 7 over 6.12 LSB)
    * - 3
      - pd high from power-up leaves every SR latch symmetric, the operating point converges to the
        NOR switching point, and the latches draw microamps at ff.
@@ -42,7 +45,7 @@ sign-off run recorded in the README, or that it does not cover the finding yet.
        waits 2 us, averages over whole periods, and fails when a latch or decoder node sits between
        10% and 90% of vdda.
      - ipd row at every corner (pd bench, copies a and b).
-     - see README
+     - met: 2.9 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
    * - 4
      - A measure that finds no crossing keeps its old value in ngspice, so a search can run on a
        stale decision.
@@ -77,7 +80,7 @@ sign-off run recorded in the README, or that it does not cover the finding yet.
      - moderate
      - The sequencer's share is 10 uW. The sndr bench prints power_vdda_uw and power_vccd_uw.
      - power row (sndr bench).
-     - see README
+     - met: 92.4 uW at tt, of which 3.4 uW on vccd
    * - 9
      - The offset and delay limits hold on the extracted bank, but both benches run on the
        schematic bank. Layout wiring that moves the delay from 9 ns to 11 ns would pass unseen.

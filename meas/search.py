@@ -13,8 +13,20 @@ import numpy as np
 from .wave import MeasurementError, crossings, read_wrdata
 
 SAR_LINE = re.compile(r"^sar\s")
+UPPER_LEVELS = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 STOP_TOLERANCE = 1e-12
+
+
+def bench_setting():
+    """The corner's supply, the run folder, and the files a deck around iwf_adc includes."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        run_dir = os.environ["SIGNOFF_DIR"]
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + UPPER_LEVELS
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"sign-off setting missing or garbled: {error}") from None
+    return vdd, run_dir, includes
 
 
 def decision(vop, von, vdd):

@@ -114,3 +114,16 @@ def test_tcq_wrong_way_or_no_move_fails(tmp_path):
         search.clock_to_output(still, VDD, 50e-9, +1, "xdut.th3")
     with pytest.raises(MeasurementError):
         search.clock_to_output(str(tmp_path / "none.txt"), VDD, 50e-9, +1, "xdut.th3")
+
+
+def test_bench_setting_needs_the_sign_off_variables(monkeypatch):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "1.8" if name == "SIGNOFF_VDD" else "x")
+    assert search.bench_setting()[0] == 1.8
+    monkeypatch.setenv("SIGNOFF_VDD", "one point eight")
+    with pytest.raises(MeasurementError):
+        search.bench_setting()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasurementError):
+        search.bench_setting()

@@ -73,8 +73,8 @@ yet.
      - Thirty samples at three corners, with a process for every step, would take longer than CI.
      - moderate
      - Each sample's whole search runs in one ngspice process, eight steps down to 0.5 mV.
-     - CPU time of every bench logged in doc/ci_time.rst.
-     - see doc/ci_time.rst
+     - time of every bench and sample logged in doc/ci_time.rst.
+     - met: one sample's search takes 50 to 70 s, and the whole sign-off 23 minutes on 8 cores
    * - 8
      - Nine falling-edge flops at 20 MHz take about 10 uW, twice the first sequencer budget.
      - moderate

@@ -39,8 +39,8 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 
 ## Results
 
-The figures below come from one whole sign-off run of this design (`signoff run signoff/iwf.toml`,
-as `make test` runs it) in the development work tree on 2026-12-24. Every figure is from the
+The figures below come from the sign-off run of `.ci/run` (`make test`, which runs
+`signoff run signoff/iwf.toml`) in a fresh clone of commit 04f6169 on 2026-12-24. Every figure is from the
 schematic netlists, with junction areas and estimated wire loads, since no block is drawn yet.
 "Worst" is the worst corner of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C where a row covers all three.
 The run ends SIGNOFF OPEN: every transistor row is met, and the open items are the parts not built
@@ -74,7 +74,7 @@ vdda than the macro leaks. Its cause was not analysed further.
 
 ![Registered codes and spectrum of the sndr bench at tt](doc/sndr_tt.png)
 
-The plot is drawn by `make doc-figures` from the same run's sndr bench.
+The plot was drawn by scripts/plot_sndr.py (`make doc-figures`) from the same run's sndr bench.
 
 Still open, apart from the list in signoff/pending, are four of the architecture's design budgets.
 None of them is a limit of the specification, and every row above meets its limit.

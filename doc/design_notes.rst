@@ -64,10 +64,11 @@ Latch, decoder and sequencer
 ----------------------------
 
 Power-down current of 630 nA at ff 1.98 V 70 C
-   The first whole-IP pd run read 630 nA on vdda, against the specification's 250 nA. The latch
+   The first run of the pd bench on the whole IP (signoff sim at ff_1v98_70C, schematic) read
+   630 nA on vdda, against the specification's 250 nA. The latch
    and multiplexer pfets were 0.15 um long, and pfet_01v8 leaks about 29 nA/um there at that
    length against 0.05 nA/um at 0.2 um. Every pfet of iwf_srl, iwf_mux2 and the decoder's d2
-   buffer is now 0.2 um long, and the same bench reads 2.9 nA.
+   buffer is now 0.2 um long, and the same bench reads 2.9 nA in the CI run named in the README.
 
 Latches metastable at the operating point
    With both comparator outputs at 0 the NOR latch is symmetric, and the operating point at tt
@@ -94,20 +95,20 @@ Six wake cycles miss the 400 ns budget
 Benches
 -------
 
+Whole-IP transient at 10 minutes for 2.3 us
+   ngspice limits the largest time step to the print step, and the decks asked for 20 ps. With a
+   0.5 ns print step the codes bench at tt (signoff sim) took 57 s and read the same codes. The
+   next entry shows that this step alone was not enough at ss.
+
 A wrong decision 50 mV from a threshold at ss
    With a 0.5 ns largest step and ngspice's default truncation-error tolerance, comparator 2
    decided the wrong way on the second of two identical conversions at ss, 1.62 V, 0 C, 49 mV
-   from its threshold, and the codes bench counted four wrong codes. A rerun of the same deck at
-   a 50 ps step decided correctly. trtol=1 on every simulation keeps the regeneration resolved,
-   and the codes bench then reads no error at 81 s instead of 53 s.
+   from its threshold, and the codes bench (signoff sim at ss_1v62_0C) counted four wrong codes.
+   A rerun of the same deck at a 50 ps step decided correctly. trtol=1 on every simulation keeps
+   the regeneration resolved, and the codes bench then reads no error at 81 s instead of 53 s.
 
 No decision within 12 ns in one offset step
-   In sample 9 at tt, the last search step of comparator 4 left both outputs low 12 ns after
-   clk rose. The same step with a 10 ps largest step decided in 4 ns. The bench rejected the
-   step, as it must. The search runs now use a 20 ps largest step and read the outputs 9 ns after
-   the clock edge.
-
-Whole-IP transient at 10 minutes for 2.3 us
-   ngspice limits the largest time step to the print step, and the decks asked for 20 ps. With a
-   0.5 ns print step the step control still resolves every edge, and the codes bench at tt takes
-   57 s with the same result.
+   In sample 9 at tt of a whole sign-off run in the work tree, the last search step of
+   comparator 4 left both outputs low 12 ns after clk rose, at a 100 ps largest step. The same
+   step with a 10 ps largest step decided in 4 ns. The bench rejected the step, as it must. The
+   search runs now use a 20 ps largest step and read the outputs 9 ns after the clock edge.

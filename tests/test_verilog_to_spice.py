@@ -85,45 +85,25 @@ def test_truncated_netlist_fails():
         converted(text[:text.index("assign")])
 
 
-def test_missing_port_fails():
-    text = tiny_text().replace("    .B(_0_),\n", "")
-    with pytest.raises(ConversionError, match="pin B of '_2_'"):
-        converted(text)
+BROKEN = [
+    ("missing port", "    .B(_0_),\n", "", "pin B of '_2_'"),
+    ("unknown pin", ".Y(y)", ".Z(y)", "has no pin Z"),
+    ("unmappable escaped name", "\\n[0] ", "\\n/0 ", "cannot map"),
+    ("colliding names", ".A(b)", ".A(n_0_)", "both map to n_0_"),
+    ("assign with expression", "assign z = _1_;", "assign z = _1_ & a;", "cannot parse|expression"),
+    ("assign between ports", "assign z = _1_;", "assign z = a;", "port z and port a"),
+    ("port tied to rail", "assign z = _1_;", "assign z = 1'b1;", "rail vccd"),
+]
 
 
-def test_unknown_pin_fails():
-    text = tiny_text().replace(".Y(y)", ".Z(y)")
-    with pytest.raises(ConversionError, match="has no pin Z"):
-        converted(text)
-
-
-def test_unmappable_escaped_name_fails():
-    text = tiny_text().replace("\\n[0] ", "\\n/0 ")
-    with pytest.raises(ConversionError, match="cannot map"):
-        converted(text)
-
-
-def test_colliding_names_fail():
-    text = tiny_text().replace("wire _0_;", "wire _0_;\n  wire n_0_;").replace(".A(b)", ".A(n_0_)")
-    with pytest.raises(ConversionError, match="both map to n_0_"):
-        converted(text)
-
-
-def test_assign_with_expression_fails():
-    text = tiny_text().replace("assign z = _1_;", "assign z = _1_ & a;")
-    with pytest.raises(ConversionError, match="cannot parse|expression"):
-        converted(text)
-
-
-def test_assign_between_ports_fails():
-    text = tiny_text().replace("assign z = _1_;", "assign z = a;")
-    with pytest.raises(ConversionError, match="port z and port a"):
-        converted(text)
-
-
-def test_port_tied_to_rail_fails():
-    text = tiny_text().replace("assign z = _1_;", "assign z = 1'b1;")
-    with pytest.raises(ConversionError, match="rail vccd"):
+@pytest.mark.parametrize("case, old, new, message", BROKEN, ids=[case[0] for case in BROKEN])
+def test_broken_netlist_fails(case, old, new, message):
+    text = tiny_text()
+    assert old in text
+    text = text.replace(old, new)
+    if case == "colliding names":
+        text = text.replace("wire _0_;", "wire _0_;\n  wire n_0_;")
+    with pytest.raises(ConversionError, match=message):
         converted(text)
 
 

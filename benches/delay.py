@@ -6,13 +6,14 @@ latch against the answer expected from the second, so the second decision must m
 The trip point is searched once, with the history of a rising output. Searches with each
 side's own history agreed to within the last search step (62 uV) on every comparator at ss.
 """
+import argparse
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.search import (adc_deck, bench_setting, clock_to_output, parse_sar, run_ngspice,  # noqa: E402
-                         sar_loop, trip_offset)
+from meas.search import (BANK, bench_setting, clock_to_output, parse_sar, run_ngspice, sar_loop,  # noqa: E402
+                         search_deck, trip_offset)
 from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.016
@@ -54,8 +55,12 @@ def test_runs(comparator, threshold, vcm, sign):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="clock-to-output delay of every comparator")
+    parser.add_argument("--fixture", nargs="*", default=[],
+                        help="netlists of the blocks around the bank where the sign-off netlist has the bank alone")
+    args = parser.parse_args()
     try:
-        vdd, run_dir, includes = bench_setting()
+        vdd, run_dir, includes = bench_setting(args.fixture + [BANK, "spice/iwf_dec.spice", "spice/iwf_adc.spice"])
         lsb = vdd / 16
         saves = " ".join(f"xdut.op{k} xdut.on{k} xdut.th{k}" for k in range(1, 8))
         control = [f"save xdut.clkc {saves}"]
@@ -65,7 +70,7 @@ def main():
                                 print_step=50e-12)
             for sign in SIDES:
                 control += test_runs(comparator, threshold, vdd / 2, sign)
-        deck = adc_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
+        deck = search_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
         log = run_ngspice(deck, run_dir, "delay")
 
         rows = parse_sar(log, range(1, 8), STEPS)

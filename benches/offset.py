@@ -1,22 +1,25 @@
 #!/usr/bin/env python3
 """Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
 
-One ngspice process a sample. Each step starts from the precharged operating point and takes one
-decision 9 ns after clk rises (the slowest decision takes about 3 ns); the outputs are read then,
-while clkc is still high. A 100 ps largest step once left a comparator with both outputs low
-for 10 ns where a 10 ps run decided in 4 ns, so the steps are kept at 20 ps.
+One ngspice process a sample, on the front end of the macro (no decoder, which no decision reads).
+Each step starts from the precharged operating point and takes one decision 6 ns after clk rises.
+A decision 1 mV from the trip point takes about 2.3 ns at ss and every further decade of overdrive
+about 0.5 ns more, so 6 ns leaves room for some seven decades. Steps are kept at 20 ps, because a
+100 ps largest step once left a comparator with both outputs low for 10 ns where a 10 ps run decided
+in 4 ns. Six steps from 32 mV cover 7 sigma of a 9 mV offset and end within 1 mV of the trip point.
 """
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.search import adc_deck, bench_setting, parse_sar, run_ngspice, sar_loop, trip_offset  # noqa: E402
+from meas.search import (BANK, FRONT, bench_setting, parse_sar, run_ngspice, sar_loop,  # noqa: E402
+                         search_deck, trip_offset)
 from meas.wave import MeasurementError  # noqa: E402
 
-FIRST_STEP = 0.064
-STEPS = 8
-STOP = 10e-9
+FIRST_STEP = 0.032
+STEPS = 6
+STOP = 7e-9
 PRINT_STEP = 20e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
 
@@ -27,14 +30,14 @@ def dc_input(_comparator):
 
 def main():
     try:
-        vdd, run_dir, includes = bench_setting()
+        vdd, run_dir, includes = bench_setting([BANK, "spice/iwf_adc.spice"])
         lsb = vdd / 16
-        control = ["save " + " ".join(f"xdut.op{k} xdut.on{k}" for k in range(1, 8))]
+        control = ["save " + " ".join(f"op{k} on{k}" for k in range(1, 8))]
         for comparator in range(1, 8):
             control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, FIRST_STEP, STEPS, STOP, dc_input,
-                                PRINT_STEP)
-        deck = adc_deck("offset: successive-approximation search of every comparator", includes, vdd,
-                        CLOCK, control)
+                                PRINT_STEP, prefix="")
+        deck = search_deck("offset: successive-approximation search of every comparator", includes, vdd,
+                           CLOCK, control, FRONT)
         log = run_ngspice(deck, run_dir, "offset")
         rows = parse_sar(log, range(1, 8), STEPS)
         offsets = {k: trip_offset(rows[k], FIRST_STEP, vdd, STOP) for k in range(1, 8)}
@@ -44,6 +47,7 @@ def main():
 
     for comparator, offset in offsets.items():
         print(f"os{comparator}_mv = {offset * 1e3:.4f}")
+    print(f"os_mean_mv = {sum(offsets.values()) / 7 * 1e3:.4f}")
     span = (6 * lsb + offsets[7] - offsets[1]) / lsb
     print(f"trip_span_lsb = {span:.5f}")
     print(f"gain_error_pct = {(span / 6 - 1) * 100:.4f}")

@@ -1,7 +1,8 @@
-ramp: 256-step full-scale ramp, one conversion a step, whole IP
-.include $ROOT/benches/include/iwf_top.inc
+ramp: 256-step full-scale ramp, one conversion a step, analog macro
+.include $ROOT/build/seq/iwf_seq.spice
+.include $ROOT/benches/include/iwf_adc.inc
 .include $ROOT/build/stim/ramp.inc
-.include $ROOT/benches/include/rig.inc
+.include $ROOT/benches/include/adc_rig.inc
 
 .tran 0.5n {tstop}
 .control
@@ -9,8 +10,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save clk srcp srcn code2 code1 code0 ready
+save clk srcp srcn d2 d1 d0
 run
-wrdata wave.txt clk srcp srcn code2 code1 code0 ready
+wrdata wave.txt clk srcp srcn d2 d1 d0
 .endc
 .end

@@ -31,12 +31,11 @@ def clock_edges(record, vdd, clock="clk"):
     return rising, falling
 
 
-def registered_codes(record, vdd, bits=("code2", "code1", "code0")):
-    """Codes held by the sequencer after each falling clock edge.
+def clocked_codes(record, vdd, bits, read_time):
+    """Codes read once per falling clock edge, at read_time(index, falling).
 
-    Returns the falling-edge times, the decision (rising-edge) times and the codes.
-    A code is read halfway to the next falling edge. Only falling edges with an
-    earlier rising edge and a later falling edge are used.
+    Returns the falling-edge times, the decision (rising-edge) times and the codes. Only
+    falling edges with an earlier rising edge and a later falling edge are used.
     """
     time = record["time"]
     rising, falling = clock_edges(record, vdd)
@@ -45,7 +44,7 @@ def registered_codes(record, vdd, bits=("code2", "code1", "code0")):
         earlier = rising[rising < falling[index]]
         if not len(earlier):
             continue
-        read_at = 0.5 * (falling[index] + falling[index + 1])
+        read_at = read_time(index, falling)
         value = 0
         for bit in bits:
             level = logic_level(sample(time, record[bit], read_at), vdd, bit)[0]
@@ -54,6 +53,16 @@ def registered_codes(record, vdd, bits=("code2", "code1", "code0")):
         decisions.append(earlier[-1])
         codes.append(value)
     return np.array(falls), np.array(decisions), np.array(codes, dtype=int)
+
+
+def registered_codes(record, vdd, bits=("code2", "code1", "code0")):
+    """Codes held by the sequencer after each falling clock edge, read halfway to the next one."""
+    return clocked_codes(record, vdd, bits, lambda index, falling: 0.5 * (falling[index] + falling[index + 1]))
+
+
+def decided_codes(record, vdd, bits=("d2", "d1", "d0"), ahead=1e-9):
+    """The macro's own outputs just before each falling clock edge, where the sequencer takes them."""
+    return clocked_codes(record, vdd, bits, lambda index, falling: falling[index] - ahead)
 
 
 def expected_codes(record, vdd, decisions, positive="srcp", negative="srcn"):

@@ -10,11 +10,12 @@ from . import adc
 from .wave import MeasurementError, crossings, read_wrdata
 
 CODE_BITS = ["clk", "srcp", "srcn", "code2", "code1", "code0", "ready"]
+DECISION_BITS = ["clk", "srcp", "srcn", "d2", "d1", "d0"]
 
 
-def conversions(record, vdd, timing):
-    """Registered codes whose decisions fall inside the stimulus window, with their decision times."""
-    falls, decisions, codes = adc.registered_codes(record, vdd)
+def conversions(record, vdd, timing, read=adc.registered_codes):
+    """Codes whose decisions fall inside the stimulus window, with their decision times."""
+    falls, decisions, codes = read(record, vdd)
     inside = decisions > timing["start"]
     falls, decisions, codes = falls[inside], decisions[inside], codes[inside]
     if len(codes) < timing["count"]:
@@ -41,7 +42,7 @@ def codes(record, vdd, timing):
 
 
 def ramp(record, vdd, timing):
-    _, _, codes = conversions(record, vdd, timing)
+    _, _, codes = conversions(record, vdd, timing, adc.decided_codes)
     dnl, missing, _ = adc.ramp_linearity(codes)
     return {"dnl_lsb": dnl, "missing_codes": missing}
 
@@ -61,7 +62,7 @@ def sndr(record, vdd, timing):
     }
 
 
-def wake(record, vdd, timing):
+def wake_copy(record, vdd, timing):
     time = record["time"]
     released = crossings(time, record["pd"], vdd / 2, -1)
     if len(released) != 1:
@@ -76,9 +77,30 @@ def wake(record, vdd, timing):
         raise MeasurementError(f"{len(after)} codes after ready, {timing['count']} expected")
     wrong = codes[after] != 7
     lost = ~ready_at(record, vdd, falls[after] + timing["period"] / 4)
+    return (raised[0] - released[0]) * 1e9, int(np.count_nonzero(wrong | lost))
+
+
+WAKE_COPIES = ("a", "b")
+WAKE_BITS = ["pd", "code2", "code1", "code0", "ready"]
+
+
+def wake(record, vdd, timing):
+    """Both release phases: a just before a falling clk edge, b just after one.
+
+    The later ready time and the sum of the wrong codes are the figures.
+    """
+    figures = {}
+    for copy in WAKE_COPIES:
+        own = {name: record[name] for name in ("time", "clk", "srcp", "srcn")}
+        own.update({name: record[f"{name}{copy}"] for name in WAKE_BITS})
+        try:
+            figures[f"t_ready_{copy}_ns"], figures[f"code_errors_{copy}"] = wake_copy(own, vdd, timing)
+        except MeasurementError as error:
+            raise MeasurementError(f"copy {copy}: {error}") from None
     return {
-        "t_ready_ns": (raised[0] - released[0]) * 1e9,
-        "code_errors": int(np.count_nonzero(wrong | lost)),
+        "t_ready_ns": max(figures[f"t_ready_{copy}_ns"] for copy in WAKE_COPIES),
+        "code_errors": sum(figures[f"code_errors_{copy}"] for copy in WAKE_COPIES),
+        **figures,
     }
 
 
@@ -86,8 +108,8 @@ LATCH_NODES = [f"{kind}{index}" for kind in ("th", "thb") for index in range(1, 
 
 
 def held_nodes(copy):
-    """Latch outputs inside the macro, and the decoder outputs on iwf_top's own nets."""
-    return [f"x{copy}.xadc.{node}" for node in LATCH_NODES] + [f"x{copy}.d{bit}" for bit in (2, 1, 0)]
+    """Latch outputs inside the macro, and the decoder outputs on the bench's nets."""
+    return [f"x{copy}.{node}" for node in LATCH_NODES] + [f"d{bit}{copy}" for bit in (2, 1, 0)]
 
 
 def power_down(record, vdd, timing):
@@ -115,10 +137,10 @@ BENCHES = {
     "pd": (power_down, ["clk", "pda", "pdb", "vvddaa#branch", "vvddab#branch"]
            + held_nodes("a") + held_nodes("b")),
     "codes": (codes, CODE_BITS),
-    "ramp": (ramp, CODE_BITS),
+    "ramp": (ramp, DECISION_BITS),
     "sndr": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
     "sndr40": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
-    "wake": (wake, ["pd"] + CODE_BITS),
+    "wake": (wake, ["clk", "srcp", "srcn"] + [f"{name}{copy}" for copy in WAKE_COPIES for name in WAKE_BITS]),
 }
 
 

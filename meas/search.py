@@ -13,20 +13,36 @@ import numpy as np
 from .wave import MeasurementError, crossings, read_wrdata
 
 SAR_LINE = re.compile(r"^sar\s")
-UPPER_LEVELS = ["build/seq/iwf_seq.spice", "spice/iwf_bank.spice", "spice/iwf_dec.spice", "spice/iwf_adc.spice"]
+KIT_CELLS = "build/seq/iwf_seq.spice"
+BANK = "spice/iwf_bank.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 STOP_TOLERANCE = 1e-12
 
 
-def bench_setting():
-    """The corner's supply, the run folder, and the files a deck around iwf_adc includes."""
+def bench_setting(upper_levels):
+    """The corner's supply, the run folder, and the files that a search deck includes.
+
+    upper_levels are the hand-written levels above the listed cells. The bank's own file is left
+    out where the sign-off netlist already carries a drawn iwf_bank.
+    """
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         run_dir = os.environ["SIGNOFF_DIR"]
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + UPPER_LEVELS
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except (KeyError, ValueError) as error:
         raise MeasurementError(f"sign-off setting missing or garbled: {error}") from None
-    return vdd, run_dir, includes
+    levels = [KIT_CELLS] + list(upper_levels)
+    if defines_subckt(netlist, "iwf_bank"):
+        levels = [path for path in levels if path != BANK]
+    return vdd, run_dir, [header, netlist] + levels
+
+
+def defines_subckt(path, name):
+    try:
+        with open(path) as handle:
+            return any(line.split()[:2] == [".subckt", name] for line in handle if line.startswith(".subckt"))
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
 
 
 def decision(vop, von, vdd):
@@ -83,7 +99,7 @@ def trip_offset(rows, first_step, vdd, stop):
     return x
 
 
-def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12):
+def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut."):
     """Control-language lines of one search. stimulus(x) gives the lines that set the input.
 
     ngspice takes the print step as its largest time step, so it is kept well above the 10 ps
@@ -100,8 +116,8 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
         *[f"  {line}" for line in stimulus(comparator)],
         f"  tran {print_step!r} {stop!r}",
         "  let last = length(time) - 1",
-        f"  let vop = v(xdut.op{comparator})[last]",
-        f"  let von = v(xdut.on{comparator})[last]",
+        f"  let vop = v({prefix}op{comparator})[last]",
+        f"  let von = v({prefix}on{comparator})[last]",
         "  let tend = time[last]",
         f"  echo \"sar {comparator} $&n $&x $&vop $&von $&tend\"",
         "  set won = 0",
@@ -122,8 +138,17 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
     return lines
 
 
-def adc_deck(title, includes, vdd, clock, control):
-    """A deck around iwf_adc: kit buffers on clk and pd, 1 kOhm sources, d loaded by kit buffers."""
+ADC = [
+    "xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc",
+    "xload2 d2 0 0 vbuf vbuf load2 sky130_fd_sc_hd__buf_1",
+    "xload1 d1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1",
+    "xload0 d0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1",
+]
+FRONT = [f".include {os.path.abspath('benches/include/front.inc')}", "vvddl vddl 0 {vdd}"]
+
+
+def search_deck(title, includes, vdd, clock, control, circuit=ADC):
+    """A deck around iwf_adc, or around its front end: kit buffers on clk and pd, 1 kOhm sources."""
     lines = [title]
     lines += [f".include {os.path.abspath(path)}" for path in includes]
     lines += [
@@ -137,10 +162,7 @@ def adc_deck(title, includes, vdd, clock, control):
         f"vsrcn srcn 0 dc {vdd / 2!r}",
         "rsrcp srcp inp 1k",
         "rsrcn srcn inn 1k",
-        "xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc",
-        "xload2 d2 0 0 vbuf vbuf load2 sky130_fd_sc_hd__buf_1",
-        "xload1 d1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1",
-        "xload0 d0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1",
+        *circuit,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

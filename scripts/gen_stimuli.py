@@ -93,13 +93,20 @@ def sine_bench(period, signal_bin, points=128):
 
 
 def wake_bench(period=50e-9, after_ready=8):
-    """pd from power-up, released 1 ns before a falling edge, input at the centre of code 7."""
-    release = falling_edge(period, 4) - 1e-9
-    stop = release + 500e-9 + (after_ready + 2) * period
-    lines = [clock(period), power_down(release)]
+    """pd from power-up, released 1 ns before a falling edge (a) and 1 ns after one (b).
+
+    The input sits at the centre of code 7. Release b is the synchroniser's worst phase.
+    """
+    edge = falling_edge(period, 4)
+    releases = {"a": edge - 1e-9, "b": edge + 1e-9}
+    stop = releases["b"] + 500e-9 + (after_ready + 2) * period
+    lines = [clock(period)]
+    for copy, release in releases.items():
+        lines.append(power_down(release).replace("vpd pd_src", f"vpd{copy} pd_src_{copy}"))
     for node, sign in (("srcp", 1), ("srcn", -1)):
         lines.append(f"v{node} {node} 0 dc {level(3.5, sign)}")
-    return lines, {"period": period, "release": release, "count": after_ready, "stop": stop}
+    return lines, {"period": period, "release_a": releases["a"], "release_b": releases["b"],
+                   "count": after_ready, "stop": stop}
 
 
 def pd_bench(period=50e-9, wait=2e-6, periods=10):

@@ -36,10 +36,12 @@ def main():
     top.set_xlabel("conversion")
     top.set_ylabel("code")
     top.legend(loc="upper right", fontsize=8)
-    bottom.stem(np.arange(1, len(relative)), relative[1:], basefmt=" ")
+    # stems rise from the floor of the axis, since stem() draws them from 0 dB by default
+    floor = -70
+    bottom.stem(np.arange(1, len(relative)), relative[1:], basefmt=" ", bottom=floor)
     bottom.set_xlabel("bin")
     bottom.set_ylabel("dB relative to the signal")
-    bottom.set_ylim(-70, 5)
+    bottom.set_ylim(floor, 5)
     bottom.set_title(f"SNDR {sndr:.2f} dB, 128 points, bin {timing['bin']}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)

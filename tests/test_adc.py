@@ -99,6 +99,18 @@ def test_registered_codes_bit_order():
     assert np.all(np.diff(decisions) > 0)
 
 
+def test_decided_codes_are_read_before_the_falling_edge():
+    codes = [0, 1, 2, 3, 4, 5, 6, 7, 6, 1]
+    record = clocked_record(codes)
+    for bit in ("2", "1", "0"):
+        record[f"d{bit}"] = record.pop(f"code{bit}")
+    _, _, found = adc.decided_codes(record, VDD)
+    # the bits change just after each falling edge, so each edge reads the code before it
+    assert found.tolist()[: len(codes) - 2] == codes[:-2]
+    with pytest.raises(KeyError):
+        adc.decided_codes(record, VDD, bits=("code2", "code1", "code0"))
+
+
 def test_average_power_sign():
     record = {"time": np.linspace(0, 1e-6, 11), "i": np.full(11, -2e-6)}
     assert adc.average_power(record, "i", 1.8, 0, 1e-6) == pytest.approx(3.6e-6)

@@ -31,12 +31,12 @@ def test_power_down_takes_the_worse_copy(a, b):
 
 
 def test_power_down_fails_on_a_metastable_node():
-    record = pd_record(10e-9, 10e-9, middle_node="xb.xadc.th4")
+    record = pd_record(10e-9, 10e-9, middle_node="xb.th4")
     with pytest.raises(MeasurementError, match="th4"):
         post.power_down(record, VDD, TIMING)
 
 
-def wake_record(release, ready_at, code_after_ready=7, total=1.5e-6):
+def wake_copy(release, ready_at, code_after_ready=7, total=1.5e-6):
     time = np.arange(0, total, 0.1e-9)
     phase = ((time - 10e-9) / PERIOD) % 1.0
     clk = np.where(phase < 0.5, VDD, 0.0)
@@ -50,16 +50,39 @@ def wake_record(release, ready_at, code_after_ready=7, total=1.5e-6):
     return record
 
 
-def test_wake_time_and_codes():
-    release = 234e-9
-    ready_at = 10e-9 + 25e-9 + 9 * PERIOD + 0.3e-9
-    figures = post.wake(wake_record(release, ready_at), VDD, {"period": PERIOD, "count": 8})
-    assert figures["t_ready_ns"] == pytest.approx((ready_at - release) * 1e9, abs=0.05)
-    assert figures["code_errors"] == 0
-    wrong = post.wake(wake_record(release, ready_at, 6), VDD, {"period": PERIOD, "count": 8})
-    assert wrong["code_errors"] == 8
+def wake_record(copy_a, copy_b):
+    record = {name: copy_a[name] for name in ("time", "clk", "srcp", "srcn")}
+    for copy, own in (("a", copy_a), ("b", copy_b)):
+        for name in post.WAKE_BITS:
+            record[f"{name}{copy}"] = own[name]
+    return record
+
+
+RELEASE = 234e-9
+READY = 10e-9 + 25e-9 + 9 * PERIOD + 0.3e-9
+LATE = READY + PERIOD
+WAKE = {"period": PERIOD, "count": 8}
+
+
+def test_wake_time_and_codes_of_one_copy():
+    ready, errors = post.wake_copy(wake_copy(RELEASE, READY), VDD, WAKE)
+    assert ready == pytest.approx((READY - RELEASE) * 1e9, abs=0.05)
+    assert errors == 0
+    assert post.wake_copy(wake_copy(RELEASE, READY, 6), VDD, WAKE)[1] == 8
+
+
+@pytest.mark.parametrize("late", ["a", "b"])
+def test_wake_takes_the_later_copy_and_adds_the_errors(late):
+    early, slow = wake_copy(RELEASE, READY), wake_copy(RELEASE, LATE, 6)
+    record = wake_record(slow, early) if late == "a" else wake_record(early, slow)
+    figures = post.wake(record, VDD, WAKE)
+    assert figures["t_ready_ns"] == pytest.approx((LATE - RELEASE) * 1e9, abs=0.05)
+    assert figures["code_errors"] == 8
+    assert figures[f"code_errors_{late}"] == 8
 
 
 def test_wake_without_ready_fails():
     with pytest.raises(MeasurementError, match="ready"):
-        post.wake(wake_record(234e-9, 5e-6), VDD, {"period": PERIOD, "count": 8})
+        post.wake_copy(wake_copy(RELEASE, 5e-6), VDD, WAKE)
+    with pytest.raises(MeasurementError, match="copy b"):
+        post.wake(wake_record(wake_copy(RELEASE, READY), wake_copy(RELEASE, 5e-6)), VDD, WAKE)

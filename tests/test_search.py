@@ -116,14 +116,35 @@ def test_tcq_wrong_way_or_no_move_fails(tmp_path):
         search.clock_to_output(str(tmp_path / "none.txt"), VDD, 50e-9, +1, "xdut.th3")
 
 
-def test_bench_setting_needs_the_sign_off_variables(monkeypatch):
-    for name in ("SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+def test_bench_setting_needs_the_sign_off_variables(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt iwf_cmp a b\n.ends\n")
+    for name in ("SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
         monkeypatch.setenv(name, "1.8" if name == "SIGNOFF_VDD" else "x")
-    assert search.bench_setting()[0] == 1.8
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert search.bench_setting([search.BANK])[0] == 1.8
     monkeypatch.setenv("SIGNOFF_VDD", "one point eight")
     with pytest.raises(MeasurementError):
-        search.bench_setting()
+        search.bench_setting([search.BANK])
     monkeypatch.delenv("SIGNOFF_NETLIST")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(MeasurementError):
-        search.bench_setting()
+        search.bench_setting([search.BANK])
+
+
+def test_drawn_bank_replaces_the_hand_written_one(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt iwf_cmp a b\n.ends\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* extracted\n.subckt iwf_bank vdda vssa\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic))
+    assert search.BANK in search.bench_setting([search.BANK, "spice/iwf_adc.spice"])[2]
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(drawn))
+    includes = search.bench_setting([search.BANK, "spice/iwf_adc.spice"])[2]
+    assert search.BANK not in includes and "spice/iwf_adc.spice" in includes
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(MeasurementError):
+        search.bench_setting([search.BANK])

@@ -23,17 +23,22 @@ rsrcn srcn inn 1k
 
 .control
 set num_threads=1
-save v(en) v(vdda) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) i(vvddl)
+save v(en) v(clkc) v(vdda) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) i(vvddl)
 tran 0.5n 1.8u
 
 let supply = v(vdda)[length(v(vdda)) - 1]
 let half = supply / 2
 let lsb = supply / 16
 meas tran t_en when v(en)=$&half rise=1
-let t_check = t_en + 200n
+
+* taps are read just before the last decision within 200 ns of en, because each decision
+* kicks them and they recover over the clock period
+let t_from = t_en + 150n
+meas tran t_decision when v(clkc)=$&half rise=1 from=$&t_from
+let t_check = t_decision - 0.1n
 let t_final = t_check + 1200n
 
-* taps 200 ns after en, and 24 clock periods later at the same phase
+* taps at that decision, and 24 clock periods later at the same phase
 meas tran check13 find v(t13) at=$&t_check
 meas tran check14 find v(t14) at=$&t_check
 meas tran check15 find v(t15) at=$&t_check

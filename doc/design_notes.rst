@@ -112,3 +112,49 @@ No decision within 12 ns in one offset step
    comparator 4 left both outputs low 12 ns after clk rose, at a 100 ps largest step. The same
    step with a 10 ps largest step decided in 4 ns. The bench rejected the step, as it must. The
    search runs now use a 20 ps largest step and read the outputs 9 ns after the clock edge.
+
+Wake time read at the synchroniser's best phase
+   The wake bench released pd 1 ns before a falling clk edge, where the synchroniser loses the
+   least time, and read 301.5 ns. Released 1 ns after a falling edge, ready comes one period
+   later. The bench now holds two copies of iwf_top, released 1 ns before (a) and 1 ns after (b)
+   the same edge, and prints the later ready time and the sum of both copies' wrong codes.
+   signoff sim wake at tt_1v80_27C on the schematic (commit a28de6a) read 301.5 ns for copy a and
+   349.5 ns for copy b, with no wrong code.
+
+A negative power-down current at tt
+   The pd bench read -0.35 nA at tt in the first sign-off run. On iwf_adc alone (commit a28de6a,
+   signoff sim pd at tt_1v80_27C, schematic) it reads +0.11 nA. The same deck with the clock
+   stopped after 20 periods reads 1.09 nA with clk low and 1.07 nA with clk high, and with the
+   clock running it reads 1.10 nA at a 0.1 ns largest step and 1.13 nA with reltol=1e-5. The
+   macro leaks about 1.1 nA at tt whatever the clock's state, and the shortfall is the integration
+   error of the clock's displacement current at the bench's 0.5 ns largest step. The bench's
+   resolution is therefore about 1 nA. The finer step would cost three times the run time for a
+   figure that is 250 times under its limit, so the step stays.
+
+Ladder taps loaded by gates of the wrong size
+   The ladder bench loaded each tap with seven nfet_01v8_lvt gates of 2/0.5 um, which the
+   comparator no longer has, and their gates did not switch. It now carries the real bank with
+   its clock driver and latches, the input at the centre of code 7. Read 200 ns after en, which
+   falls on a falling clk edge, the worst tap pair's common mode was 8.3 mV off at ss, because the
+   kick of the decision 25 ns earlier had not yet recovered. The comparators use the taps at the
+   decision instant, so the bench now reads them just before the last rising clkc edge within
+   200 ns of en, and compares them with the taps 24 periods later at the same phase. At ss this
+   reads 1.8 mV of common-mode error (signoff sim ladder at ss_1v62_0C, schematic bank, commit
+   after a28de6a).
+
+Offset search at 70 s a sample
+   The offset bench took 63 s a sample on average, 95 CPU minutes for 90 samples. The search deck
+   now holds only the front end of the macro (clock driver, ladder, bank, latches and input
+   capacitors) because no decision reads the decoder, reads each decision 6 ns after the clock
+   edge instead of 9 ns, and takes six steps from 32 mV instead of eight from 64 mV, which ends
+   within 1 mV of the trip point. One sample at ss takes 23 s instead of 70 s and finds the same
+   trip points within that 1 mV (signoff sim offset at ss_1v62_0C, 2 samples, schematic). The
+   ramp runs on iwf_adc alone with its outputs read just before each falling edge, where the
+   sequencer takes them, and the pd bench runs on two copies of iwf_adc. Neither involves the
+   sequencer, which draws from vccd.
+
+A delay search from the precharged state
+   Searching each trip point with single 7 ns decisions from the operating point, in place of
+   61 ns runs whose first decision presets the latch, left comparator 1 undecided in its 0.1 mV
+   test at ss, because its trip point with the history of a previous decision lies more than
+   0.1 mV away. The delay search keeps the preset history.

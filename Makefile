@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures
+.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures offset-ss100
 
 all: build typical
 
@@ -72,3 +72,11 @@ RUN ?= the last signoff run of signoff/iwf.toml in this work tree
 doc-figures:
 	$(PYTHON) scripts/plot_sndr.py build/signoff/iwf/spec/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
 	$(PYTHON) scripts/ci_time.py build/signoff/iwf/spec "Sign-off run time" "$(RUN)" > doc/ci_time.rst
+
+# outside CI: the offset search with 100 samples at ss, recorded with its failures
+JOBS ?= $(shell nproc)
+offset-ss100: build
+	signoff sim signoff/iwf.toml offset --corner ss_1v62_0C --samples 100 -j $(JOBS) \
+		--out build/offset_ss100 > build/offset_ss100.log 2>&1 || true
+	$(PYTHON) scripts/offset_record.py build/offset_ss100/spec/offset "Offset at ss, 100 samples" \
+		"$(RUN)" > doc/offset_ss100.rst

@@ -11,11 +11,11 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures
+.PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures
 
 all: build typical
 
-build: netlists seq stim
+build: netlists seq stim layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o $(CURDIR)/build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1 || true
 	$(PYTHON) scripts/subckt_from_xschem.py build/xschem/$*/$*.spice $* > $@
+
+# the bank's layout, and a one-file schematic of it for LVS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/iwf_bank.gds build/layout/iwf_bank.spice
+
+build/layout/iwf_bank.gds: layout/iwf_bank.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
+
+build/layout/iwf_bank.spice: spice/iwf_bank.spice build/xschem/iwf_cmp.spice
+	@mkdir -p build/layout
+	cat build/xschem/iwf_cmp.spice spice/iwf_bank.spice > $@
 
 stim: build/stim/codes.inc
 

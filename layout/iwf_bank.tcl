@@ -1,0 +1,477 @@
+# iwf_bank: seven iwf_cmp slices in one row, drawn with the kit's device generators
+# run from the project root: magic -dnull -noconsole -rcfile sky130A.magicrc layout/iwf_bank.tcl
+
+# device sizes in um, w is the width of one finger
+set in_w 1.0   ;# input unit, every input device is two units in parallel
+set in_l 2.5
+set tail_w 1.0 ;# tail switch, two fingers for a centred drain
+set tail_l 0.3
+set tail_nf 2
+set rst_w 0.42 ;# first-stage reset, least width
+set rst_l 0.5
+set st2_w 2.0  ;# second-stage input
+set st2_l 0.15
+set ln_w 1.0   ;# latch nfet
+set ln_l 0.15
+set lp_w 2.0   ;# latch pfet
+set lp_l 0.15
+set sw_w 1.0   ;# latch supply switch, two fingers
+set sw_l 0.3
+set sw_nf 2
+
+# output
+set gds_out build/layout/iwf_bank.gds
+if {[info exists env(IWF_BANK_GDS)]} { set gds_out $env(IWF_BANK_GDS) }
+
+# refp and refn tap of comparator k
+proc refp_tap {k} { return t[expr {12 + $k}] }
+proc refn_tap {k} { return t[expr {20 - $k}] }
+
+# drawing grid
+set pitch 0.6      ;# m2 track pitch
+set lane 0.8       ;# m3 lane pitch
+set rail 0.8       ;# m4 rail pitch
+set unit_gap 0.5   ;# diffusion gap between input units
+set unit_pitch [expr {$in_l + 0.58 + $unit_gap}]
+
+drc off
+snap internal
+cellname rename (UNNAMED) iwf_bank
+load iwf_bank
+
+proc um {v} { return [expr {round($v * 200.0)}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc hwire {layer y x0 x1 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    rect $layer [expr {$x0 - $h}] [expr {$y - $h}] [expr {$x1 + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y0 y1 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.4
+    square metal3 $x $y 0.4
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.4
+    square metal4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# one kit device, its channel centred on x, its source/drain edge on y
+# gate up: the gate contacts lie above the channel, the strips leave downwards
+proc device {name type w l nf x y gate} {
+    global pin
+    set chan [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos} $type]
+    set up [expr {$gate eq "up"}]
+    box [um -300] [um -300] [um -300] [um -300]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 \
+        topc $up botc [expr {!$up}]
+    select cell $name
+    set b [box values]
+    select clear
+    box {*}$b
+    select area $chan
+    set c [select bbox]
+    select clear
+    set dx [expr {[um $x] - ([lindex $c 0] + [lindex $c 2]) / 2}]
+    if {$up} {
+        set dy [expr {[um $y] - [lindex $c 1]}]
+    } else {
+        set dy [expr {[um $y] - [lindex $c 3]}]
+    }
+    select cell $name
+    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
+    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    select clear
+
+    # strips and gates, in um
+    set step [expr {$l + 0.29}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + ($i - $nf / 2.0) * $step}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x + ($i - ($nf - 1) / 2.0) * $step}]
+    }
+    set s [expr {$up ? -1 : 1}]
+    dict set pin($name) strips $strips
+    dict set pin($name) edge $y
+    dict set pin($name) dir $s
+    dict set pin($name) gate [expr {$y - $s * ($w + 0.3)}]
+
+    # join the gate contacts of several fingers
+    if {$nf > 1} {
+        set hw [expr {max(0.145, $l / 2.0 - 0.02)}]
+        set xa [expr {[lindex $gates 0] - $hw}]
+        set xb [expr {[lindex $gates end] + $hw}]
+        rect metal1 $xa [expr {$y - $s * ($w + 0.15)}] $xb [expr {$y - $s * ($w + 0.44)}]
+    }
+}
+
+# source or drain strip i of a device to y on metal1
+proc strip {name i y} {
+    global pin
+    set x [lindex [dict get $pin($name) strips] $i]
+    set e [dict get $pin($name) edge]
+    set s [dict get $pin($name) dir]
+    vwire metal1 $x [expr {$e - $s * 0.1}] $y 0.23
+    return $x
+}
+
+# gate contact of a device to y on metal1, dx from the channel centre
+proc gate {name y {dx 0}} {
+    global pin
+    set strips [dict get $pin($name) strips]
+    set x [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0 + $dx}]
+    vwire metal1 $x [dict get $pin($name) gate] $y 0.2
+    return $x
+}
+
+# substrate and well taps along the bank
+proc ptap {y x0 x1} {
+    rect psubdiff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect psubdiffcont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
+    rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    hwire metal1 $y $x0 $x1 0.4
+}
+
+proc ntap {y x0 x1} {
+    rect nsubdiff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect nsubdiffcont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
+    rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    hwire metal1 $y $x0 $x1 0.4
+}
+
+proc label_on {layer x y text} {
+    square $layer $x $y 0.3
+    box [um $x] [um $y] [um $x] [um $y]
+    label $text c $layer
+}
+
+# rows, bottom to top
+set rails {t13 t14 t15 t16 t17 t18 t19 shield_lo inp inn shield_hi}
+set i 0
+foreach r $rails {
+    set rail_y($r) [expr {0.5 + $i * $rail}]
+    incr i
+}
+set y_t0 [expr {$rail_y(shield_hi) + 1.0}]
+set y_qb [dict create shield0 [expr {$y_t0 + 0.8}]]
+foreach {net n} {xa 1 xb 2 shield1 3 tail 4} {
+    dict set y_qb $net [expr {$y_t0 + 0.8 + $n * $pitch}]
+}
+set y_rowb [expr {[dict get $y_qb tail] + 0.6}]
+set y_q [expr {$y_rowb + $in_w + 0.85}]
+foreach {net n} {refn 0 refp 1 inp 2 inn 3} {
+    set y_gate($net) [expr {$y_q + $n * $pitch}]
+}
+set y_rowt [expr {$y_gate(inn) + 0.85}]
+set y_qt_tail [expr {$y_rowt + $in_w + 0.6}]
+set y_qt_x [expr {$y_rowt + $in_w + 1.2}]
+set y_t1 [expr {$y_rowt + $in_w + 2.0}]
+set y_a [expr {$y_t1 + 0.8}]
+set y_rown [expr {$y_a + 0.6}]
+set wn_max [expr {max($st2_w, $ln_w, $tail_w)}]
+set y_b0 [expr {$y_rown + $wn_max + 0.85}]
+set i 0
+foreach net {x shield0 out_lo out_hi shield1 clkc clkcb} {
+    set y_b($net) [expr {$y_b0 + $i * $pitch}]
+    incr i
+}
+set wp_max [expr {max($rst_w, $lp_w, $sw_w)}]
+set y_rowp [expr {$y_b(clkcb) + 0.9 + $wp_max}]
+set y_c0 [expr {$y_rowp + 0.6}]
+set y_c1 [expr {$y_rowp + 1.2}]
+set y_t3 [expr {$y_rowp + 2.0}]
+
+# lanes and columns of the left half; the right half is their mirror
+set quad_half [expr {2.5 * $unit_pitch + $in_l / 2.0 + 0.29}]
+set x_xa [expr {-$quad_half - 0.7}]
+set x_ref [expr {$x_xa - $lane}]
+set x_in [expr {$x_ref - $lane}]
+set slice_pitch [expr {2 * (-$x_in + 0.7)}]
+set x_st2 8.0
+set x_latch 4.0
+set x_out 6.0
+
+proc slice {k xc} {
+    global in_w in_l tail_w tail_l tail_nf rst_w rst_l st2_w st2_l ln_w ln_l lp_w lp_l sw_w sw_l sw_nf
+    global unit_pitch y_t0 y_qb y_rowb y_gate y_rowt y_qt_tail y_qt_x y_t1 y_a y_rown y_b y_rowp
+    global y_c0 y_c1 y_t3 x_xa x_ref x_in x_st2 x_latch x_out rail_y
+
+    # input quad: tail A xa D tail C xb B tail over tail B xb C tail D xa A tail
+    set top {dum inp refn refp inn dum}
+    set bottom {dum inn refp refn inp dum}
+    set off [expr {min(0.6, $in_l / 2.0 - 0.2)}]
+    foreach row {t b} nets [list $top $bottom] {
+        for {set i 0} {$i < 6} {incr i} {
+            set name c${k}_${row}$i
+            set x [expr {$xc + ($i - 2.5) * $unit_pitch}]
+            set net [lindex $nets $i]
+            set side [expr {$i < 3 ? -1 : 1}]
+            if {$row eq "t"} {
+                set y [expr {$y_rowt + $in_w}]
+                set gate [expr {$net eq "dum" ? "up" : "down"}]
+                set y [expr {$net eq "dum" ? $y_rowt : $y}]
+            } else {
+                set y $y_rowb
+                set gate [expr {$net eq "dum" ? "down" : "up"}]
+                set y [expr {$net eq "dum" ? $y_rowb + $in_w : $y}]
+            }
+            device $name nfet_01v8_lvt $in_w $in_l 1 $x $y $gate
+            if {$net eq "dum"} {
+                # dummy: gate, source and drain shorted to the nearest substrate tap
+                set h [expr {$in_l / 2.0 + 0.26}]
+                if {$row eq "t"} {
+                    rect metal1 [expr {$x - $h}] $y_rowt [expr {$x + $h}] [expr {$y_rowt + $in_w + 0.4}]
+                    vwire metal1 $x $y_rowt $y_t1 0.4
+                } else {
+                    rect metal1 [expr {$x - $h}] [expr {$y_rowb - 0.4}] [expr {$x + $h}] [expr {$y_rowb + $in_w}]
+                    vwire metal1 $x [expr {$y_rowb + $in_w}] $y_t0 0.4
+                }
+                continue
+            }
+            set dx [expr {$row eq "t" ? $side * $off : -$side * $off}]
+            set gx [gate $name $y_gate($net) $dx]
+            via1 $gx $y_gate($net)
+            lappend gate_x($net) $gx
+        }
+    }
+
+    # shared strips: bridge the two strips of each pair
+    set h [expr {$in_l / 2.0 + 0.145}]
+    foreach row {t b} y0 [list $y_rowt $y_rowb] {
+        foreach i {1 2 3} {
+            set xl [expr {$xc + ($i - 2.5) * $unit_pitch + $h}]
+            set xr [expr {$xc + ($i + 1 - 2.5) * $unit_pitch - $h}]
+            rect metal1 [expr {$xl - 0.115}] $y0 [expr {$xr + 0.115}] [expr {$y0 + $in_w}]
+        }
+    }
+
+    # quad drains and tails
+    set xpair [expr {$xc - $unit_pitch}]
+    set xpair_b [expr {$xc + $unit_pitch}]
+    set xend [expr {$xc - 1.5 * $unit_pitch - $h}]
+    set xend_b [expr {$xc + 1.5 * $unit_pitch + $h}]
+    set y_top [expr {$y_rowt + $in_w}]
+    foreach x [list $xend $xc $xend_b] {
+        vwire metal1 $x [expr {$y_top - 0.1}] $y_qt_tail 0.23
+        via1 $x $y_qt_tail
+        vwire metal1 $x [expr {$y_rowb + 0.1}] [dict get $y_qb tail] 0.23
+        via1 $x [dict get $y_qb tail]
+    }
+    hwire metal2 $y_qt_tail $xend $xend_b
+    hwire metal2 [dict get $y_qb tail] $xend $xend_b
+    foreach x [list $xpair $xpair_b] {
+        vwire metal1 $x [expr {$y_top - 0.1}] $y_qt_x 0.23
+        via1 $x $y_qt_x
+    }
+    set x_xa_abs [expr {$xc + $x_xa}]
+    set x_xb_abs [expr {$xc - $x_xa}]
+    hwire metal2 $y_qt_x $x_xa_abs $xpair
+    hwire metal2 $y_qt_x $xpair_b $x_xb_abs
+    set yqa [dict get $y_qb xa]
+    set yqb [dict get $y_qb xb]
+    vwire metal1 $xpair_b [expr {$y_rowb + 0.1}] $yqa 0.23
+    via1 $xpair_b $yqa
+    hwire metal2 $yqa $x_xa_abs $xpair_b
+    vwire metal1 $xpair [expr {$y_rowb + 0.1}] $yqb 0.23
+    via1 $xpair $yqb
+    hwire metal2 $yqb $xpair $x_xb_abs
+
+    # tail lane up to the tail switch
+    foreach y [list [dict get $y_qb tail] $y_qt_tail] { via2 $xc $y }
+    vwire metal3 $xc [dict get $y_qb tail] $y_a 0.4
+
+    # gate tracks out to the lanes and down to the rails
+    set lanes [list inp [expr {$xc + $x_in}] refn [expr {$xc + $x_ref}] \
+                   refp [expr {$xc - $x_ref}] inn [expr {$xc - $x_in}]]
+    set taps [list inp inp inn inn refp [refp_tap $k] refn [refn_tap $k]]
+    foreach {net x} $lanes {
+        set xs [concat $gate_x($net) $x]
+        hwire metal2 $y_gate($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        via2 $x $y_gate($net)
+        set r $rail_y([dict get $taps $net])
+        vwire metal3 $x $r $y_gate($net) 0.4
+        via3 $x $r
+    }
+
+    # second stage, latch and reset, each pair mirrored about the slice axis
+    foreach sign {-1 1} half {a b} out {p n} {
+        set xs [expr {$xc + $sign * $x_st2}]
+        set xl [expr {$xc + $sign * $x_latch}]
+        device c${k}_st2$half nfet_01v8 $st2_w $st2_l 1 $xs $y_rown up
+        device c${k}_ln$half nfet_01v8 $ln_w $ln_l 1 $xl $y_rown up
+        device c${k}_rst$half pfet_01v8 $rst_w $rst_l 1 $xs $y_rowp down
+        device c${k}_lp$half pfet_01v8 $lp_w $lp_l 1 $xl $y_rowp down
+    }
+    device c${k}_tail nfet_01v8 $tail_w $tail_l $tail_nf $xc $y_rown up
+    device c${k}_sw pfet_01v8 $sw_w $sw_l $sw_nf $xc $y_rowp down
+
+    # strip order of a mirrored pair: outer strip first
+    foreach sign {-1 1} half {a b} x_lane [list $x_xa_abs $x_xb_abs] {
+        set outer [expr {$sign < 0 ? 0 : 1}]
+        set inner [expr {1 - $outer}]
+        set xo [expr {$xc + $sign * $x_out}]
+
+        # sources to the supplies
+        strip c${k}_st2$half $outer $y_t1
+        strip c${k}_ln$half $inner $y_t1
+        strip c${k}_rst$half $outer $y_t3
+
+        # outputs in channel A
+        set x1 [strip c${k}_st2$half $inner $y_a]
+        set x2 [strip c${k}_ln$half $outer $y_a]
+        via1 $x1 $y_a
+        via1 $x2 $y_a
+        hwire metal2 $y_a $x1 $x2
+        via2 $xo $y_a
+
+        # xa or xb up the side lane
+        set gx [gate c${k}_st2$half $y_b(x)]
+        via1 $gx $y_b(x)
+        hwire metal2 $y_b(x) $x_lane $gx
+        set xr [strip c${k}_rst$half $inner $y_c0]
+        via1 $xr $y_c0
+        hwire metal2 $y_c0 $x_lane $xr
+        foreach y [list $y_qt_x $y_b(x) $y_c0] { via2 $x_lane $y }
+        set y_low [expr {$half eq "a" ? $yqa : $yqb}]
+        via2 $x_lane $y_low
+        vwire metal3 $x_lane [expr {min($yqa, $yqb) - 0.2}] $y_c0 0.4
+
+        # reset gates on clkc
+        set gx [gate c${k}_rst$half $y_b(clkc)]
+        via1 $gx $y_b(clkc)
+
+        # latch pfet drains and sources
+        set xd [strip c${k}_lp$half $outer $y_c0]
+        via1 $xd $y_c0
+        hwire metal2 $y_c0 $xo $xd
+        set xs [strip c${k}_lp$half $inner $y_c1]
+        via1 $xs $y_c1
+        via2 $xo $y_c0
+        vwire metal3 $xo $y_a $y_c0 0.4
+    }
+
+    # latch cross-coupling in channel B: outp takes outn's gates and the reverse
+    foreach name [list c${k}_lna c${k}_lpa] { gate $name $y_b(out_hi) }
+    foreach name [list c${k}_lnb c${k}_lpb] { gate $name $y_b(out_lo) }
+    via1 [expr {$xc - $x_latch}] $y_b(out_hi)
+    via1 [expr {$xc + $x_latch}] $y_b(out_lo)
+    hwire metal2 $y_b(out_lo) [expr {$xc - $x_out}] [expr {$xc + $x_latch}]
+    hwire metal2 $y_b(out_hi) [expr {$xc - $x_latch}] [expr {$xc + $x_out}]
+    via2 [expr {$xc - $x_out}] $y_b(out_lo)
+    via2 [expr {$xc + $x_out}] $y_b(out_hi)
+
+    # tail switch and latch supply switch
+    for {set i 0} {$i <= $tail_nf} {incr i 2} { strip c${k}_tail $i $y_t1 }
+    for {set i 1} {$i < $tail_nf} {incr i 2} {
+        set x [strip c${k}_tail $i $y_a]
+        via1 $x $y_a
+        via2 $x $y_a
+    }
+    set gx [gate c${k}_tail $y_b(clkc)]
+    via1 $gx $y_b(clkc)
+    for {set i 0} {$i <= $sw_nf} {incr i 2} { strip c${k}_sw $i $y_t3 }
+    for {set i 1} {$i < $sw_nf} {incr i 2} {
+        set x [strip c${k}_sw $i $y_c1]
+        via1 $x $y_c1
+    }
+    hwire metal2 $y_c1 [expr {$xc - $x_latch}] [expr {$xc + $x_latch}]
+    set gx [gate c${k}_sw $y_b(clkcb)]
+    via1 $gx $y_b(clkcb)
+
+    # outputs
+    label_on metal3 [expr {$xc - $x_out}] [expr {($y_a + $y_c0) / 2.0}] op$k
+    label_on metal3 [expr {$xc + $x_out}] [expr {($y_a + $y_c0) / 2.0}] on$k
+}
+
+# bank: dummy units, seven slices, dummy units
+set end_w [expr {2 * $unit_pitch}]
+set x0 [expr {-$end_w}]
+set x1 [expr {7 * $slice_pitch + $end_w}]
+for {set k 1} {$k <= 7} {incr k} {
+    slice $k [expr {($k - 0.5) * $slice_pitch}]
+}
+
+# end dummies, shorted to vssa
+foreach side {l r} xd [list [expr {$x0 + 0.5 * $unit_pitch + 0.5}] [expr {$x1 - 0.5 * $unit_pitch - 0.5}]] {
+    set h [expr {$in_l / 2.0 + 0.26}]
+    device end${side}_t nfet_01v8_lvt $in_w $in_l 1 $xd $y_rowt up
+    rect metal1 [expr {$xd - $h}] $y_rowt [expr {$xd + $h}] [expr {$y_rowt + $in_w + 0.4}]
+    vwire metal1 $xd $y_rowt $y_t1 0.4
+    device end${side}_b nfet_01v8_lvt $in_w $in_l 1 $xd [expr {$y_rowb + $in_w}] down
+    rect metal1 [expr {$xd - $h}] [expr {$y_rowb - 0.4}] [expr {$xd + $h}] [expr {$y_rowb + $in_w}]
+    vwire metal1 $xd [expr {$y_rowb + $in_w}] $y_t0 0.4
+}
+
+# supplies and taps
+ptap $y_t0 $x0 $x1
+ptap $y_t1 $x0 $x1
+rect nwell [expr {$x0 - 0.3}] [expr {$y_rowp - $wp_max - 0.7}] [expr {$x1 + 0.3}] [expr {$y_t3 + 0.5}]
+ntap $y_t3 $x0 $x1
+
+# shields and clocks across the bank
+foreach y [list [dict get $y_qb shield0] [dict get $y_qb shield1] $y_b(shield0) $y_b(shield1) \
+               $y_b(clkc) $y_b(clkcb)] {
+    hwire metal2 $y $x0 $x1
+}
+foreach r $rails { hwire metal4 $rail_y($r) $x0 $x1 0.4 }
+
+# shields to vssa at both ends
+foreach xs [list [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]] {
+    vwire metal1 $xs $rail_y(shield_lo) $y_t1 0.4
+    vwire metal1 $xs $y_t1 $y_b(shield1) 0.4
+    foreach y [list [dict get $y_qb shield0] [dict get $y_qb shield1] $y_b(shield0) $y_b(shield1)] {
+        via1 $xs $y
+    }
+    foreach r {shield_lo shield_hi} {
+        via1 $xs $rail_y($r)
+        via2 $xs $rail_y($r)
+        via3 $xs $rail_y($r)
+        square metal3 $xs $rail_y($r) 0.5
+    }
+}
+
+# ports
+set xl [expr {$x0 + 1.5}]
+label_on metal1 $xl $y_t0 vssa
+label_on metal1 $xl $y_t3 vdda
+label_on metal2 $xl $y_b(clkc) clkc
+label_on metal2 $xl $y_b(clkcb) clkcb
+foreach r {inp inn t13 t14 t15 t16 t17 t18 t19} { label_on metal4 $xl $rail_y($r) $r }
+
+select top cell
+puts "iwf_bank: [box values] (internal units of 5 nm)"
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+quit -noprompt

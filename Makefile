@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures
+.PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
 
 all: build typical
 
@@ -86,3 +86,7 @@ RUN ?= the last signoff run of signoff/iwf.toml in this work tree
 doc-figures:
 	$(PYTHON) scripts/plot_sndr.py build/signoff/iwf/spec/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
 	$(PYTHON) scripts/ci_time.py build/signoff/iwf/spec "Sign-off run time" "$(RUN)" > doc/ci_time.rst
+
+# picture of the drawn bank for the documents
+layout-figure: build/layout/iwf_bank.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< 1600 doc/iwf_bank.png

@@ -434,6 +434,19 @@ foreach side {l r} xd [list [expr {$x0 + 0.5 * $unit_pitch + 0.5}] [expr {$x1 - 
     vwire metal1 $xd [expr {$y_rowb + $in_w}] $y_t0 0.4
 }
 
+# lanes of the missing neighbours, on vssa, so that the end slices see the same metal
+foreach xv [list [expr {-0.5 * $slice_pitch}] [expr {7.5 * $slice_pitch}]] sign {-1 1} {
+    foreach x [list $x_in $x_ref] {
+        set xl [expr {$xv + $sign * $x}]
+        vwire metal3 $xl $rail_y(shield_lo) $y_gate(inn) 0.4
+        via3 $xl $rail_y(shield_lo)
+    }
+    set xl [expr {$xv + $sign * $x_xa}]
+    set y_shield [dict get $y_qb shield0]
+    vwire metal3 $xl $y_shield $y_c0 0.4
+    via2 $xl $y_shield
+}
+
 # supplies and taps
 ptap $y_t0 $x0 $x1
 ptap $y_t1 $x0 $x1

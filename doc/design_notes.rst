@@ -112,3 +112,42 @@ No decision within 12 ns in one offset step
    comparator 4 left both outputs low 12 ns after clk rose, at a 100 ps largest step. The same
    step with a 10 ps largest step decided in 4 ns. The bench rejected the step, as it must. The
    search runs now use a 20 ps largest step and read the outputs 9 ns after the clock edge.
+
+Bank layout
+-----------
+
+The figures in this section come from `signoff run signoff/iwf_bank.toml` with the checks named,
+and from the bank_caps bench on the netlist of `signoff extract signoff/iwf_bank.toml iwf_bank`.
+
+xa and xb cannot be exact mirrors
+   In the quad xa lies left in the upper row and right in the lower row, and xb the other way
+   round, so the two nets must cross once. The upper row's drains meet their side lanes on one
+   track. Below the lower row xa and xb need two tracks of equal length between vssa shields, and
+   the side lanes are drawn to the same length. That leaves xa 0.41% above xb in every slice.
+
+outp shorted to outn
+   LVS found every op and on port shorted together with xa and xb. The offsets of the mirrored
+   pairs were written as negative numbers and then multiplied by the side's sign, so the left
+   devices landed on the right while their wiring stayed on the left. The offsets are now
+   distances from the slice axis.
+
+Drain tracks inside the upper quad row
+   The channel above the upper row was measured from the row's lower diffusion edge, which put
+   the tail track across the drains, and Magic and KLayout reported metal1 spacing (met1.2 and
+   m1.2). The channel is now measured from the upper edge.
+
+Notches at two-finger gates
+   The metal1 bar that joins the gate contacts of the tail and latch supply switches stopped
+   0.035 um short of the kit's contact pads, which left notches under 0.14 um (met1.2, m1.2).
+   The bar now covers the whole pad.
+
+Small isolated metal3 and the n-tap at the bank ends
+   The via stacks that tie the metal4 shields to vssa had 0.16 um2 of metal3, under the 0.24 um2
+   least area (met3.6), and the n-well ended flush with the n-tap (diff/tap.10). The stacks have
+   a 0.5 um metal3 pad, and the n-well runs 0.3 um past the tap.
+
+End slices
+   With nothing beside them, comparator 1's xa and comparator 7's xb had 0.6% more capacitance
+   than in the inner slices, and comparator 1 reached 1.02% against 0.41% inside. Lanes of the
+   missing neighbours, tied to vssa, now stand at both ends next to the end dummy units, which
+   brings comparators 1 and 7 to 0.43% and 0.38%.

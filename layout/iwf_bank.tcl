@@ -19,9 +19,7 @@ set sw_w 1.0   ;# latch supply switch, two fingers
 set sw_l 0.3
 set sw_nf 2
 
-# output
 set gds_out build/layout/iwf_bank.gds
-if {[info exists env(IWF_BANK_GDS)]} { set gds_out $env(IWF_BANK_GDS) }
 
 # refp and refn tap of comparator k
 proc refp_tap {k} { return t[expr {12 + $k}] }
@@ -214,14 +212,14 @@ set y_c1 [expr {$y_rowp + 1.2}]
 set y_t3 [expr {$y_rowp + 2.0}]
 
 # lanes and columns of the left half; the right half is their mirror
-set quad_half [expr {2.5 * $unit_pitch + $in_l / 2.0 + 0.29}]
-set x_xa [expr {-$quad_half - 0.7}]
-set x_ref [expr {$x_xa - $lane}]
-set x_in [expr {$x_ref - $lane}]
-set slice_pitch [expr {2 * (-$x_in + 0.7)}]
 set x_st2 8.0
 set x_latch 4.0
 set x_out 6.0
+set quad_half [expr {2.5 * $unit_pitch + $in_l / 2.0 + 0.29}]
+set x_xa [expr {-max($quad_half + 0.7, $x_st2 + 2.0)}]
+set x_ref [expr {$x_xa - $lane}]
+set x_in [expr {$x_ref - $lane}]
+set slice_pitch [expr {2 * (-$x_in + 0.7)}]
 
 proc slice {k xc} {
     global in_w in_l tail_w tail_l tail_nf rst_w rst_l st2_w st2_l ln_w ln_l lp_w lp_l sw_w sw_l sw_nf
@@ -416,7 +414,7 @@ proc slice {k xc} {
 }
 
 # bank: dummy units, seven slices, dummy units
-set end_w [expr {2 * $unit_pitch}]
+set end_w [expr {max(2 * $unit_pitch, 4.0)}]
 set x0 [expr {-$end_w}]
 set x1 [expr {7 * $slice_pitch + $end_w}]
 for {set k 1} {$k <= 7} {incr k} {

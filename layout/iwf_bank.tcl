@@ -90,6 +90,8 @@ proc device {name type w l nf x y gate} {
     box [um -300] [um -300] [um -300] [um -300]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 \
         topc $up botc [expr {!$up}]
+    # the generator centres its bounding box, which moves with the contact sides,
+    # so the channel itself is found and placed
     select cell $name
     set b [box values]
     select clear
@@ -108,7 +110,7 @@ proc device {name type w l nf x y gate} {
     if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
     select clear
 
-    # strips and gates, in um
+    # strips and gates, in um, at the generator's finger pitch
     set step [expr {$l + 0.29}]
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} {

@@ -8,20 +8,26 @@ PORTS = [("vdda", "iopin"), ("vssa", "iopin"), ("clkc", "ipin"), ("clkcb", "ipin
 
 # name, symbol, d, g, s, b, W, L, note
 DEVICES = [
-    ("M1", "nfet_01v8_lvt", "xa", "inp", "tail", "vssa", 0.7, 3, "long l cuts kickback, area sets offset"),
-    ("M2", "nfet_01v8_lvt", "xb", "inn", "tail", "vssa", 0.7, 3, "long l cuts kickback, area sets offset"),
-    ("M3", "nfet_01v8_lvt", "xb", "refp", "tail", "vssa", 0.7, 3, "matched to the signal pair"),
-    ("M4", "nfet_01v8_lvt", "xa", "refn", "tail", "vssa", 0.7, 3, "matched to the signal pair"),
-    ("M5", "nfet_01v8", "tail", "clkc", "vssa", "vssa", 2, 0.3, "l of 0.3 for leakage at ff"),
+    ("M1a", "nfet_01v8_lvt", "xa", "inp", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M1b", "nfet_01v8_lvt", "xa", "inp", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M2a", "nfet_01v8_lvt", "xb", "inn", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M2b", "nfet_01v8_lvt", "xb", "inn", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M3a", "nfet_01v8_lvt", "xb", "refp", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M3b", "nfet_01v8_lvt", "xb", "refp", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M4a", "nfet_01v8_lvt", "xa", "refn", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M4b", "nfet_01v8_lvt", "xa", "refn", "tail", "vssa", 0.42, 6, "unit of the quad, area sets offset"),
+    ("M5a", "nfet_01v8", "tail", "clkc", "vssa", "vssa", 1, 0.3, "l of 0.3 for leakage at ff"),
+    ("M5b", "nfet_01v8", "tail", "clkc", "vssa", "vssa", 1, 0.3, "l of 0.3 for leakage at ff"),
     ("M6", "pfet_01v8", "xa", "clkc", "vdda", "vdda", 0.42, 0.5, "long l, precharge has 25 ns"),
     ("M7", "pfet_01v8", "xb", "clkc", "vdda", "vdda", 0.42, 0.5, "long l, precharge has 25 ns"),
     ("M8", "nfet_01v8", "outp", "xa", "vssa", "vssa", 2, 0.15, "strong reset hides latch mismatch"),
     ("M9", "nfet_01v8", "outn", "xb", "vssa", "vssa", 2, 0.15, "strong reset hides latch mismatch"),
     ("M10", "nfet_01v8", "outp", "outn", "vssa", "vssa", 1, 0.15, "regeneration gm at ss"),
     ("M11", "nfet_01v8", "outn", "outp", "vssa", "vssa", 1, 0.15, "regeneration gm at ss"),
-    ("M12", "pfet_01v8", "outp", "outn", "lt", "vdda", 2, 0.15, "pull-up of the latch load"),
-    ("M13", "pfet_01v8", "outn", "outp", "lt", "vdda", 2, 0.15, "pull-up of the latch load"),
-    ("M14", "pfet_01v8", "lt", "clkcb", "vdda", "vdda", 2, 0.3, "trades crowbar energy for offset"),
+    ("M12", "pfet_01v8", "outp", "outn", "lt", "vdda", 2, 0.3, "high overdrive, area against offset"),
+    ("M13", "pfet_01v8", "outn", "outp", "lt", "vdda", 2, 0.3, "high overdrive, area against offset"),
+    ("M14a", "pfet_01v8", "lt", "clkcb", "vdda", "vdda", 0.5, 0.3, "trades crowbar energy for offset"),
+    ("M14b", "pfet_01v8", "lt", "clkcb", "vdda", "vdda", 0.5, 0.3, "trades crowbar energy for offset"),
 ]
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'

@@ -218,8 +218,8 @@ set x_st2 8.0
 set x_latch 4.0
 set x_out 6.0
 set quad_half [expr {2.5 * $unit_pitch + $in_l / 2.0 + 0.29}]
-set x_xa [expr {-max($quad_half + 0.7, $x_st2 + 2.0)}]
-set x_ref [expr {$x_xa - $lane}]
+set x_xa [expr {-max($unit_pitch, $x_out + 1.0)}]
+set x_ref [expr {-max($quad_half + 0.7, $x_st2 + 2.0)}]
 set x_in [expr {$x_ref - $lane}]
 set slice_pitch [expr {2 * (-$x_in + 0.7)}]
 
@@ -304,7 +304,8 @@ proc slice {k xc} {
     vwire metal1 $xpair_b [expr {$y_rowb + 0.1}] $yqa 0.23
     via1 $xpair_b $yqa
     hwire metal2 $yqa $x_xa_abs $xpair_b
-    vwire metal1 $xpair [expr {$y_rowb + 0.1}] $yqb 0.23
+    # xb's stub runs on to xa's track, under xa's via, so both stubs have one length
+    vwire metal1 $xpair [expr {$y_rowb + 0.1}] $yqa 0.23
     via1 $xpair $yqb
     hwire metal2 $yqb $xpair $x_xb_abs
 
@@ -441,10 +442,6 @@ foreach xv [list [expr {-0.5 * $slice_pitch}] [expr {7.5 * $slice_pitch}]] sign 
         vwire metal3 $xl $rail_y(shield_lo) $y_gate(inn) 0.4
         via3 $xl $rail_y(shield_lo)
     }
-    set xl [expr {$xv + $sign * $x_xa}]
-    set y_shield [dict get $y_qb shield0]
-    vwire metal3 $xl $y_shield $y_c0 0.4
-    via2 $xl $y_shield
 }
 
 # supplies and taps

@@ -116,14 +116,10 @@ No decision within 12 ns in one offset step
 Bank layout
 -----------
 
-The figures in this section come from `signoff run signoff/iwf_bank.toml` with the checks named,
-and from the bank_caps bench on the netlist of `signoff extract signoff/iwf_bank.toml iwf_bank`.
-
-xa and xb cannot be exact mirrors
-   In the quad xa lies left in the upper row and right in the lower row, and xb the other way
-   round, so the two nets must cross once. The upper row's drains meet their side lanes on one
-   track. Below the lower row xa and xb need two tracks of equal length between vssa shields, and
-   the side lanes are drawn to the same length. That leaves xa 0.41% above xb in every slice.
+Figures in this section come from `signoff run signoff/iwf_bank.toml` with the checks named, and
+from benches/bank_caps.py on the netlist that `signoff extract signoff/iwf_bank.toml iwf_bank`
+writes. The first entries were met with provisional 1.0/2.5 um input units, the later ones with the
+comparator's device table, version 1 (two 0.42/6 um units a device).
 
 outp shorted to outn
    LVS found every op and on port shorted together with xa and xb. The offsets of the mirrored
@@ -147,7 +143,19 @@ Small isolated metal3 and the n-tap at the bank ends
    a 0.5 um metal3 pad, and the n-well runs 0.3 um past the tap.
 
 End slices
-   With nothing beside them, comparator 1's xa and comparator 7's xb had 0.6% more capacitance
-   than in the inner slices, and comparator 1 reached 1.02% against 0.41% inside. Lanes of the
-   missing neighbours, tied to vssa, now stand at both ends next to the end dummy units, which
-   brings comparators 1 and 7 to 0.43% and 0.38%.
+   With the provisional units and the xa and xb lanes at the slice edges, comparator 1's xa and
+   comparator 7's xb had 0.6% more capacitance than in the inner slices, and comparator 1 reached
+   1.02% xa against xb, against 0.41% inside. Lanes of the missing neighbours, tied to vssa, stand
+   at both ends next to the end dummy units, which brought comparators 1 and 7 to 0.43% and 0.38%.
+
+xa at 13.7 fF with 0.42/6 um units
+   The 6 um units make the slice 48 um wide, and with their lanes at the slice edges xa and xb
+   reached 13.7 fF, about twice the first-stage load that the schematic was sized with. Their
+   lanes now rise beside the quad's own drain pairs, which brought xa to 7.7 fF.
+
+xa 1.1% above xb
+   In the quad xa lies left in the upper row and right in the lower row, and xb the other way
+   round, so the two nets must cross. Below the lower row they take two tracks of equal length
+   between vssa shields, and xa's stub to the farther track was 0.6 um longer than xb's. xb's
+   stub now runs on to the farther track too, under xa's via, which left xa 0.55% above xb in
+   every slice (7.694 fF against 7.652 fF). outp and outn differ by under 0.01%.

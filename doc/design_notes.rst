@@ -119,7 +119,8 @@ Bank layout
 Figures in this section come from `signoff run signoff/iwf_bank.toml` with the checks named, and
 from benches/bank_caps.py on the netlist that `signoff extract signoff/iwf_bank.toml iwf_bank`
 writes. The first entries were met with provisional 1.0/2.5 um input units, the later ones with the
-comparator's device table, version 1 (two 0.42/6 um units a device).
+comparator's device table, version 1 (two 0.42/6 um units a device). The picture
+doc/iwf_bank.png is drawn from the built GDS by scripts/plot_layout.py (`make layout-figure`).
 
 outp shorted to outn
    LVS found every op and on port shorted together with xa and xb. The offsets of the mirrored

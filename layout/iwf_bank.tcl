@@ -327,7 +327,7 @@ proc slice {k xc} {
     }
 
     # second stage, latch and reset, each pair mirrored about the slice axis
-    foreach sign {-1 1} half {a b} out {p n} {
+    foreach sign {-1 1} half {a b} {
         set xs [expr {$xc + $sign * $x_st2}]
         set xl [expr {$xc + $sign * $x_latch}]
         device c${k}_st2$half nfet_01v8 $st2_w $st2_l 1 $xs $y_rown up
@@ -338,7 +338,7 @@ proc slice {k xc} {
     device c${k}_tail nfet_01v8 $tail_w $tail_l $tail_nf $xc $y_rown up
     device c${k}_sw pfet_01v8 $sw_w $sw_l $sw_nf $xc $y_rowp down
 
-    # strip order of a mirrored pair: outer strip first
+    # wiring of each half; strip 0 of a device is its left one
     foreach sign {-1 1} half {a b} x_lane [list $x_xa_abs $x_xb_abs] {
         set outer [expr {$sign < 0 ? 0 : 1}]
         set inner [expr {1 - $outer}]
@@ -357,7 +357,7 @@ proc slice {k xc} {
         hwire metal2 $y_a $x1 $x2
         via2 $xo $y_a
 
-        # xa or xb up the side lane
+        # xa or xb up its lane beside the quad's drain pair
         set gx [gate c${k}_st2$half $y_b(x)]
         via1 $gx $y_b(x)
         hwire metal2 $y_b(x) $x_lane $gx

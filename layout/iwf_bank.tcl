@@ -224,7 +224,8 @@ set x_in [expr {$x_ref - $lane}]
 set slice_pitch [expr {2 * (-$x_in + 0.7)}]
 
 proc slice {k xc} {
-    global in_w in_l tail_w tail_l tail_nf rst_w rst_l st2_w st2_l ln_w ln_l lp_w lp_l sw_w sw_l sw_nf
+    global in_w in_l tail_w tail_l tail_nf rst_w rst_l st2_w st2_l ln_w ln_l
+    global lp_w lp_l sw_w sw_l sw_nf
     global unit_pitch y_t0 y_qb y_rowb y_gate y_rowt y_qt_tail y_qt_x y_t1 y_a y_rown y_b y_rowp
     global y_c0 y_c1 y_t3 x_xa x_ref x_in x_st2 x_latch x_out rail_y
 
@@ -252,10 +253,12 @@ proc slice {k xc} {
                 # dummy: gate, source and drain shorted to the nearest substrate tap
                 set h [expr {$in_l / 2.0 + 0.26}]
                 if {$row eq "t"} {
-                    rect metal1 [expr {$x - $h}] $y_rowt [expr {$x + $h}] [expr {$y_rowt + $in_w + 0.4}]
+                    set y1 [expr {$y_rowt + $in_w + 0.4}]
+                    rect metal1 [expr {$x - $h}] $y_rowt [expr {$x + $h}] $y1
                     vwire metal1 $x $y_rowt $y_t1 0.4
                 } else {
-                    rect metal1 [expr {$x - $h}] [expr {$y_rowb - 0.4}] [expr {$x + $h}] [expr {$y_rowb + $in_w}]
+                    set y1 [expr {$y_rowb - 0.4}]
+                    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$y_rowb + $in_w}]
                     vwire metal1 $x [expr {$y_rowb + $in_w}] $y_t0 0.4
                 }
                 continue
@@ -425,7 +428,8 @@ for {set k 1} {$k <= 7} {incr k} {
 }
 
 # end dummies, shorted to vssa
-foreach side {l r} xd [list [expr {$x0 + 0.5 * $unit_pitch + 0.5}] [expr {$x1 - 0.5 * $unit_pitch - 0.5}]] {
+set end_x [expr {0.5 * $unit_pitch + 0.5}]
+foreach side {l r} xd [list [expr {$x0 + $end_x}] [expr {$x1 - $end_x}]] {
     set h [expr {$in_l / 2.0 + 0.26}]
     device end${side}_t nfet_01v8_lvt $in_w $in_l 1 $xd $y_rowt up
     rect metal1 [expr {$xd - $h}] $y_rowt [expr {$xd + $h}] [expr {$y_rowt + $in_w + 0.4}]
@@ -447,7 +451,8 @@ foreach xv [list [expr {-0.5 * $slice_pitch}] [expr {7.5 * $slice_pitch}]] sign 
 # supplies and taps
 ptap $y_t0 $x0 $x1
 ptap $y_t1 $x0 $x1
-rect nwell [expr {$x0 - 0.3}] [expr {$y_rowp - $wp_max - 0.7}] [expr {$x1 + 0.3}] [expr {$y_t3 + 0.5}]
+set y_well [expr {$y_rowp - $wp_max - 0.7}]
+rect nwell [expr {$x0 - 0.3}] $y_well [expr {$x1 + 0.3}] [expr {$y_t3 + 0.5}]
 ntap $y_t3 $x0 $x1
 
 # shields and clocks across the bank

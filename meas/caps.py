@@ -5,7 +5,8 @@ from .wave import MeasurementError
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?:f|farad)?$", re.IGNORECASE)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?:f|farad)?$",
+                    re.IGNORECASE)
 SLICES = range(1, 8)
 
 
@@ -38,11 +39,11 @@ def subckt_lines(text, cell):
 
 
 def net_totals(text, cell="iwf_bank"):
-    """Sum of every capacitor on each net, in farads; a capacitor between two nets counts on both."""
+    """Sum of the capacitors on each net, in farads; one between two nets counts on both."""
     totals = {}
     for line in subckt_lines(text, cell):
         words = line.split()
-        if not words or not words[0][0] in "cC":
+        if not words or words[0][0] not in "cC":
             continue
         if len(words) < 4:
             raise MeasurementError(f"garbled capacitor line: {line!r}")

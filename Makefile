@@ -11,11 +11,12 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures offset-ss100
+.PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
+.PHONY: offset-ss100
 
 all: build typical
 
-build: netlists seq stim
+build: netlists seq stim layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +29,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o $(CURDIR)/build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1 || true
 	$(PYTHON) scripts/subckt_from_xschem.py build/xschem/$*/$*.spice $* > $@
+
+# the bank's layout, and a one-file schematic of it for LVS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/iwf_bank.gds build/layout/iwf_bank.spice
+
+build/layout/iwf_bank.gds: layout/iwf_bank.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
+
+build/layout/iwf_bank.spice: spice/iwf_bank.spice build/xschem/iwf_cmp.spice
+	@mkdir -p build/layout
+	cat build/xschem/iwf_cmp.spice spice/iwf_bank.spice > $@
 
 stim: build/stim/codes.inc
 
@@ -80,3 +95,7 @@ offset-ss100: build
 		--out build/offset_ss100 > build/offset_ss100.log 2>&1 || true
 	$(PYTHON) scripts/offset_record.py build/offset_ss100/spec/offset "Offset at ss, 100 samples" \
 		"$(RUN)" > doc/offset_ss100.rst
+
+# picture of the drawn bank for the documents
+layout-figure: build/layout/iwf_bank.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< 1600 doc/iwf_bank.png

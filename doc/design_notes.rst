@@ -158,3 +158,52 @@ A delay search from the precharged state
    61 ns runs whose first decision presets the latch, left comparator 1 undecided in its 0.1 mV
    test at ss, because its trip point with the history of a previous decision lies more than
    0.1 mV away. The delay search keeps the preset history.
+
+
+Bank layout
+-----------
+
+Figures in this section come from `signoff run signoff/iwf_bank.toml` with the checks named, and
+from benches/bank_caps.py on the netlist that `signoff extract signoff/iwf_bank.toml iwf_bank`
+writes. The first entries were met with provisional 1.0/2.5 um input units, the later ones with the
+comparator's present sizes (two 0.42/6 um units a device). The picture
+doc/iwf_bank.png is drawn from the built GDS by scripts/plot_layout.py (`make layout-figure`).
+
+outp shorted to outn
+   LVS found every op and on port shorted together with xa and xb. The offsets of the mirrored
+   pairs were written as negative numbers and then multiplied by the side's sign, so the left
+   devices landed on the right while their wiring stayed on the left. The offsets are now
+   distances from the slice axis.
+
+Drain tracks inside the upper quad row
+   The channel above the upper row was measured from the row's lower diffusion edge, which put
+   the tail track across the drains, and Magic and KLayout reported metal1 spacing (met1.2 and
+   m1.2). The channel is now measured from the upper edge.
+
+Notches at two-finger gates
+   The metal1 bar that joins the gate contacts of the tail and latch supply switches stopped
+   0.035 um short of the kit's contact pads, which left notches under 0.14 um (met1.2, m1.2).
+   The bar now covers the whole pad.
+
+Small isolated metal3 and the n-tap at the bank ends
+   The via stacks that tie the metal4 shields to vssa had 0.16 um2 of metal3, under the 0.24 um2
+   least area (met3.6), and the n-well ended flush with the n-tap (diff/tap.10). The stacks have
+   a 0.5 um metal3 pad, and the n-well runs 0.3 um past the tap.
+
+End slices
+   With the provisional units and the xa and xb lanes at the slice edges, comparator 1's xa and
+   comparator 7's xb had 0.6% more capacitance than in the inner slices, and comparator 1 reached
+   1.02% xa against xb, against 0.41% inside. Lanes of the missing neighbours, tied to vssa, stand
+   at both ends next to the end dummy units, which brought comparators 1 and 7 to 0.43% and 0.38%.
+
+xa at 13.7 fF with 0.42/6 um units
+   The 6 um units make the slice 48 um wide, and with their lanes at the slice edges xa and xb
+   reached 13.7 fF, about twice the first-stage load that the schematic was sized with. Their
+   lanes now rise beside the quad's own drain pairs, which brought xa to 7.7 fF.
+
+xa 1.1% above xb
+   In the quad xa lies left in the upper row and right in the lower row, and xb the other way
+   round, so the two nets must cross. Below the lower row they take two tracks of equal length
+   between vssa shields, and xa's stub to the farther track was 0.6 um longer than xb's. xb's
+   stub now runs on to the farther track too, under xa's via, which left xa 0.55% above xb in
+   every slice (7.694 fF against 7.652 fF). outp and outn differ by under 0.01%.

@@ -168,8 +168,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -740 -660 0 0 {name=M1a
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,8 +182,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -660 0 0 {name=M1b
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,8 +196,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -660 0 0 {name=M4a
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,8 +210,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 -660 0 0 {name=M4b
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,8 +224,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -660 0 1 {name=M3b
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,8 +238,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -660 0 1 {name=M3a
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -252,8 +252,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -660 0 1 {name=M2b
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -266,8 +266,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -660 0 1 {name=M2a
-L=6
-W=0.42
+L=3
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,7 +309,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=M14a
 L=0.3
-W=0.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +323,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -880 0 1 {name=M14b
 L=0.3
-W=0.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -336,8 +336,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -680 0 1 {name=M12
-L=0.3
-W=2
+L=0.15
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -350,8 +350,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -680 0 0 {name=M13
-L=0.3
-W=2
+L=0.15
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -365,7 +365,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -480 0 0 {name=M8
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -407,7 +407,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -480 0 1 {name=M9
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,10 +421,10 @@ spiceprefix=X
 }
 T {long l, precharge has 25 ns} -480 -960 0 0 0.2 0.2 {}
 T {long l, precharge has 25 ns} 240 -960 0 0 0.2 0.2 {}
-T {quad units of 0.42/6, area sets offset} -800 -830 0 0 0.2 0.2 {}
-T {quad units of 0.42/6, area sets offset} 420 -830 0 0 0.2 0.2 {}
+T {quad units of 0.84/3, area sets offset} -800 -830 0 0 0.2 0.2 {}
+T {quad units of 0.84/3, area sets offset} 420 -830 0 0 0.2 0.2 {}
 T {l of 0.3 for leakage at ff} 140 -400 0 0 0.2 0.2 {}
-T {small tail caps crowbar energy} 1640 -950 0 0 0.2 0.2 {}
-T {l of 0.3 and high overdrive against offset} 1740 -740 0 0 0.2 0.2 {}
+T {tail strong enough to resolve 0.1 mV in 3 ns} 1640 -950 0 0 0.2 0.2 {}
+T {short l for regeneration speed at ss} 1740 -740 0 0 0.2 0.2 {}
 T {strong reset hides latch mismatch} 1020 -400 0 0 0.2 0.2 {}
 T {regeneration gm at ss} 1740 -400 0 0 0.2 0.2 {}

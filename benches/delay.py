@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Clock-to-output delay of every comparator of iwf_adc at 1 mV and 0.1 mV from its own trip point.
 
-Each run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets the
-latch against the answer expected from the second, so the second decision must move it.
-The trip point is searched once, with the history of a rising output. Searches with each
-side's own history agreed to within the last search step (62 uV) on every comparator at ss.
+Each timed run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets
+the latch against the answer expected from the second, so the second decision must move it.
+The trip point is searched once. Its first five steps, down to 1 mV, take one 7 ns decision from
+the precharged operating point. The last four take the history of a rising output, because the
+trip point after a previous decision lies up to a few tenths of a millivolt away, more than the
+0.1 mV test allows. Searches with each side's own history agreed to within the last search step
+(62 uV) on every comparator at ss.
 """
 import argparse
 import os
@@ -17,13 +20,19 @@ from meas.search import (BANK, bench_setting, clock_to_output, parse_sar, run_ng
 from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.016
-STEPS = 9
+COARSE_STEPS = 5
+FINE_STEPS = 4
 PRESET = 0.015
+COARSE_STOP = 7e-9
 STOP = 61e-9
 SECOND_EDGE_AFTER = 40e-9
 OVERDRIVES = {"1mv": 1e-3, "100uv": 1e-4}
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
 SIDES = {1: "up", -1: "down"}
+
+
+def steady_input(_comparator):
+    return ["alter vsrcp pwl = [ 0 $&vp 1u $&vp ]", "alter vsrcn pwl = [ 0 $&vn 1u $&vn ]"]
 
 
 def preset_input(sign):
@@ -37,9 +46,10 @@ def preset_input(sign):
     return lines
 
 
-def test_runs(comparator, threshold, vcm, sign):
+def test_runs(comparator, threshold, vcm, sign, overdrives):
     lines = []
-    for label, overdrive in OVERDRIVES.items():
+    for label in overdrives:
+        overdrive = OVERDRIVES[label]
         lines += [
             "setplot const",
             f"let vp = {vcm!r} + ({threshold!r} + x + {sign * overdrive!r}) / 2",
@@ -58,6 +68,7 @@ def main():
     parser = argparse.ArgumentParser(description="clock-to-output delay of every comparator")
     parser.add_argument("--fixture", nargs="*", default=[],
                         help="netlists of the blocks around the bank where the sign-off netlist has the bank alone")
+    parser.add_argument("--overdrives", nargs="+", choices=sorted(OVERDRIVES), default=list(OVERDRIVES))
     args = parser.parse_args()
     try:
         vdd, run_dir, includes = bench_setting(args.fixture + [BANK, "spice/iwf_dec.spice", "spice/iwf_adc.spice"])
@@ -66,19 +77,22 @@ def main():
         control = [f"save xdut.clkc {saves}"]
         for comparator in range(1, 8):
             threshold = (comparator - 4) * lsb
-            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(+1),
-                                print_step=50e-12)
+            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, COARSE_STEPS, COARSE_STOP,
+                                steady_input, print_step=20e-12)
+            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, FINE_STEPS, STOP, preset_input(+1),
+                                print_step=50e-12, begin=False)
             for sign in SIDES:
-                control += test_runs(comparator, threshold, vdd / 2, sign)
+                control += test_runs(comparator, threshold, vdd / 2, sign, args.overdrives)
         deck = search_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
         log = run_ngspice(deck, run_dir, "delay")
 
-        rows = parse_sar(log, range(1, 8), STEPS)
-        delays = {label: [] for label in OVERDRIVES}
+        rows = parse_sar(log, range(1, 8), COARSE_STEPS + FINE_STEPS)
+        stops = [COARSE_STOP] * COARSE_STEPS + [STOP] * FINE_STEPS
+        delays = {label: [] for label in args.overdrives}
         for comparator in range(1, 8):
-            trip_offset(rows[comparator], FIRST_STEP, vdd, STOP)
+            trip_offset(rows[comparator], FIRST_STEP, vdd, stops)
             for sign in SIDES:
-                for label in OVERDRIVES:
+                for label in args.overdrives:
                     path = os.path.join(run_dir, f"tcq_{comparator}_{SIDES[sign]}_{label}.txt")
                     delay = clock_to_output(path, vdd, SECOND_EDGE_AFTER, sign, f"xdut.th{comparator}")
                     delays[label].append((delay, comparator, sign))
@@ -86,10 +100,11 @@ def main():
         print(f"delay: {error}", file=sys.stderr)
         return 1
 
-    worst, comparator, sign = max(delays["1mv"])
+    worst, comparator, sign = max(delays[args.overdrives[0]])
     print(f"tcq_ns = {worst * 1e9:.4f}")
     print(f"tcq_worst_comparator = {comparator}")
-    print(f"tcq_100uv_ns = {max(delays['100uv'])[0] * 1e9:.4f}")
+    if "100uv" in delays:
+        print(f"tcq_100uv_ns = {max(delays['100uv'])[0] * 1e9:.4f}")
     return 0
 
 

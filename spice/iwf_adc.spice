@@ -37,18 +37,19 @@ xwires vssa inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19
 + th1 th2 th3 th4 th5 th6 th7 d2 d1 d0 iwf_wires
 .ends
 
-* wire loads from a floorplan estimate of about 0.2 fF/um on metal 2 and 3
+* wire loads between the blocks, from a floorplan estimate of about 0.2 fF/um on metal 2 and 3;
+* wiring inside the drawn bank comes from its extraction
 .subckt iwf_wires vssa inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19
 + op1 op2 op3 op4 op5 op6 op7 on1 on2 on3 on4 on5 on6 on7
 + th1 th2 th3 th4 th5 th6 th7 d2 d1 d0
 
-* input rails along the bank, about 120 um
-cinp inp vssa 25f
-cinn inn vssa 25f
+* inputs from the pin capacitors to the bank, about 25 um
+cinp inp vssa 5f
+cinn inn vssa 5f
 
-* clock trunks along the bank, about 150 um
-cclkc clkc vssa 30f
-cclkcb clkcb vssa 30f
+* clocks from the driver to the bank, about 40 um
+cclkc clkc vssa 8f
+cclkcb clkcb vssa 8f
 cen en vssa 10f
 
 * tap rails from the ladder to the bank, about 60 um

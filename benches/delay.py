@@ -3,10 +3,10 @@
 
 Each timed run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets
 the latch against the answer expected from the second, so the second decision must move it.
-The trip point is searched once. Its first five steps, down to 1 mV, take one 7 ns decision from
-the precharged operating point. The last four take the history of a rising output, because the
-trip point after a previous decision lies up to a few tenths of a millivolt away, more than the
-0.1 mV test allows. Searches with each side's own history agreed to within the last search step
+The trip point is searched once. Its first four steps, down to 2 mV, take one 7 ns decision from
+the precharged operating point. The last five take the history of a rising output, because the
+trip point after a previous decision lies a few tenths of a millivolt away, more than the 0.1 mV
+test allows, and they reach 1.9 mV either way of the coarse result. Searches with each side's own history agreed to within the last search step
 (62 uV) on every comparator at ss.
 """
 import argparse
@@ -20,8 +20,8 @@ from meas.search import (BANK, bench_setting, clock_to_output, parse_sar, run_ng
 from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.016
-COARSE_STEPS = 5
-FINE_STEPS = 4
+COARSE_STEPS = 4
+FINE_STEPS = 5
 PRESET = 0.015
 COARSE_STOP = 7e-9
 STOP = 61e-9

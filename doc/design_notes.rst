@@ -154,11 +154,14 @@ Offset search at 70 s a sample
    sequencer, which draws from vccd.
 
 A delay search from the precharged state
-   Searching each trip point with single 7 ns decisions from the operating point, in place of
-   61 ns runs whose first decision presets the latch, left comparator 1 undecided in its 0.1 mV
-   test at ss, because its trip point with the history of a previous decision lies more than
-   0.1 mV away. The delay search keeps the preset history.
-
+   The delay bench took 310 s at ss on the schematic and 457 s on the extracted bank, because
+   every search step ran 61 ns to preset the latch with a first decision. Searching each trip
+   point with single 7 ns decisions from the operating point left comparator 1 undecided in its
+   0.1 mV test at ss (signoff sim delay at ss_1v62_0C, schematic), because its trip point with
+   the history of a previous decision lies 0.2 to 0.3 mV away. Five coarse steps from the
+   operating point and four with the history failed the same way on the extracted bank, since the
+   last four steps reach only 0.9 mV. The search now takes four coarse steps down to 2 mV and five
+   with the history, which reach 1.9 mV either way.
 
 Bank layout
 -----------

@@ -3,10 +3,9 @@
 
 Each timed run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets
 the latch against the answer expected from the second, so the second decision must move it.
-The trip point is searched once. Its first four steps, down to 2 mV, take one 7 ns decision from
-the precharged operating point. The last five take the history of a rising output, because the
-trip point after a previous decision lies a few tenths of a millivolt away, more than the 0.1 mV
-test allows, and they reach 1.9 mV either way of the coarse result. Searches with each side's own history agreed to within the last search step
+The trip point is searched once, every step with the history of a rising output, because the
+trip point from the precharged operating point lies up to a few millivolts from the one after a
+previous decision. Searches with each side's own history agreed to within the last search step
 (62 uV) on every comparator at ss.
 """
 import argparse
@@ -20,19 +19,13 @@ from meas.search import (BANK, bench_setting, clock_to_output, parse_sar, run_ng
 from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.016
-COARSE_STEPS = 4
-FINE_STEPS = 5
+STEPS = 9
 PRESET = 0.015
-COARSE_STOP = 7e-9
 STOP = 61e-9
 SECOND_EDGE_AFTER = 40e-9
 OVERDRIVES = {"1mv": 1e-3, "100uv": 1e-4}
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
 SIDES = {1: "up", -1: "down"}
-
-
-def steady_input(_comparator):
-    return ["alter vsrcp pwl = [ 0 $&vp 1u $&vp ]", "alter vsrcn pwl = [ 0 $&vn 1u $&vn ]"]
 
 
 def preset_input(sign):
@@ -77,20 +70,17 @@ def main():
         control = [f"save xdut.clkc {saves}"]
         for comparator in range(1, 8):
             threshold = (comparator - 4) * lsb
-            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, COARSE_STEPS, COARSE_STOP,
-                                steady_input, print_step=20e-12)
-            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, FINE_STEPS, STOP, preset_input(+1),
-                                print_step=50e-12, begin=False)
+            control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(+1),
+                                print_step=50e-12)
             for sign in SIDES:
                 control += test_runs(comparator, threshold, vdd / 2, sign, args.overdrives)
         deck = search_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
         log = run_ngspice(deck, run_dir, "delay")
 
-        rows = parse_sar(log, range(1, 8), COARSE_STEPS + FINE_STEPS)
-        stops = [COARSE_STOP] * COARSE_STEPS + [STOP] * FINE_STEPS
+        rows = parse_sar(log, range(1, 8), STEPS)
         delays = {label: [] for label in args.overdrives}
         for comparator in range(1, 8):
-            trip_offset(rows[comparator], FIRST_STEP, vdd, stops)
+            trip_offset(rows[comparator], FIRST_STEP, vdd, STOP)
             for sign in SIDES:
                 for label in args.overdrives:
                     path = os.path.join(run_dir, f"tcq_{comparator}_{SIDES[sign]}_{label}.txt")

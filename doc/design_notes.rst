@@ -154,14 +154,14 @@ Offset search at 70 s a sample
    sequencer, which draws from vccd.
 
 A delay search from the precharged state
-   The delay bench took 310 s at ss on the schematic and 457 s on the extracted bank, because
-   every search step ran 61 ns to preset the latch with a first decision. Searching each trip
+   The delay bench takes 310 s at ss on the schematic and 457 s on the extracted bank, because
+   every search step runs 61 ns to preset the latch with a first decision. Searching each trip
    point with single 7 ns decisions from the operating point left comparator 1 undecided in its
-   0.1 mV test at ss (signoff sim delay at ss_1v62_0C, schematic), because its trip point with
-   the history of a previous decision lies 0.2 to 0.3 mV away. Five coarse steps from the
-   operating point and four with the history failed the same way on the extracted bank, since the
-   last four steps reach only 0.9 mV. The search now takes four coarse steps down to 2 mV and five
-   with the history, which reach 1.9 mV either way.
+   0.1 mV test at ss (signoff sim delay at ss_1v62_0C, schematic). Four coarse steps from the
+   operating point and five with the history still left comparator 5 of the extracted bank
+   undecided at 0.1 mV, with its trip point after a previous decision more than 1.9 mV from the
+   coarse result. A decision 50 ns earlier moves the trip point by millivolts, so every step of the
+   search keeps the history, and the two-phase search was dropped.
 
 Bank layout
 -----------

@@ -85,17 +85,11 @@ def parse_sar(text, comparators, steps):
 
 
 def trip_offset(rows, first_step, vdd, stop):
-    """Trip point less the starting point, from checked step lines (x, vop, von, tend).
-
-    stop is the end time of every step's run, or a list of them, one a step.
-    """
-    stops = list(stop) if isinstance(stop, (list, tuple)) else [stop] * len(rows)
-    if len(stops) != len(rows):
-        raise MeasurementError(f"{len(rows)} search steps for {len(stops)} end times")
+    """Trip point less the starting point, from checked step lines (x, vop, von, tend)."""
     x, step = 0.0, first_step
-    for index, ((shown, vop, von, tend), end) in enumerate(zip(rows, stops)):
-        if abs(tend - end) > STOP_TOLERANCE:
-            raise MeasurementError(f"step {index}: the run ended at {tend:.4g} s, not {end:.4g} s")
+    for index, (shown, vop, von, tend) in enumerate(rows):
+        if abs(tend - stop) > STOP_TOLERANCE:
+            raise MeasurementError(f"step {index}: the run ended at {tend:.4g} s, not {stop:.4g} s")
         if abs(shown - x) > 1e-9:
             raise MeasurementError(f"step {index}: input {shown:.6g} V, the search expected {x:.6g} V")
         x -= step * decision(vop, von, vdd)
@@ -105,19 +99,17 @@ def trip_offset(rows, first_step, vdd, stop):
     return x
 
 
-def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut.",
-             begin=True):
+def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut."):
     """Control-language lines of one search. stimulus(x) gives the lines that set the input.
-
-    With begin False the loop goes on from the input, step and count that an earlier loop left.
 
     ngspice takes the print step as its largest time step, so it is kept well above the 10 ps
     that edges need; the step control still resolves every edge and the regeneration.
     """
-    lines = ["setplot const"]
-    if begin:
-        lines += ["let x = 0", f"let step = {first_step!r}", "let n = 0"]
-    lines += [
+    lines = [
+        "setplot const",
+        "let x = 0",
+        f"let step = {first_step!r}",
+        "let n = 0",
         f"repeat {steps}",
         f"  let vp = {vcm!r} + ({threshold!r} + x) / 2",
         f"  let vn = {vcm!r} - ({threshold!r} + x) / 2",

@@ -149,22 +149,3 @@ def test_drawn_bank_replaces_the_hand_written_one(monkeypatch, tmp_path):
     with pytest.raises(MeasurementError):
         search.bench_setting([search.BANK])
 
-
-def test_end_time_of_each_step():
-    rows = emulate(1e-3, 0.016, 4)
-    stops = [STOP] * 4
-    assert search.trip_offset(rows, 0.016, VDD, stops) == pytest.approx(1e-3, abs=2e-3)
-    rows[3][3] = 7e-9
-    assert search.trip_offset(rows, 0.016, VDD, [STOP] * 3 + [7e-9]) == pytest.approx(1e-3, abs=2e-3)
-    with pytest.raises(MeasurementError, match="ended"):
-        search.trip_offset(rows, 0.016, VDD, stops)
-    with pytest.raises(MeasurementError, match="end times"):
-        search.trip_offset(rows, 0.016, VDD, [STOP] * 3)
-
-
-def test_a_continued_loop_keeps_the_search_state():
-    first = search.sar_loop(2, 0.0, 0.9, 0.016, 5, 7e-9, lambda _k: [])
-    second = search.sar_loop(2, 0.0, 0.9, 0.016, 4, 61e-9, lambda _k: [], begin=False)
-    assert "let x = 0" in first and "let n = 0" in first
-    assert not any(line.startswith("let x = 0") or line == "let n = 0" for line in second)
-    assert "repeat 4" in second

@@ -19,9 +19,9 @@ from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.032
 STEPS = 6
-STOP = 7e-9
+STOP = 6.3e-9
 PRINT_STEP = 20e-12
-CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
 
 
 def dc_input(_comparator):

@@ -145,10 +145,17 @@ ADC = [
     "xload0 d0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1",
 ]
 FRONT = [f".include {os.path.abspath('benches/include/front.inc')}", "vvddl vddl 0 {vdd}"]
+CLOCK_DRIVER = {id(ADC): "xdut.xclkdrv", id(FRONT): "xclkdrv"}
 
 
 def search_deck(title, includes, vdd, clock, control, circuit=ADC):
-    """A deck around iwf_adc, or around its front end: kit buffers on clk and pd, 1 kOhm sources."""
+    """A deck around iwf_adc, or around its front end: kit buffers on clk and pd, 1 kOhm sources.
+
+    Every step starts from an operating point with pd low, where the clock driver's enable latch
+    can settle at its metastable point and cut the first clkc pulse short. The nodeset starts it
+    where a release of pd leaves it.
+    """
+    driver = CLOCK_DRIVER[id(circuit)]
     lines = [title]
     lines += [f".include {os.path.abspath(path)}" for path in includes]
     lines += [
@@ -163,6 +170,7 @@ def search_deck(title, includes, vdd, clock, control, circuit=ADC):
         "rsrcp srcp inp 1k",
         "rsrcn srcn inn 1k",
         *circuit,
+        f".nodeset v({driver}.g)={vdd!r} v({driver}.gb)=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

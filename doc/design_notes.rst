@@ -29,8 +29,71 @@ Leakage of 34 nA at ff 1.98 V 70 C
    The 4/0.15 latch tail leaked with clkcb high. An L of 0.3 um on both tails gives 27 pA.
 
 PMOS drain and source swapped
-   The first generated schematic had the PMOS pins the wrong way round, because the kit's pfet
-   symbol has its source on top. The generator now places pins by device type.
+   The first typed schematic had the PMOS pins the wrong way round, because the kit's pfet symbol
+   has its source on top. The schematic is now drawn with the source of every pfet towards vdda.
+
+Input devices narrower than the drawn unit
+   The 0.7/3 um inputs could not be drawn as the two units of a common-centroid quad, because half
+   of 0.7 um is under the least width of 0.42 um, and wider units would have left the extracted
+   netlist 20% off the schematic. Each input is now two instances of exactly the drawn unit, so
+   the schematic and the quad compare one to one.
+
+Offset of 13.2 mV at ss
+   Moving one gate at a time by 10 mV in a scratch deck of one comparator, and weighting each
+   device by the kit's threshold mismatch, gave 10.7 mV for comparator 1 at ss, of which the
+   inputs carried 8.7 mV. At the outer comparators the input on the higher gate weighs about
+   1.6 mV per mV, so the inputs count for more there than at comparator 4. Note that the kit
+   scales the threshold mismatch of nfet_01v8 with 1/L and 1/W, by 1.8 at 2/0.15 um, so each
+   reset device carried 3.3 mV rather than the 1.8 mV that the area alone gives. These estimates
+   agree with the sign-off runs within their sampling error.
+
+No decision 9 ns after clk with units of 0.42/6 um
+   Units of 0.42/6 um (5.0 um2 a device), a latch tail of two 0.5/0.3 um units and 2/0.3 um latch
+   loads brought the estimate to 7.4 mV, but the offset run at ss (30 samples, schematic) left 5
+   samples undecided at the read, with both outputs between the rails. The first stage (W/L of
+   0.07) and the long latch loads needed 6.7 ns to resolve 0.1 mV at ss in the scratch deck.
+   Note that the inputs draw about 40% of their channel charge from xa and xb when the tail falls,
+   which lifts those nodes to about 2.6 V at ss before they discharge, and the lift grows with the
+   input area. Units of 0.84/3 um keep the area, and with latch loads of 3/0.15 um, a latch tail
+   of two 1.5/0.3 um units and reset devices of 3/0.15 um a decision at 0.1 mV takes 2.3 ns at ss
+   (2.7 ns with the former sizing). The estimate is then 7.1 mV for comparator 1 at ss and 7.2 mV
+   at ff.
+
+Energy of 489 fJ and kickback of 20 mV
+   The larger inputs and the stronger latch raise the energy per comparison to 489 fJ at tt in the
+   scratch deck (327 fJ there with the former sizing), most of it crowbar current while the first
+   stage falls. The differential kickback at the decision instant rises from 9.0 to 20.1 mV at tt
+   and to 26.0 mV at ff, read on iwf_adc with its clock driver, ladder and latches, 1 kOhm
+   on each pin, and the input at comparator 7's trip point. Kickback grows with the input area
+   while the offset falls only with its square root, so both budgets stay open at this sizing.
+   The kickback shows as the gain error that the offset bench prints.
+
+Offset with units of 0.84/3 um
+   The offset bench gave the sigmas below, in mV, over 30 fixed-seed samples on the schematic
+   (``signoff sim signoff/iwf.toml offset --corner CORNER --samples 30``). At ss one sample gave
+   no value, for the reason in the next entry, so that row is over the other 29.
+
+   ===========  =====  =====  =====  =====  =====  =====  =====
+   Corner       os1    os2    os3    os4    os5    os6    os7
+   ===========  =====  =====  =====  =====  =====  =====  =====
+   tt_1v80_27C  7.91   6.29   6.08   6.61   7.58   7.21   9.05
+   ss_1v62_0C   8.18   6.29   5.52   5.95   7.22   6.85   8.92
+   ff_1v98_70C  8.09   6.68   6.56   7.31   7.88   7.71   9.40
+   ===========  =====  =====  =====  =====  =====  =====  =====
+
+   Every figure is under 10 mV, but comparator 7 stays above the 8.5 mV aimed at for extraction.
+   The mean gain error is 4.8% at tt, 4.3% at ss and 5.4% at ff (2.0% with the former sizing),
+   which moves comparators 1 and 7 outward by 15 to 22 mV on average. The delay bench reads
+   2.04 ns at 1 mV and 2.51 ns at 0.1 mV at ss. The codes bench has no wrong code at any of the
+   three corners, the power-down current is 3.7 nA at ff, and the wake bench is ready after
+   301.3 to 301.5 ns with no wrong code at every corner.
+
+Runt clock pulse after the operating point
+   In sample 9 of the offset run at ss one search step read both outputs of comparator 1 low. The
+   gate latch of iwf_clkdrv (g and gb) had converged to its metastable point in the operating
+   point (g at 0.75 V, gb at 0.78 V) and resolved low 5 ns later, so clkc fell 3 ns after it rose
+   and the precharge cleared the decision before the read. The comparator is not involved, and
+   the fault stays open until the gate latch starts from a defined state.
 
 Ladder
 ------

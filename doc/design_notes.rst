@@ -92,8 +92,11 @@ Runt clock pulse after the operating point
    In sample 9 of the offset run at ss one search step read both outputs of comparator 1 low. The
    gate latch of iwf_clkdrv (g and gb) had converged to its metastable point in the operating
    point (g at 0.75 V, gb at 0.78 V) and resolved low 5 ns later, so clkc fell 3 ns after it rose
-   and the precharge cleared the decision before the read. The comparator is not involved, and
-   the fault stays open until the gate latch starts from a defined state.
+   and the precharge cleared the decision before the read. The comparator is not involved. The
+   searches start every step from an operating point with pd low, which a real release never
+   leaves, so their decks now give the operating point a nodeset of g at vdd and gb at 0, the
+   state that the latch holds after a release. The final operating point is still solved with
+   every device in place.
 
 Ladder
 ------

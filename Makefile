@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures
+.PHONY: all build netlists seq stim typical test pytest signoff pending clean doc-figures crossings mismatch
 
 all: build typical
 
@@ -72,3 +72,22 @@ RUN ?= the last signoff run of signoff/iwf.toml in this work tree
 doc-figures:
 	$(PYTHON) scripts/plot_sndr.py build/signoff/iwf/spec/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
 	$(PYTHON) scripts/ci_time.py build/signoff/iwf/spec "Sign-off run time" "$(RUN)" > doc/ci_time.rst
+
+# corners beyond the sign-off three, and mismatch on the ramp; neither is part of CI
+CROSSINGS_CONFIG := crossings/iwf_crossings.toml
+CROSSINGS := $(shell $(PYTHON) scripts/corner_names.py $(CROSSINGS_CONFIG))
+CROSSINGS_BENCHES := codes wake pd ladder delay
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 2
+
+crossings: build
+	@mkdir -p $(CROSSINGS_OUT)
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; \
+		date -u +%Y-%m-%d; } > $(CROSSINGS_OUT)/run_stamp
+	@status=0; for corner in $(CROSSINGS); do \
+		signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner -j $(JOBS) \
+			--out $(CROSSINGS_OUT)/$$corner || status=1; \
+	done; \
+	$(PYTHON) scripts/collect_crossings.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) \
+		"make crossings" > doc/crossings.rst || status=1; \
+	exit $$status

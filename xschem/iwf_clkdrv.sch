@@ -1,202 +1,376 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {en for the ladder switch} -60 -1040 0 0 0.3 0.3 {}
-T {enable request s = en, clk low, g low} 240 -1040 0 0 0.3 0.3 {}
-T {disable request r = pd, clk low, g high} 940 -1040 0 0 0.3 0.3 {}
-T {gate latch g, set and cleared only while clk is low} -60 -120 0 0 0.3 0.3 {}
-T {clkc = clk and g} 940 -120 0 0 0.3 0.3 {}
-T {output drivers} 1440 -120 0 0 0.3 0.3 {}
+T {iwf_clkdrv} -160 -520 0 0 0.4 0.4 {}
+T {clock driver: clkc = clk and g, clkcb its inverse, en = not pd for the ladder switch} -160 -480 0 0 0.25 0.25 {}
+T {pfets at l = 0.2 to cut power-down leakage at ff} -160 -450 0 0 0.2 0.2 {}
+T {en} -100 -320 0 0 0.25 0.25 {}
+T {enable request s = nor(pd, g, clk)} 240 -320 0 0 0.25 0.25 {}
+T {disable request r = nor(en, gb, clk)} 740 -320 0 0 0.25 0.25 {}
+T {gate latch g, set and cleared only while clk is low} 1180 -320 0 0 0.25 0.25 {}
+T {clkc = clk and g} 2060 -320 0 0 0.25 0.25 {}
+T {output drivers} 2460 -320 0 0 0.25 0.25 {}
 T {g changes only while clk is low, so a pd edge while clk is high neither
 cuts a clkc pulse short nor starts a runt one. Each request gate is blocked
-by the state it sets, so no internal node follows clk in power-down.} -60 700 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -900 0 0 {name=p1 lab=vdda}
-C {devices/iopin.sym} -400 -860 0 0 {name=p2 lab=vssa}
-C {devices/ipin.sym} -400 -820 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -400 -780 0 0 {name=p4 lab=pd}
-C {devices/opin.sym} -400 -740 0 0 {name=p5 lab=clkc}
-C {devices/opin.sym} -400 -700 0 0 {name=p6 lab=clkcb}
-C {devices/opin.sym} -400 -660 0 0 {name=p7 lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 L=0.2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=lM1s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=lM1g sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=lM1d sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 -600 0 1 {name=lM1b sig_type=std_logic lab=vdda}
-T {drives switch gate in 1 ns} -40 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=lM2d sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=lM2g sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=lM2s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=lM2b sig_type=std_logic lab=vssa}
-T {en fall is not timed} -40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -920 0 0 {name=M3 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -950 0 1 {name=lM3s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 280 -920 0 0 {name=lM3g sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 320 -890 0 1 {name=lM3d sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 320 -920 0 1 {name=lM3b sig_type=std_logic lab=vdda}
-T {three-high stack, l for leakage} 260 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -760 0 0 {name=M4 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -790 0 1 {name=lM4s sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 280 -760 0 0 {name=lM4g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 320 -730 0 1 {name=lM4d sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 320 -760 0 1 {name=lM4b sig_type=std_logic lab=vdda}
-T {three-high stack, l for leakage} 260 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M5 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -630 0 1 {name=lM5s sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=lM5g sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=lM5d sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 320 -600 0 1 {name=lM5b sig_type=std_logic lab=vdda}
-T {clk at output keeps stack quiet} 260 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=lM6d sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=lM6g sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=lM6s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=lM6b sig_type=std_logic lab=vssa}
-T {minimum, light load} 260 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -430 0 1 {name=lM7d sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 480 -400 0 0 {name=lM7g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 520 -370 0 1 {name=lM7s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 520 -400 0 1 {name=lM7b sig_type=std_logic lab=vssa}
-T {minimum, light load} 460 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -430 0 1 {name=lM8d sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=lM8g sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 -370 0 1 {name=lM8s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 720 -400 0 1 {name=lM8b sig_type=std_logic lab=vssa}
-T {minimum, light load} 660 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -920 0 0 {name=M9 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -950 0 1 {name=lM9s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 980 -920 0 0 {name=lM9g sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1020 -890 0 1 {name=lM9d sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 1020 -920 0 1 {name=lM9b sig_type=std_logic lab=vdda}
-T {three-high stack, l for leakage} 960 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -760 0 0 {name=M10 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -790 0 1 {name=lM10s sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 980 -760 0 0 {name=lM10g sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 1020 -730 0 1 {name=lM10d sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 1020 -760 0 1 {name=lM10b sig_type=std_logic lab=vdda}
-T {three-high stack, l for leakage} 960 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=M11 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -630 0 1 {name=lM11s sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=lM11g sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1020 -570 0 1 {name=lM11d sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 1020 -600 0 1 {name=lM11b sig_type=std_logic lab=vdda}
-T {clk at output keeps stack quiet} 960 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=lM12d sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=lM12g sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=lM12s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=lM12b sig_type=std_logic lab=vssa}
-T {minimum, light load} 960 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=lM13d sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=lM13g sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=lM13s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=lM13b sig_type=std_logic lab=vssa}
-T {minimum, light load} 1160 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -430 0 1 {name=lM14d sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=lM14g sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=lM14s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1420 -400 0 1 {name=lM14b sig_type=std_logic lab=vssa}
-T {minimum, light load} 1360 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M15 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=lM15s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} -20 0 0 0 {name=lM15g sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 20 30 0 1 {name=lM15d sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 20 0 0 1 {name=lM15b sig_type=std_logic lab=vdda}
-T {latch stack, l for leakage} -40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M16 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 1 {name=lM16s sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} -20 160 0 0 {name=lM16g sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 20 190 0 1 {name=lM16d sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 20 160 0 1 {name=lM16b sig_type=std_logic lab=vdda}
-T {latch stack, l for leakage} -40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 1 {name=lM17d sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -20 360 0 0 {name=lM17g sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 20 390 0 1 {name=lM17s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 360 0 1 {name=lM17b sig_type=std_logic lab=vssa}
-T {minimum, light load} -40 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 330 0 1 {name=lM18d sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 180 360 0 0 {name=lM18g sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 220 390 0 1 {name=lM18s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 220 360 0 1 {name=lM18b sig_type=std_logic lab=vssa}
-T {minimum, light load} 160 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M19 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=lM19s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 480 0 0 0 {name=lM19g sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 520 30 0 1 {name=lM19d sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 520 0 0 1 {name=lM19b sig_type=std_logic lab=vdda}
-T {latch stack, l for leakage} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=M20 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 130 0 1 {name=lM20s sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 480 160 0 0 {name=lM20g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 520 190 0 1 {name=lM20d sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 520 160 0 1 {name=lM20b sig_type=std_logic lab=vdda}
-T {latch stack, l for leakage} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 360 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 330 0 1 {name=lM21d sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 480 360 0 0 {name=lM21g sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 520 390 0 1 {name=lM21s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 520 360 0 1 {name=lM21b sig_type=std_logic lab=vssa}
-T {minimum, light load} 460 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 330 0 1 {name=lM22d sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 680 360 0 0 {name=lM22g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 720 390 0 1 {name=lM22s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 720 360 0 1 {name=lM22b sig_type=std_logic lab=vssa}
-T {minimum, light load} 660 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=M23 L=0.2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=lM23s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 980 160 0 0 {name=lM23g sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1020 190 0 1 {name=lM23d sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1020 160 0 1 {name=lM23b sig_type=std_logic lab=vdda}
-T {drives 18 um pmos gate} 960 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M24 L=0.2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=lM24s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1180 160 0 0 {name=lM24g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1220 190 0 1 {name=lM24d sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1220 160 0 1 {name=lM24b sig_type=std_logic lab=vdda}
-T {matches clk side} 1160 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 0 {name=M25 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 330 0 1 {name=lM25d sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 980 360 0 0 {name=lM25g sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1020 390 0 1 {name=lM25s sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1020 360 0 1 {name=lM25b sig_type=std_logic lab=vssa}
-T {stack of two, clk on top} 960 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 490 0 1 {name=lM26d sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 980 520 0 0 {name=lM26g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1020 550 0 1 {name=lM26s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1020 520 0 1 {name=lM26b sig_type=std_logic lab=vssa}
-T {stack of two, g at rail} 960 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 160 0 0 {name=M27 L=0.2 W=18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 130 0 1 {name=lM27s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1480 160 0 0 {name=lM27g sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1520 190 0 1 {name=lM27d sig_type=std_logic lab=clkc}
-C {devices/lab_pin.sym} 1520 160 0 1 {name=lM27b sig_type=std_logic lab=vdda}
-T {300 ps rise into 150 ff at ss} 1460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 360 0 0 {name=M28 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 330 0 1 {name=lM28d sig_type=std_logic lab=clkc}
-C {devices/lab_pin.sym} 1480 360 0 0 {name=lM28g sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1520 390 0 1 {name=lM28s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1520 360 0 1 {name=lM28b sig_type=std_logic lab=vssa}
-T {200 ps fall into 150 ff at ss} 1460 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=M29 L=0.2 W=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 130 0 1 {name=lM29s sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1780 160 0 0 {name=lM29g sig_type=std_logic lab=clkc}
-C {devices/lab_pin.sym} 1820 190 0 1 {name=lM29d sig_type=std_logic lab=clkcb}
-C {devices/lab_pin.sym} 1820 160 0 1 {name=lM29b sig_type=std_logic lab=vdda}
-T {300 ps rise into 100 ff at ss} 1760 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 360 0 0 {name=M30 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=lM30d sig_type=std_logic lab=clkcb}
-C {devices/lab_pin.sym} 1780 360 0 0 {name=lM30g sig_type=std_logic lab=clkc}
-C {devices/lab_pin.sym} 1820 390 0 1 {name=lM30s sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1820 360 0 1 {name=lM30b sig_type=std_logic lab=vssa}
-T {200 ps fall into 100 ff at ss} 1760 400 0 0 0.2 0.2 {}
+by the state it sets, so no internal node follows clk in power-down.} -160 260 0 0 0.25 0.25 {}
+T {drives the switch gate in 1 ns} -30 -210 0 0 0.18 0.18 {}
+T {en fall is not timed} -30 120 0 0 0.18 0.18 {}
+T {three-high stack,
+l for leakage} 530 -210 0 0 0.18 0.18 {}
+T {three-high stack,
+l for leakage} 530 -120 0 0 0.18 0.18 {}
+T {clk at the output
+keeps the stack quiet} 530 -30 0 0 0.18 0.18 {}
+T {three-high stack,
+l for leakage} 1030 -210 0 0 0.18 0.18 {}
+T {three-high stack,
+l for leakage} 1030 -120 0 0 0.18 0.18 {}
+T {clk at the output
+keeps the stack quiet} 1030 -30 0 0 0.18 0.18 {}
+T {latch stack,
+l for leakage} 1250 -210 0 0 0.18 0.18 {}
+T {latch stack,
+l for leakage} 1230 -120 0 0 0.18 0.18 {}
+T {latch stack,
+l for leakage} 1830 -210 0 0 0.18 0.18 {}
+T {latch stack,
+l for leakage} 1850 -120 0 0 0.18 0.18 {}
+T {matches the clk side} 2270 -210 0 0 0.18 0.18 {}
+T {drives the 18 um
+pmos gate} 2110 -210 0 0 0.18 0.18 {}
+T {stack of two,
+clk on top} 2090 -20 0 0 0.18 0.18 {}
+T {stack of two,
+g at the rail} 2110 120 0 0 0.18 0.18 {}
+T {300 ps rise into
+150 fF at ss} 2510 -210 0 0 0.18 0.18 {}
+T {200 ps fall into
+150 fF at ss} 2510 120 0 0 0.18 0.18 {}
+T {300 ps rise into
+100 fF at ss} 2730 -210 0 0 0.18 0.18 {}
+T {200 ps fall into
+100 fF at ss} 2730 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 290 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 410 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 530 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 790 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 910 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 1030 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 1250 90 0 0 0.18 0.18 {}
+T {minimum,
+light load} 1410 90 0 0 0.18 0.18 {}
+T {minimum,
+light load} 1830 90 0 0 0.18 0.18 {}
+T {minimum,
+light load} 1670 90 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -250 0 0 {name=M1 L=0.2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 80 0 0 {name=M2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -250 0 0 {name=M3 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -160 0 0 {name=M4 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -70 0 0 {name=M5 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 80 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -250 0 0 {name=M9 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -160 0 0 {name=M10 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -70 0 0 {name=M11 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 80 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 80 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -250 0 0 {name=M15 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -160 0 1 {name=M16 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 50 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 50 0 1 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -250 0 1 {name=M19 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -160 0 0 {name=M20 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 1 {name=M21 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 50 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -250 0 1 {name=M23 L=0.2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -250 0 0 {name=M24 L=0.2 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -60 0 1 {name=M25 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 80 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -250 0 0 {name=M27 L=0.2 W=18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 80 0 0 {name=M28 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -250 0 0 {name=M29 L=0.2 W=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 80 0 0 {name=M30 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 0 -280 0 -340 {}
+N 0 110 0 200 {}
+N 0 -250 30 -250 {}
+N 30 -250 30 -340 {}
+N 0 80 30 80 {}
+N 30 80 30 200 {}
+N 0 -220 0 -90 {}
+N 0 -90 0 50 {}
+N -40 -250 -60 -250 {}
+N -60 -250 -60 -90 {}
+N -60 -90 -60 80 {}
+N -60 80 -40 80 {}
+C {devices/ipin.sym} -100 -90 0 0 {name=p1 lab=pd}
+N -100 -90 -60 -90 {}
+C {devices/opin.sym} 80 -90 0 0 {name=p2 lab=en}
+N 0 -90 80 -90 {}
+N 560 -280 560 -340 {}
+N 560 -220 560 -190 {lab=a1}
+N 560 -130 560 -100 {lab=a2}
+N 560 -250 590 -250 {}
+N 560 -160 590 -160 {}
+N 560 -70 590 -70 {}
+N 590 -70 590 -160 {}
+N 590 -160 590 -250 {}
+N 590 -250 590 -340 {}
+N 560 -40 560 0 {}
+N 560 0 560 20 {}
+N 560 20 560 50 {}
+N 320 20 440 20 {}
+N 440 20 560 20 {}
+N 320 20 320 50 {}
+N 440 20 440 50 {}
+N 320 80 350 80 {}
+N 350 80 350 200 {}
+N 320 110 320 200 {}
+N 440 80 470 80 {}
+N 470 80 470 200 {}
+N 440 110 440 200 {}
+N 560 80 590 80 {}
+N 590 80 590 200 {}
+N 560 110 560 200 {}
+N 520 -250 260 -250 {}
+N 260 -250 260 -90 {}
+N 260 -90 260 80 {}
+N 260 80 280 80 {}
+N 520 -160 380 -160 {}
+N 380 -160 380 80 {}
+N 380 80 400 80 {}
+N 520 -70 500 -70 {}
+N 500 -70 500 80 {}
+N 500 80 520 80 {}
+C {devices/lab_pin.sym} 220 -90 0 0 {name=l1 sig_type=std_logic lab=pd}
+N 220 -90 260 -90 {}
+C {devices/lab_pin.sym} 340 -160 0 0 {name=l2 sig_type=std_logic lab=g}
+N 340 -160 380 -160 {}
+C {devices/lab_pin.sym} 460 -70 0 0 {name=l3 sig_type=std_logic lab=clk}
+N 460 -70 500 -70 {}
+C {devices/lab_pin.sym} 640 0 0 1 {name=l4 sig_type=std_logic lab=s}
+N 560 0 640 0 {}
+N 1060 -280 1060 -340 {}
+N 1060 -220 1060 -190 {lab=b1}
+N 1060 -130 1060 -100 {lab=b2}
+N 1060 -250 1090 -250 {}
+N 1060 -160 1090 -160 {}
+N 1060 -70 1090 -70 {}
+N 1090 -70 1090 -160 {}
+N 1090 -160 1090 -250 {}
+N 1090 -250 1090 -340 {}
+N 1060 -40 1060 0 {}
+N 1060 0 1060 20 {}
+N 1060 20 1060 50 {}
+N 820 20 940 20 {}
+N 940 20 1060 20 {}
+N 820 20 820 50 {}
+N 940 20 940 50 {}
+N 820 80 850 80 {}
+N 850 80 850 200 {}
+N 820 110 820 200 {}
+N 940 80 970 80 {}
+N 970 80 970 200 {}
+N 940 110 940 200 {}
+N 1060 80 1090 80 {}
+N 1090 80 1090 200 {}
+N 1060 110 1060 200 {}
+N 1020 -250 760 -250 {}
+N 760 -250 760 -90 {}
+N 760 -90 760 80 {}
+N 760 80 780 80 {}
+N 1020 -160 880 -160 {}
+N 880 -160 880 80 {}
+N 880 80 900 80 {}
+N 1020 -70 1000 -70 {}
+N 1000 -70 1000 80 {}
+N 1000 80 1020 80 {}
+C {devices/lab_pin.sym} 720 -90 0 0 {name=l5 sig_type=std_logic lab=en}
+N 720 -90 760 -90 {}
+C {devices/lab_pin.sym} 840 -160 0 0 {name=l6 sig_type=std_logic lab=gb}
+N 840 -160 880 -160 {}
+C {devices/lab_pin.sym} 960 -70 0 0 {name=l7 sig_type=std_logic lab=clk}
+N 960 -70 1000 -70 {}
+N 1280 -280 1280 -340 {}
+N 1280 -220 1280 -190 {lab=c1}
+N 1280 -250 1310 -250 {}
+N 1310 -250 1310 -340 {}
+N 1280 -160 1210 -160 {}
+N 1210 -160 1210 -340 {}
+N 1280 50 1370 50 {}
+N 1460 50 1370 50 {}
+N 1370 50 1370 200 {}
+N 1280 -130 1280 -20 {}
+N 1280 -20 1280 20 {}
+N 1280 -20 1460 -20 {}
+N 1460 -20 1460 -10 {}
+N 1460 -10 1460 20 {}
+N 1280 80 1280 200 {}
+N 1460 80 1460 200 {}
+N 1180 -250 1240 -250 {}
+N 1180 50 1240 50 {}
+N 1180 -250 1180 -90 {}
+N 1180 -90 1180 50 {}
+N 1540 -160 1320 -160 {}
+N 1540 50 1500 50 {}
+N 1880 -280 1880 -340 {}
+N 1880 -220 1880 -190 {lab=c2}
+N 1880 -250 1850 -250 {}
+N 1850 -250 1850 -340 {}
+N 1880 -160 1950 -160 {}
+N 1950 -160 1950 -340 {}
+N 1880 50 1790 50 {}
+N 1700 50 1790 50 {}
+N 1790 50 1790 200 {}
+N 1880 -130 1880 -20 {}
+N 1880 -20 1880 20 {}
+N 1880 -20 1700 -20 {}
+N 1700 -20 1700 10 {}
+N 1700 10 1700 20 {}
+N 1880 80 1880 200 {}
+N 1700 80 1700 200 {}
+N 1980 -250 1920 -250 {}
+N 1980 50 1920 50 {}
+N 1980 -250 1980 -90 {}
+N 1980 -90 1980 50 {}
+N 1620 -160 1840 -160 {}
+N 1620 50 1660 50 {}
+N 1620 -160 1620 -10 {}
+N 1620 -10 1620 50 {}
+N 1540 -160 1540 10 {}
+N 1540 10 1540 50 {}
+N 1460 -10 1620 -10 {}
+N 1700 10 1540 10 {}
+N 1060 0 1140 0 {}
+N 1140 0 1140 -90 {}
+N 1140 -90 1180 -90 {}
+C {devices/lab_pin.sym} 1980 130 0 1 {name=l8 sig_type=std_logic lab=s}
+N 1980 50 1980 130 {}
+C {devices/lab_pin.sym} 1540 -200 0 0 {name=l9 sig_type=std_logic lab=gb}
+N 1540 -160 1540 -200 {}
+N 2140 -250 2230 -250 {}
+N 2320 -250 2230 -250 {}
+N 2230 -250 2230 -340 {}
+N 2140 -280 2140 -340 {}
+N 2320 -280 2320 -340 {}
+N 2140 -220 2140 -180 {}
+N 2140 -180 2140 -90 {}
+N 2320 -220 2320 -180 {}
+N 2320 -180 2140 -180 {}
+N 2140 -30 2140 50 {lab=d1}
+N 2140 110 2140 200 {}
+N 2140 80 2180 80 {}
+N 2180 80 2180 200 {}
+N 2140 -60 2090 -60 {}
+N 2090 -60 2090 200 {}
+N 2100 -250 2070 -250 {}
+N 2070 -250 2070 -90 {}
+N 2070 -90 2070 80 {}
+N 2070 80 2100 80 {}
+N 2360 -250 2390 -250 {}
+N 2390 -250 2390 -160 {}
+N 2390 -160 2390 -60 {}
+N 2390 -60 2180 -60 {}
+N 1620 -160 1620 -300 {}
+N 1620 -300 2020 -300 {}
+N 2020 -300 2020 -90 {}
+N 2020 -90 2070 -90 {}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l12 sig_type=std_logic lab=g}
+C {devices/ipin.sym} 2430 -160 0 1 {name=p3 lab=clk}
+N 2390 -160 2430 -160 {}
+N 2540 -280 2540 -340 {}
+N 2540 110 2540 200 {}
+N 2540 -250 2570 -250 {}
+N 2570 -250 2570 -340 {}
+N 2540 80 2570 80 {}
+N 2570 80 2570 200 {}
+N 2540 -220 2540 -90 {}
+N 2540 -90 2540 50 {}
+N 2500 -250 2480 -250 {}
+N 2480 -250 2480 -90 {}
+N 2480 -90 2480 80 {}
+N 2480 80 2500 80 {}
+N 2320 -180 2320 -120 {}
+N 2320 -120 2440 -120 {}
+N 2440 -120 2440 -90 {}
+N 2440 -90 2480 -90 {}
+N 2760 -280 2760 -340 {}
+N 2760 110 2760 200 {}
+N 2760 -250 2790 -250 {}
+N 2790 -250 2790 -340 {}
+N 2760 80 2790 80 {}
+N 2790 80 2790 200 {}
+N 2760 -220 2760 -90 {}
+N 2760 -90 2760 50 {}
+N 2720 -250 2700 -250 {}
+N 2700 -250 2700 -90 {}
+N 2700 -90 2700 80 {}
+N 2700 80 2720 80 {}
+N 2540 -90 2700 -90 {}
+C {devices/opin.sym} 2600 -20 0 0 {name=p4 lab=clkc}
+N 2600 -90 2600 -20 {}
+C {devices/opin.sym} 2840 -90 0 0 {name=p5 lab=clkcb}
+N 2760 -90 2840 -90 {}
+N -160 -340 0 -340 {}
+N 0 -340 30 -340 {}
+N 30 -340 560 -340 {}
+N 560 -340 590 -340 {}
+N 590 -340 1060 -340 {}
+N 1060 -340 1090 -340 {}
+N 1090 -340 1210 -340 {}
+N 1210 -340 1280 -340 {}
+N 1280 -340 1310 -340 {}
+N 1310 -340 1850 -340 {}
+N 1850 -340 1880 -340 {}
+N 1880 -340 1950 -340 {}
+N 1950 -340 2140 -340 {}
+N 2140 -340 2230 -340 {}
+N 2230 -340 2320 -340 {}
+N 2320 -340 2540 -340 {}
+N 2540 -340 2570 -340 {}
+N 2570 -340 2760 -340 {}
+N 2760 -340 2790 -340 {}
+N 2790 -340 2940 -340 {}
+N -160 200 0 200 {}
+N 0 200 30 200 {}
+N 30 200 320 200 {}
+N 320 200 350 200 {}
+N 350 200 440 200 {}
+N 440 200 470 200 {}
+N 470 200 560 200 {}
+N 560 200 590 200 {}
+N 590 200 820 200 {}
+N 820 200 850 200 {}
+N 850 200 940 200 {}
+N 940 200 970 200 {}
+N 970 200 1060 200 {}
+N 1060 200 1090 200 {}
+N 1090 200 1280 200 {}
+N 1280 200 1370 200 {}
+N 1370 200 1460 200 {}
+N 1460 200 1700 200 {}
+N 1700 200 1790 200 {}
+N 1790 200 1880 200 {}
+N 1880 200 2090 200 {}
+N 2090 200 2140 200 {}
+N 2140 200 2180 200 {}
+N 2180 200 2540 200 {}
+N 2540 200 2570 200 {}
+N 2570 200 2760 200 {}
+N 2760 200 2790 200 {}
+N 2790 200 2940 200 {}
+C {devices/iopin.sym} -160 -340 0 1 {name=p6 lab=vdda}
+C {devices/iopin.sym} -160 200 0 1 {name=p7 lab=vssa}

@@ -113,7 +113,7 @@ On a fresh machine two commands do all the set-up:
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics and symbols (iwf_cmp, iwf_ladder, iwf_srl and iwf_mux2 are typed out by the scripts named on them) |
+| xschem | leaf schematics and symbols (iwf_cmp and iwf_ladder are typed out by the scripts named on them) |
 | spice | upper levels: iwf_bank, iwf_dec, iwf_adc, iwf_top |
 | rtl | the sequencer iwf_seq and its synthesis script |
 | benches | ngspice decks, the two search benches and the shared bench fixtures |

@@ -89,5 +89,23 @@ crossings: build
 			--out $(CROSSINGS_OUT)/$$corner || status=1; \
 	done; \
 	$(PYTHON) scripts/collect_crossings.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) \
-		"make crossings" > doc/crossings.rst || status=1; \
+		"make crossings" > $(CROSSINGS_OUT)/crossings.rst || status=1; \
+	if [ -s $(CROSSINGS_OUT)/crossings.rst ]; then cp $(CROSSINGS_OUT)/crossings.rst doc/crossings.rst; fi; \
+	exit $$status
+
+# the stamp is written after the run because signoff empties its folder first
+MISMATCH_CONFIG := crossings/iwf_mismatch.toml
+MISMATCH_CORNER := ss_1v62_0C
+MISMATCH_OUT ?= build/mismatch
+SAMPLES ?= 8
+
+mismatch: build
+	@stamp="$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | wc -l) $$(date -u +%Y-%m-%d)"; \
+	status=0; \
+	signoff sim $(MISMATCH_CONFIG) ramp --corner $(MISMATCH_CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_OUT) || status=1; \
+	echo $$stamp > $(MISMATCH_OUT)/run_stamp; \
+	$(PYTHON) scripts/collect_mismatch.py $(MISMATCH_CONFIG) $(MISMATCH_OUT) $(MISMATCH_CORNER) \
+		"make mismatch SAMPLES=$(SAMPLES)" > $(MISMATCH_OUT)/mismatch.rst || status=1; \
+	if [ -s $(MISMATCH_OUT)/mismatch.rst ]; then cp $(MISMATCH_OUT)/mismatch.rst doc/mismatch.rst; fi; \
 	exit $$status

@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Tabulate every figure that the benches printed at every corner of a crossings run, as reStructuredText."""
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def load_config(path, root):
+    """The configuration with its includes, as one list of corners and one list of rows."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners, rows = [], []
+    include = config.get("include")
+    if include:
+        for name in [include] if isinstance(include, str) else include:
+            more_corners, more_rows = load_config(os.path.join(root, name), root)
+            corners += more_corners
+            rows += more_rows
+    return corners + config.get("corner", []), rows + config.get("spec", [])
+
+
+def read_figures(folder):
+    """Every 'name = number' that a bench printed in one run folder; later values of a name are kept too."""
+    figures = {}
+    for log in LOGS:
+        path = os.path.join(folder, log)
+        if not os.path.exists(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = FIGURE.match(line)
+                if match:
+                    figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def last_error(folder):
+    for log in ("post.log", "command.log", "run.log"):
+        path = os.path.join(folder, log)
+        if not os.path.exists(path):
+            continue
+        with open(path, errors="replace") as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+        for line in reversed(lines):
+            if re.search(r"error|exception|no decision|failed|not found", line, re.I):
+                return f"{log}: {line[:160]}"
+    return "no figure printed"
+
+
+def statuses(corner_folder):
+    """Row name and status from the table that signoff sim left, keyed by the row's about text."""
+    path = os.path.join(corner_folder, "spec", "table.md")
+    found = {}
+    if not os.path.exists(path):
+        return found
+    with open(path) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                found[cells[0]] = cells[7]
+    return found
+
+
+def limit_text(rows):
+    parts = []
+    for row in rows:
+        bounds = []
+        if "min" in row:
+            bounds.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"at most {row['max']:g}")
+        if not bounds:
+            continue
+        text = " and ".join(bounds)
+        if row.get("samples"):
+            text += f" ({row.get('statistic', 'every sample')} of {row['samples']})"
+        if row.get("stretch"):
+            text += " (stretch)"
+        parts.append(text)
+    return ", ".join(dict.fromkeys(parts))
+
+
+def fails(value, rows):
+    for row in rows:
+        if row.get("stretch") or row.get("samples"):
+            continue
+        if "max" in row and value > row["max"]:
+            return True
+        if "min" in row and value < row["min"]:
+            return True
+    return False
+
+
+def worst(values, rows):
+    """The value that a row would judge: the largest under a max, the smallest under a min, else the last."""
+    for row in rows:
+        if "max" in row:
+            return max(values)
+        if "min" in row:
+            return min(values)
+    return values[-1]
+
+
+def cell(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000 or abs(value) < 0.01:
+        return f"{value:.3g}"
+    return f"{value:.4g}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("config")
+    parser.add_argument("out")
+    parser.add_argument("command")
+    parser.add_argument("--title", default="Crossings")
+    args = parser.parse_args()
+
+    root = os.getcwd()
+    all_corners, rows = load_config(args.config, root)
+    with open(args.config, "rb") as handle:
+        own = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    corners = [name for name in own if os.path.isdir(os.path.join(args.out, name))]
+    if not corners:
+        sys.exit(f"collect_crossings: no corner folder under {args.out}")
+    described = {corner["name"]: corner for corner in all_corners}
+
+    by_figure = {}
+    for row in rows:
+        by_figure.setdefault(row["figure"], []).append(row)
+
+    # figures and gaps per bench and corner
+    table, gaps, benches = {}, [], []
+    for corner in corners:
+        spec = os.path.join(args.out, corner, "spec")
+        for bench in sorted(os.listdir(spec)):
+            folder = os.path.join(spec, bench, corner)
+            if not os.path.isdir(folder):
+                continue
+            if bench not in benches:
+                benches.append(bench)
+            figures = read_figures(folder)
+            if not figures:
+                gaps.append((bench, corner, last_error(folder)))
+            for name, values in figures.items():
+                key = f"{bench}.{name}"
+                table.setdefault(key, {})[corner] = worst(values, by_figure.get(key, []))
+
+    # signoff's own verdict on each row
+    names = {row.get("about", row["name"]): row["name"] for row in rows}
+    verdicts, unjudged = {}, []
+    for corner in corners:
+        for about, status in statuses(os.path.join(args.out, corner)).items():
+            verdicts.setdefault(names.get(about, about), {})[corner] = status
+            if not status.startswith("met"):
+                unjudged.append((names.get(about, about), corner, status))
+
+    stamp = os.path.join(args.out, "run_stamp")
+    commit, dirty, date = "unknown", "0", "unknown"
+    if os.path.exists(stamp):
+        with open(stamp) as handle:
+            commit, dirty, date = (handle.read().split() + ["", "", ""])[:3]
+    tree = f"commit {commit}" + (" with uncommitted changes" if dirty not in ("", "0") else "")
+
+    out = []
+    title = args.title
+    out += [title, "=" * len(title), ""]
+    out.append(
+        f"Generated by scripts/collect_crossings.py from `{args.command}`, run on {tree} on {date}, "
+        "on the schematic netlists with junction areas. Each corner was one `signoff sim` run of "
+        f"{args.config} with its own output folder. A figure outside a limit of the specification is "
+        "marked FAIL, an empty cell is a figure that the bench did not print at that corner, and a "
+        "figure without a limit is printed by the bench for the record.")
+    out.append("")
+
+    out += ["Corners", "-------", "", ".. list-table::", "   :header-rows: 1", ""]
+    out += ["   * - Corner", "     - Process", "     - vdda (V)", "     - Temperature (C)", "     - Resistors and capacitors"]
+    for name in corners:
+        corner = described.get(name, {})
+        out += [f"   * - {name}", f"     - {corner.get('process', '')}", f"     - {corner.get('vdd', '')}",
+                f"     - {corner.get('temp', '')}", f"     - {corner.get('res', 'typical')}"]
+    out.append("")
+
+    out += ["Figures", "-------", "", ".. list-table::", "   :header-rows: 1", ""]
+    out += ["   * - Figure", "     - Limit"] + [f"     - {name}" for name in corners]
+    failures = []
+    for bench in benches:
+        for key in sorted(k for k in table if k.startswith(bench + ".")):
+            limits = by_figure.get(key, [])
+            out += [f"   * - {key}", f"     - {limit_text(limits)}".rstrip()]
+            for corner in corners:
+                value = table[key].get(corner)
+                if value is None:
+                    out.append("     -")
+                    continue
+                text = cell(value)
+                if fails(value, limits):
+                    text += " FAIL"
+                    failures.append((key, corner, text))
+                out.append(f"     - {text}")
+    out.append("")
+
+    out += ["Rows", "----", "", "The verdict of `signoff sim` on each row of the specification that these benches feed.", ""]
+    out += [".. list-table::", "   :header-rows: 1", ""]
+    out += ["   * - Row"] + [f"     - {name}" for name in corners]
+    for name, by_corner in verdicts.items():
+        out.append(f"   * - {name}")
+        out += [f"     - {by_corner.get(corner, '')}".rstrip() for corner in corners]
+    out.append("")
+
+    out += ["Failures", "--------", ""]
+    if not failures and not gaps and not unjudged:
+        out += ["Every figure with a limit met it at every corner.", ""]
+    for key, corner, text in failures:
+        out.append(f"- {key} at {corner}: {text.replace(' FAIL', '')}, outside its limit.")
+    for bench, corner, reason in gaps:
+        out.append(f"- {bench} at {corner} printed no figure ({reason}).")
+    for name, corner, status in unjudged:
+        out.append(f"- The row {name} at {corner}: {status}.")
+    if failures or gaps or unjudged:
+        out.append("")
+    sys.stdout.write("\n".join(out))
+    return 1 if failures or gaps or unjudged else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -60,8 +60,21 @@ Edges of 608 ps at ss
    229 ps fall at ss, 1.62 V, 0 C, against the 200 ps budget, at 23 uW at tt against 20 uW.
    Edge speed and power are not both met yet.
 
+g shorted to s in the first drawing
+   In the redrawn iwf_clkdrv the label that brings s into the gate latch sat exactly on the corner
+   of the wire that takes g to the clock NAND, so xschem joined the two nets. The same netlist
+   comparison as for the latch caught it, and the s label now hangs below the latch's s bus.
+
 Latch, decoder and sequencer
 ----------------------------
+
+q shorted to qb in the first drawing
+   When iwf_srl was redrawn with wires, the gate wires of the inner devices of both NOR gates went
+   to the wrong cross-coupling bus, so the netlist had q on both gates of M2, M4, M6 and M8. The
+   comparison of the device lines before and after (every instance, its nets mapped through the
+   unchanged instance names, and every parameter) showed it at once. With the buses swapped, the
+   netlist matches the typed one device for device, and netgen reports the two as matching
+   uniquely.
 
 Power-down current of 630 nA at ff 1.98 V 70 C
    The first run of the pd bench on the whole IP (signoff sim at ff_1v98_70C, schematic) read

@@ -125,3 +125,14 @@ No decision within 12 ns in one offset step
    comparator 4 left both outputs low 12 ns after clk rose, at a 100 ps largest step. The same
    step with a 10 ps largest step decided in 4 ns. The bench rejected the step, as it must. The
    search runs now use a 20 ps largest step and read the outputs 9 ns after the clock edge.
+
+No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
+   In the crossings run (`make crossings` on commit e96c17f, delay bench at ff_rchigh_1v98_70C,
+   schematic) comparators 1 and 3 made no decision in the falling test at 0.1 mV, so the bench
+   exited and the delay row had no value. The search, run with the history of a rising output,
+   bracketed comparator 1's trip point between -7.000 mV (low) and -6.875 mV (high) from its
+   threshold, and the falling test at -7.0375 mV, entered from the other side, still decided high.
+   With the other history the trip point therefore sits at least 37.5 uV lower, more than the
+   bench's margin at 0.1 mV. Every 1 mV decision in the same run was made, the slowest in 1.09 ns
+   (comparator 5, rising). The row stays open until the bench searches each side with its own
+   history or keeps the 1 mV figure when a 0.1 mV step fails.

@@ -148,7 +148,7 @@ def main():
                 benches.append(bench)
             figures = read_figures(folder)
             if not figures:
-                gaps.append((bench, corner, last_error(folder)))
+                gaps.append((bench, corner, last_error(folder).replace(folder + os.sep, "")))
             for name, values in figures.items():
                 key = f"{bench}.{name}"
                 table.setdefault(key, {})[corner] = worst(values, by_figure.get(key, []))

@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .DELETE_ON_ERROR:
 
 .PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
-.PHONY: offset-ss100
+.PHONY: crossings mismatch offset-ss100
 
 all: build typical
 
@@ -99,3 +99,41 @@ offset-ss100: build
 # picture of the drawn bank for the documents
 layout-figure: build/layout/iwf_bank.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< 1600 doc/iwf_bank.png
+
+# corners beyond the sign-off three, and mismatch on the ramp; neither is part of CI
+CROSSINGS_CONFIG := crossings/iwf_crossings.toml
+CROSSINGS := $(shell $(PYTHON) scripts/corner_names.py $(CROSSINGS_CONFIG))
+CROSSINGS_BENCHES := codes wake pd ladder delay
+CROSSINGS_OUT ?= build/crossings
+
+# the corners run side by side, one core each
+crossings: build
+	@mkdir -p $(CROSSINGS_OUT)
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; \
+		date -u +%Y-%m-%d; } > $(CROSSINGS_OUT)/run_stamp
+	@status=0; pids=""; for corner in $(CROSSINGS); do \
+		signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner -j 1 \
+			--out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) scripts/collect_crossings.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) \
+		"make crossings" > $(CROSSINGS_OUT)/crossings.rst || status=1; \
+	if [ -s $(CROSSINGS_OUT)/crossings.rst ]; then cp $(CROSSINGS_OUT)/crossings.rst doc/crossings.rst; fi; \
+	exit $$status
+
+# the stamp is written after the run because signoff empties its folder first
+MISMATCH_CONFIG := crossings/iwf_mismatch.toml
+MISMATCH_CORNER := ss_1v62_0C
+MISMATCH_OUT ?= build/mismatch
+SAMPLES ?= 8
+
+mismatch: build
+	@stamp="$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | wc -l) $$(date -u +%Y-%m-%d)"; \
+	status=0; \
+	signoff sim $(MISMATCH_CONFIG) ramp --corner $(MISMATCH_CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_OUT) || status=1; \
+	echo $$stamp > $(MISMATCH_OUT)/run_stamp; \
+	$(PYTHON) scripts/collect_mismatch.py $(MISMATCH_CONFIG) $(MISMATCH_OUT) $(MISMATCH_CORNER) \
+		"make mismatch SAMPLES=$(SAMPLES)" > $(MISMATCH_OUT)/mismatch.rst || status=1; \
+	if [ -s $(MISMATCH_OUT)/mismatch.rst ]; then cp $(MISMATCH_OUT)/mismatch.rst doc/mismatch.rst; fi; \
+	exit $$status

@@ -126,8 +126,21 @@ Edges of 608 ps at ss
    229 ps fall at ss, 1.62 V, 0 C, against the 200 ps budget, at 23 uW at tt against 20 uW.
    Edge speed and power are not both met yet.
 
+g shorted to s in the first drawing
+   In the redrawn iwf_clkdrv the label that brings s into the gate latch sat exactly on the corner
+   of the wire that takes g to the clock NAND, so xschem joined the two nets. The same netlist
+   comparison as for the latch caught it, and the s label now hangs below the latch's s bus.
+
 Latch, decoder and sequencer
 ----------------------------
+
+q shorted to qb in the first drawing
+   When iwf_srl was redrawn with wires, the gate wires of the inner devices of both NOR gates went
+   to the wrong cross-coupling bus, so the netlist had q on both gates of M2, M4, M6 and M8. The
+   comparison of the device lines before and after (every instance, its nets mapped through the
+   unchanged instance names, and every parameter) showed it at once. With the buses swapped, the
+   netlist matches the typed one device for device, and netgen reports the two as matching
+   uniquely.
 
 Power-down current of 630 nA at ff 1.98 V 70 C
    The first run of the pd bench on the whole IP (signoff sim at ff_1v98_70C, schematic) read
@@ -228,6 +241,17 @@ A delay search from the precharged state
    undecided at 0.1 mV, with its trip point after a previous decision more than 1.9 mV from the
    coarse result. A decision 50 ns earlier moves the trip point by millivolts, so every step of the
    search keeps the history, and the two-phase search was dropped.
+
+No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
+   In the crossings run (`make crossings` on commit e96c17f, delay bench at ff_rchigh_1v98_70C,
+   schematic) comparators 1 and 3 made no decision in the falling test at 0.1 mV, so the bench
+   exited and the delay row had no value. The search, run with the history of a rising output,
+   bracketed comparator 1's trip point between -7.000 mV (low) and -6.875 mV (high) from its
+   threshold, and the falling test at -7.0375 mV, entered from the other side, still decided high.
+   With the other history the trip point therefore sits at least 37.5 uV lower, more than the
+   bench's margin at 0.1 mV. Every 1 mV decision in the same run was made, the slowest in 1.09 ns
+   (comparator 5, rising). The row stays open until the bench searches each side with its own
+   history or keeps the 1 mV figure when a 0.1 mV step fails.
 
 Bank layout
 -----------

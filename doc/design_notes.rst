@@ -88,6 +88,34 @@ Offset with units of 0.84/3 um
    three corners, the power-down current is 3.7 nA at ff, and the wake bench is ready after
    301.3 to 301.5 ns with no wrong code at every corner.
 
+Power of 146 uW and tap kickback with 0.84/3 um units
+   On the extracted bank the 0.84/3 um quad gave the best offset so far, 10.4 mV for comparator 1
+   at ss and at most 9.8 mV for the others (signoff run of signoff/iwf.toml, 30 samples), but the
+   whole IP drew 146.3 uW at tt against the specification's 150 uW, and the worst tap pair's
+   common mode sat 11.2 mV from vdda/2 at the decision instant at ff, over the ladder's 10 mV.
+   The 3/0.15 um latch loads and the two 1.5/0.3 um latch tail units drew most of the extra
+   power as crowbar current while xa and xb fell, and the quad's 5 um2 a device kicked the taps
+   by its channel charge at every edge. Variants were run on the schematic (signoff sim offset at
+   ss_1v62_0C with 30 samples, sndr at tt_1v80_27C, ladder at ff_1v98_70C):
+
+   ==========================================  =============  =============  ========  =======
+   Quad unit, latch load, latch tail            os1 (mV)       os7 (mV)       ladder    power
+   ==========================================  =============  =============  ========  =======
+   0.84/3, 3/0.15, 2 x 1.5/0.3                  8.18           8.92           11.5 mV   146 uW
+   0.84/3, 2/0.15, 2 x 1.0/0.3                  9.10           9.29           11.5 mV
+   0.7/3, 2/0.15, 2 x 1.0/0.3                   9.79 (15)      8.97 (15)      9.7 mV
+   0.6/3, 2/0.15, 2 x 1.0/0.3                   9.88           10.67          8.4 mV    99 uW
+   0.6/3 with 2/0.3 reset devices               10.92          11.13          8.4 mV    100 uW
+   0.5/3, 2/0.3 reset devices                   11.23          11.62          7.0 mV    99 uW
+   ==========================================  =============  =============  ========  =======
+
+   The first row's offset run had 29 samples and the 0.7/3 row's 15. The tap kick grows with the
+   quad's area while the offset falls only with its square root, and the ladder row has 10 mV, so
+   the quad is now 0.6/3 um a unit with 2/0.15 um latch loads and two 1.0/0.3 um tail units. Longer
+   reset devices (2/0.3 um) loaded xa and xb and made the offset worse. This is the third sizing
+   tried for the 10 mV offset aim, after 0.42/6 um (too slow) and 0.84/3 um (over the power and
+   ladder limits), and its extracted figures are in the README.
+
 Runt clock pulse after the operating point
    In sample 9 of the offset run at ss one search step read both outputs of comparator 1 low. The
    gate latch of iwf_clkdrv (g and gb) had converged to its metastable point in the operating

@@ -2,7 +2,7 @@
 # run from the project root: magic -dnull -noconsole -rcfile sky130A.magicrc layout/iwf_bank.tcl
 
 # device sizes in um, as in xschem/iwf_cmp.sch; w is one finger's width
-set in_w 0.84  ;# input unit; each input device is two units in parallel
+set in_w 0.6   ;# input unit; each input device is two units in parallel
 set in_l 3.0
 set tail_w 1.0 ;# tail switch, the two halves as two fingers around a shared drain
 set tail_l 0.3
@@ -13,9 +13,9 @@ set st2_w 3.0  ;# second-stage input
 set st2_l 0.15
 set ln_w 1.0   ;# latch nfet
 set ln_l 0.15
-set lp_w 3.0   ;# latch pfet
+set lp_w 2.0   ;# latch pfet
 set lp_l 0.15
-set sw_w 1.5   ;# latch supply switch, the two halves as two fingers
+set sw_w 1.0   ;# latch supply switch, the two halves as two fingers
 set sw_l 0.3
 set sw_nf 2
 

@@ -169,7 +169,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -740 -660 0 0 {name=M1a
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -183,7 +183,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -660 0 0 {name=M1b
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,7 +197,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -660 0 0 {name=M4a
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -211,7 +211,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 -660 0 0 {name=M4b
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,7 +225,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -660 0 1 {name=M3b
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,7 +239,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -660 0 1 {name=M3a
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,7 +253,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -660 0 1 {name=M2b
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,7 +267,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -660 0 1 {name=M2a
 L=3
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,7 +309,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=M14a
 L=0.3
-W=1.5
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +323,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -880 0 1 {name=M14b
 L=0.3
-W=1.5
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -337,7 +337,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -680 0 1 {name=M12
 L=0.15
-W=3
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,7 +351,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -680 0 0 {name=M13
 L=0.15
-W=3
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,8 +421,8 @@ spiceprefix=X
 }
 T {long l, precharge has 25 ns} -480 -960 0 0 0.2 0.2 {}
 T {long l, precharge has 25 ns} 240 -960 0 0 0.2 0.2 {}
-T {quad units of 0.84/3, area sets offset} -800 -830 0 0 0.2 0.2 {}
-T {quad units of 0.84/3, area sets offset} 420 -830 0 0 0.2 0.2 {}
+T {quad units of 0.6/3, area set by offset against tap kickback} -800 -830 0 0 0.2 0.2 {}
+T {quad units of 0.6/3, area set by offset against tap kickback} 420 -830 0 0 0.2 0.2 {}
 T {l of 0.3 for leakage at ff} 140 -400 0 0 0.2 0.2 {}
 T {tail strong enough to resolve 0.1 mV in 3 ns} 1640 -950 0 0 0.2 0.2 {}
 T {short l for regeneration speed at ss} 1740 -740 0 0 0.2 0.2 {}

@@ -8,6 +8,7 @@ import sys
 import tomllib
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+ASSIGNMENT = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
 LOGS = ("run.log", "post.log", "command.log")
 
 
@@ -37,6 +38,8 @@ def read_figures(folder):
                 match = FIGURE.match(line)
                 if match:
                     figures.setdefault(match.group(1), []).append(float(match.group(2)))
+                elif ASSIGNMENT.match(line):
+                    raise ValueError(f"{path}: unparsed figure: {line.strip()}")
     return figures
 
 
@@ -61,7 +64,8 @@ def statuses(corner_folder):
         return found
     with open(path) as handle:
         for line in handle:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            # the about text can hold an escaped pipe (|DNL|)
+            cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
             if len(cells) == 8 and cells[0] not in ("Row", "---"):
                 found[cells[0]] = cells[7]
     return found
@@ -115,13 +119,13 @@ def cell(value):
     return f"{value:.4g}"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("config")
     parser.add_argument("out")
     parser.add_argument("command")
     parser.add_argument("--title", default="Crossings")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     root = os.getcwd()
     all_corners, rows = load_config(args.config, root)
@@ -156,6 +160,7 @@ def main():
     # signoff's own verdict on each row
     names = {row.get("about", row["name"]): row["name"] for row in rows}
     verdicts, unjudged = {}, []
+    untabled = [corner for corner in corners if not os.path.exists(os.path.join(args.out, corner, "spec", "table.md"))]
     for corner in corners:
         for about, status in statuses(os.path.join(args.out, corner)).items():
             verdicts.setdefault(names.get(about, about), {})[corner] = status
@@ -217,7 +222,8 @@ def main():
     out.append("")
 
     out += ["Failures", "--------", ""]
-    if not failures and not gaps and not unjudged:
+    broken = failures or gaps or unjudged or untabled
+    if not broken:
         out += ["Every figure with a limit met it at every corner.", ""]
     for key, corner, text in failures:
         out.append(f"- {key} at {corner}: {text.replace(' FAIL', '')}, outside its limit.")
@@ -225,10 +231,12 @@ def main():
         out.append(f"- {bench} at {corner} printed no figure ({reason}).")
     for name, corner, status in unjudged:
         out.append(f"- The row {name} at {corner}: {status}.")
-    if failures or gaps or unjudged:
+    for corner in untabled:
+        out.append(f"- `signoff sim` left no table of rows at {corner}.")
+    if broken:
         out.append("")
     sys.stdout.write("\n".join(out))
-    return 1 if failures or gaps or unjudged else 0
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

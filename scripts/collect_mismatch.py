@@ -17,8 +17,8 @@ from scripts.collect_crossings import load_config, read_figures  # noqa: E402
 def code_widths(folder, vdd, timing):
     """Steps of the ramp spent in each code, or None when the wave cannot be read."""
     try:
-        record = read_wrdata(os.path.join(folder, "wave.txt"), post.CODE_BITS)
-        _, _, codes = post.conversions(record, vdd, timing)
+        record = read_wrdata(os.path.join(folder, "wave.txt"), post.BENCHES["ramp"][1])
+        _, _, codes = post.conversions(record, vdd, timing, adc.decided_codes)
     except (MeasurementError, OSError, ValueError):
         return None
     return adc.code_histogram(codes)
@@ -29,14 +29,14 @@ def sample_number(name):
     return int(match.group(1)) if match else 0
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("config")
     parser.add_argument("out")
     parser.add_argument("corner")
     parser.add_argument("command")
     parser.add_argument("--stim", default="build/stim")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     corners, rows = load_config(args.config, os.getcwd())
     vdd = next(corner["vdd"] for corner in corners if corner["name"] == args.corner)
@@ -58,6 +58,7 @@ def main():
         label = str(number) if number else "none (nominal)"
         if widths is None:
             width_text, missing_text = "", "wave not readable"
+            failed += 1
         else:
             width_text = " ".join(str(int(width)) for width in widths)
             empty = [str(code) for code, width in enumerate(widths) if width == 0]
@@ -70,7 +71,9 @@ def main():
             if dnl_max is not None and dnl > dnl_max:
                 dnl_text += " FAIL"
                 failed += number > 0
-        if missing:
+        if missing is None:
+            failed += 1
+        elif missing:
             failed += number > 0
         lines += [f"   * - {label}", f"     - {dnl_text}", f"     - {missing_text}", f"     - {width_text}"]
 

@@ -86,7 +86,8 @@ clean:
 RUN ?= the last signoff run of signoff/iwf.toml in this work tree
 doc-figures:
 	$(PYTHON) scripts/plot_sndr.py build/signoff/iwf/spec/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
-	$(PYTHON) scripts/ci_time.py build/signoff/iwf/spec "Sign-off run time" "$(RUN)" > doc/ci_time.rst
+	$(PYTHON) scripts/ci_time.py "Sign-off run time" "$(RUN)" build/signoff/iwf/spec build/signoff/iwf_bank/spec \
+		> doc/ci_time.rst
 
 # outside CI: the offset search with 100 samples at ss, recorded with its failures
 JOBS ?= $(shell nproc)

@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the requirements before design work started, by working concrete
-cases through it at the worst corner. A second reading of the plan and the requirements added the
-last row. Each finding below holds for the plan. The fix is in the architecture, and the last column
-names the bench or test that covers it. The status column says what that bench showed in the
-sign-off run recorded in the README (schematic netlists), or that it does not cover the finding
-yet.
+cases through it at the worst corner. A second reading of the plan and the requirements added row
+9. The review of the drawn bank's plan added rows 10 to 12, and a review of the first landing's
+netlists, benches and waveforms the repairs in rows 13 to 17. The fix of each finding is in the
+architecture or the project, and the fifth column names the bench, test or run that covers it. The
+status column says what that bench showed in the sign-off run recorded in the README (the bank
+extracted, the other blocks on their schematics), or that it does not cover the finding yet.
 
 .. list-table::
    :header-rows: 1
@@ -25,18 +26,19 @@ yet.
      - serious
      - The switch splits the string between t16 and t17, so each tap pair keeps its common mode at
        vdda/2 in power-down. It sits in an isolated p-well with its body at its source.
-     - wake and wake_code rows at every corner, release 1 ns before a falling clk edge; ladder
-       bench rows ladder_cm and ladder_settle (200 ns after en).
-     - met: ready after 301.5 ns at worst, no wrong code, and 1.25 mV of tap common-mode error
-       at ss
+     - wake and wake_code rows at every corner, release 1 ns before and 1 ns after a falling clk
+       edge; ladder bench rows ladder_cm and ladder_settle at the last decision within 200 ns of
+       en, with the bank as the taps' load.
+     - met: ready after 349.7 ns at worst, no wrong code, and 8.2 mV of tap common-mode error at
+       ff
    * - 2
      - Kickback of seven comparators on each signal pin through 1 kOhm droops the differential
        input by 0.1 V while the first stage integrates, so codes 0 and 7 go missing and SNDR falls.
      - serious
      - 2 pF of cap_mim_m3_1 from each input to vssa inside iwf_adc.
      - convert, missing_codes and dnl rows at every corner; gain_error_pct of the offset bench.
-     - met: no wrong or missing code at any corner; the kickback leaves a gain error of 2.0% at
-       tt (trip points of comparators 1 and 7 over 6.12 LSB)
+     - met: no wrong or missing code at any corner; the kickback leaves a gain error of 2.8% at
+       tt (trip points of comparators 1 and 7 over 6.17 LSB)
    * - 3
      - pd high from power-up leaves every SR latch symmetric, the operating point converges to the
        NOR switching point, and the latches draw microamps at ff.
@@ -45,7 +47,7 @@ yet.
        waits 2 us, averages over whole periods, and fails when a latch or decoder node sits between
        10% and 90% of vdda.
      - ipd row at every corner (pd bench, copies a and b).
-     - met: 2.9 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
+     - met: 3.9 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
    * - 4
      - A measure that finds no crossing keeps its old value in ngspice, so a search can run on a
        stale decision.
@@ -74,13 +76,14 @@ yet.
      - moderate
      - Each sample's whole search runs in one ngspice process, eight steps down to 0.5 mV.
      - time of every bench and sample logged in doc/ci_time.rst.
-     - met: one sample's search takes 50 to 70 s, and the whole sign-off 23 minutes on 8 cores
+     - met: one sample's search takes 20 to 35 s on the extracted bank, and the whole of .ci/run
+       CIMINUTES
    * - 8
      - Nine falling-edge flops at 20 MHz take about 10 uW, twice the first sequencer budget.
      - moderate
      - The sequencer's share is 10 uW. The sndr bench prints power_vdda_uw and power_vccd_uw.
      - power row (sndr bench).
-     - met: 92.4 uW at tt, of which 3.4 uW on vccd
+     - met: 129.0 uW at tt, of which 3.4 uW on vccd
    * - 9
      - The offset and delay limits hold on the extracted bank, but both benches run on the
        schematic bank. Layout wiring that moves the delay from 9 ns to 11 ns would pass unseen.
@@ -89,5 +92,72 @@ yet.
        analog with DRC, LVS and these rows, failing when that netlist is missing or older than the
        layout.
      - offset and delay rows on the extracted bank.
-     - not built yet: the bank has no layout. The rows run on the schematic meanwhile and the
-       extracted case stays open in signoff/pending (bank_layout).
+     - met: the bank is listed with its layout in signoff/iwf.toml, so every row simulates the
+       netlist that signoff extracts from build/layout/iwf_bank.gds in that run, and a missing
+       layout fails it. signoff/iwf_bank.toml adds DRC, LVS and the delay of the bank alone.
+   * - 10
+     - The 0.7/3 um inputs cannot be drawn as two common-centroid units, because 0.35 um is under
+       the 0.42 um least width, and 0.84 um units leave LVS 20% off the schematic.
+     - serious
+     - Each input device is two instances of exactly the drawn unit (0.6/3 um) in the schematic.
+     - DRC and LVS of signoff/iwf_bank.toml; the offset and delay rows on the schematic first.
+     - met: no DRC error in the KLayout deck or Magic's rules, and an LVS match
+   * - 11
+     - A quad ABCD over DCBA maps inp onto refn under the slice mirror, so xa carries about 15%
+       more capacitance than xb and every threshold moves by about 50 mV at ss.
+     - serious
+     - Tail A xa D tail C xb B tail over tail B xb C tail D xa A tail, which maps xa onto xb.
+     - bank_xab_match and bank_out_match rows (extracted, under 2%); the mean of os1 to os7 at ss
+       on the extracted bank; convert and wake_code rows at every corner.
+     - met: 0.42% on xa and xb and 0.002% on outp and outn in the worst slice, a mean offset of
+       -0.5 mV at ss, and no wrong code
+   * - 12
+     - The worst offset sigma of 13.2 mV on 30 samples is one standard error from the limit, so a
+       new draw of the extracted bank passes 15 mV with about 14% probability.
+     - serious
+     - A larger input area and a smaller share from the second stage and latch, aiming at 10 mV on
+       30 samples of the extracted bank; a 100-sample run at ss outside CI.
+     - offset rows on the extracted bank; `make offset-ss100` (doc/offset_ss100.rst).
+     - open as a budget: 12.9 mV worst (comparator 7 at ss), under the 15 mV limit and over the
+       10 mV aim, after three sizings recorded in doc/design_notes.rst; OFFSET100
+   * - 13
+     - The wake bench releases pd 1 ns before a falling clk edge, the synchroniser's best phase,
+       and reads 301.5 ns. Released 1 ns after one, ready comes 48 ns later.
+     - moderate
+     - Two copies in one deck, one released at each phase; the bench prints the later ready time
+       and the sum of the wrong codes.
+     - wake and wake_code rows at every corner; tests/test_post.py (both orders).
+     - met: 349.7 ns at ss, no wrong code
+   * - 14
+     - iwf_cmp, iwf_srl, iwf_mux2 and iwf_clkdrv are grids of devices with net labels and no
+       wires, so they cannot be read as circuits.
+     - moderate
+     - Each is drawn with wires, stacks as they conduct, vdda at the top and vssa at the bottom,
+       with labels only at ports and where a wire would cross the sheet. The two generators are
+       removed.
+     - Netlists compared device by device before and after the drawing (sizes, junction areas,
+       connections through the instance names), and netgen matching the three logic cells.
+     - met: the same devices and connections in every cell
+   * - 15
+     - The ladder bench loads each tap with seven 2/0.5 um gates, a size that the comparator no
+       longer has, and none of them switches.
+     - moderate
+     - The bench carries the real bank with its clock driver and latches, on its extracted netlist,
+       and reads the taps at the decision instant.
+     - ladder_cm and ladder_settle rows at every corner.
+     - met: 8.2 mV and 0.0006 LSB at worst
+   * - 16
+     - The pd bench reads -0.35 nA at tt, so either a current flows back into vdda or the reading
+       is not resolved.
+     - minor
+     - Analysed: the macro leaks about 1.1 nA at tt with the clock stopped high or low, and the
+       shortfall with the clock running is the integration error of its displacement current at
+       the 0.5 ns step, about 1 nA.
+     - Runs of the pd deck with the clock stopped and at a 0.1 ns step (doc/design_notes.rst).
+     - covered: the README gives the bench's resolution beside the figure
+   * - 17
+     - The stems of doc/sndr_tt.png start at 0 dB and run down, so every bin looks full.
+     - minor
+     - The stems rise from the floor of the axis.
+     - scripts/plot_sndr.py, looked at after `make doc-figures`.
+     - met

@@ -22,20 +22,24 @@ def run_seconds(folder):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: ci_time.py SPEC_FOLDER TITLE RUN")
-    spec, title, run_text = sys.argv[1:]
+    if len(sys.argv) < 4:
+        sys.exit("usage: ci_time.py TITLE RUN SPEC_FOLDER [SPEC_FOLDER ...]")
+    title, run_text, specs = sys.argv[1], sys.argv[2], sys.argv[3:]
     rows = []
-    for bench in sorted(os.listdir(spec)):
-        path = os.path.join(spec, bench)
-        if not os.path.isdir(path):
-            continue
-        for run in sorted(os.listdir(path)):
-            folder = os.path.join(path, run)
-            if os.path.isdir(folder):
-                rows.append((bench, run, run_seconds(folder)))
+    for spec in specs:
+        if not os.path.isdir(spec):
+            sys.exit(f"ci_time: no folder {spec}")
+        prefix = "" if len(specs) == 1 else os.path.basename(os.path.dirname(os.path.normpath(spec))) + " "
+        for bench in sorted(os.listdir(spec)):
+            path = os.path.join(spec, bench)
+            if not os.path.isdir(path):
+                continue
+            for run in sorted(os.listdir(path)):
+                folder = os.path.join(path, run)
+                if os.path.isdir(folder):
+                    rows.append((prefix + bench, run, run_seconds(folder)))
     if not rows:
-        sys.exit(f"ci_time: no runs under {spec}")
+        sys.exit(f"ci_time: no runs under {', '.join(specs)}")
 
     print(title)
     print("=" * len(title))

@@ -119,6 +119,16 @@ def cell(value):
     return f"{value:.4g}"
 
 
+def run_stamp(out):
+    """The commit and date that a make target wrote beside its runs, as words for the record."""
+    commit, dirty, date = "unknown", "0", "unknown"
+    stamp = os.path.join(out, "run_stamp")
+    if os.path.exists(stamp):
+        with open(stamp) as handle:
+            commit, dirty, date = (handle.read().split() + ["", "", ""])[:3]
+    return f"commit {commit}" + (" with uncommitted changes" if dirty not in ("", "0") else ""), date
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("config")
@@ -167,12 +177,7 @@ def main(argv=None):
             if not status.startswith("met"):
                 unjudged.append((names.get(about, about), corner, status))
 
-    stamp = os.path.join(args.out, "run_stamp")
-    commit, dirty, date = "unknown", "0", "unknown"
-    if os.path.exists(stamp):
-        with open(stamp) as handle:
-            commit, dirty, date = (handle.read().split() + ["", "", ""])[:3]
-    tree = f"commit {commit}" + (" with uncommitted changes" if dirty not in ("", "0") else "")
+    tree, date = run_stamp(args.out)
 
     out = []
     title = args.title

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from meas import adc, post  # noqa: E402
 from meas.wave import MeasurementError, read_wrdata  # noqa: E402
-from scripts.collect_crossings import load_config, read_figures  # noqa: E402
+from scripts.collect_crossings import load_config, read_figures, run_stamp  # noqa: E402
 
 
 def code_widths(folder, vdd, timing):
@@ -77,12 +77,7 @@ def main(argv=None):
             failed += number > 0
         lines += [f"   * - {label}", f"     - {dnl_text}", f"     - {missing_text}", f"     - {width_text}"]
 
-    stamp = os.path.join(args.out, "run_stamp")
-    commit, dirty, date = "unknown", "0", "unknown"
-    if os.path.exists(stamp):
-        with open(stamp) as handle:
-            commit, dirty, date = (handle.read().split() + ["", "", ""])[:3]
-    tree = f"commit {commit}" + (" with uncommitted changes" if dirty not in ("", "0") else "")
+    tree, date = run_stamp(args.out)
     samples = sum(1 for name in folders if sample_number(name))
 
     out = ["Ramp under mismatch", "===================", ""]

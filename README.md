@@ -40,62 +40,96 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` (`make test`, which runs
-`signoff run signoff/iwf.toml`) in a fresh clone of commit 04f6169 on 2026-12-24. Every figure is from the
-schematic netlists, with junction areas and estimated wire loads, since no block is drawn yet.
-"Worst" is the worst corner of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C where a row covers all three.
-The run ends SIGNOFF OPEN: every transistor row is met, and the open items are the parts not built
-yet, listed in signoff/pending.
+`signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit CICOMMIT on
+2026-12-25. The bank is simulated from its extracted layout (capacitance only) in every row, and the
+other blocks from their schematic netlists with junction areas and estimated wire loads between the
+blocks. "Worst" is the worst of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C where a row covers all
+three. Both runs end SIGNOFF OPEN: every transistor row is met, and the open items are the parts not
+built yet, listed in signoff/pending.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | convert_tt, wrong codes on the code-centre staircase | 0 | 0 | tt |
 | convert, the same at every corner | 0 | 0 | all three |
-| sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.84 dB | tt |
-| power, whole IP at 20 MS/s | at most 150 uW | 92.4 uW (vdda 89.0, vccd 3.4) | tt |
-| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.84 dB | tt |
-| dnl, codes 1 to 6, 256-step ramp | at most 0.5 LSB | 0.00 LSB | all three |
+| sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.98 dB | tt |
+| power, whole IP at 20 MS/s | at most 150 uW | 129.0 uW (vdda 125.6, vccd 3.4) | tt |
+| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.98 dB | tt |
+| dnl, codes 1 to 6, 256-step ramp | at most 0.5 LSB | 0.020 LSB | tt and ff (worst) |
 | missing_codes | 0 | 0 | all three |
-| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 9.0 to 13.2 mV (worst: comparator 1 at ss) | all three |
-| delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 2.27 ns (comparator 3) | ss |
-| wake, release to ready | at most 500 ns | 301.5 ns | ss (worst) |
-| wake_code, eight codes after ready at +3.5 LSB | 0 | 0 | all three |
-| ipd, vdda in power-down with clk running | at most 250 nA | 2.9 nA | ff (worst) |
-| ipd_50 (stretch) | at most 50 nA | 2.9 nA | ff (worst) |
-| ladder_cm, tap common mode 200 ns after en (own row) | at most 10 mV | 1.25 mV | ss (worst) |
-| ladder_settle, tap difference 200 ns after en (own row) | at most 0.0625 LSB | 0.00006 LSB | ss (worst) |
+| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 8.4 to 12.9 mV (worst: comparator 7 at ss) | all three |
+| delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 3.38 ns (comparator 4) | ss |
+| wake, release to ready, worse of the two release phases | at most 500 ns | 349.7 ns | ss (worst) |
+| wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three |
+| ipd, vdda in power-down with clk running | at most 250 nA | 3.9 nA | ff (worst) |
+| ipd_50 (stretch) | at most 50 nA | 3.9 nA | ff (worst) |
+| ladder_cm, tap common mode at the last decision within 200 ns of en (own row) | at most 10 mV | 8.2 mV | ff (worst) |
+| ladder_settle, tap difference at the same decision (own row) | at most 0.0625 LSB | 0.0006 LSB | ss (worst) |
+| bank_xab_match, extracted C(xa) against C(xb), worst slice (own row) | at most 2% | 0.42% | extraction |
+| bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.002% | extraction |
+| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | BANKDELAY ns | ss |
 
-The ramp's DNL is computed against the mean width of codes 1 to 6, so it is zero although every
-inner code is 33 steps wide instead of 32. That is a gain error: the offset bench reads the trip
-points of comparators 1 and 7 spread over 6.12 LSB on average at tt (2.0% gain error, 1.9% at ss
-and 2.2% at ff), which comes from kickback on the signal pins. The delay bench also prints
-tcq_100uv_ns, the delay at 0.1 mV, which is 2.78 ns at ss. The power-down reading at tt is
-slightly negative (-0.35 nA), so at that corner the toggling clock returns a little more charge to
-vdda than the macro leaks. Its cause was not analysed further.
+The offset of every comparator, as mean and sigma of the 30 samples at each corner, is below.
+The means are the trip points less their ideal thresholds. Their spread from comparator 1 to 7 is
+the gain error that the kickback on the signal pins leaves: the trip points of comparators 1 and 7
+lie 6.17 LSB apart on average at tt (2.8% gain error, 2.4% at ss and 3.1% at ff).
+
+| Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
+|---|---|---|---|---|---|---|---|
+| tt, mean / sigma (mV) | -10.7 / 9.51 | -5.1 / 10.18 | -3.2 / 8.98 | 0.3 / 8.72 | 3.5 / 10.97 | 4.3 / 9.57 | 8.2 / 12.30 |
+| ss, mean / sigma (mV) | -8.5 / 9.54 | -4.0 / 9.95 | -2.6 / 8.86 | 0.4 / 8.44 | 2.5 / 10.66 | 2.9 / 9.81 | 5.9 / 12.93 |
+| ff, mean / sigma (mV) | -12.5 / 9.84 | -6.1 / 10.03 | -3.7 / 9.55 | 0.2 / 8.75 | 4.5 / 11.37 | 5.6 / 9.54 | 10.5 / 11.73 |
+
+Every sigma meets the specification's 15 mV, but five of the seven exceed the architecture's aim
+of 10 mV on the extracted bank. Three sizings were tried (doc/design_notes.rst, Comparator). The
+one with the smallest offset, 10.4 mV worst on the extracted bank, drew 146.3 uW and left the tap
+common mode 11.2 mV off at ff, so the present sizing trades offset for power and tap kickback. A
+100-sample run at ss is recorded in doc/offset_ss100.rst. The delay bench also prints
+tcq_100uv_ns, the delay at 0.1 mV, which is 4.13 ns at ss. The wake figure is the later of two
+copies, released 1 ns before a falling clk edge (301.7 ns at ss) and 1 ns after one (349.7 ns).
+The power-down bench resolves about 1 nA, because the clock's displacement current leaves an
+integration error of that size at its 0.5 ns step (doc/design_notes.rst, Benches).
 
 ![Registered codes and spectrum of the sndr bench at tt](doc/sndr_tt.png)
 
 The plot was drawn by scripts/plot_sndr.py (`make doc-figures`) from the same run's sndr bench.
 
-Still open, apart from the list in signoff/pending, are four of the architecture's design budgets.
+## The drawn bank
+
+iwf_bank is drawn by layout/iwf_bank.tcl, which places the kit's device generators in Magic at fixed
+coordinates and writes build/layout/iwf_bank.gds. The seven comparators are slices of one pitch
+between dummy lanes, each with its input quad in common centroid (tail A xa D tail C xb B tail over
+tail B xb C tail D xa A tail) and dummy units at both ends of each row. The bank is 215.6 um by
+34.0 um (7319 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error and
+matches its schematic (spice/iwf_bank.spice over iwf_cmp) in netgen, in the same sign-off run.
+
+![The drawn bank](doc/iwf_bank.png)
+
+The picture is drawn by scripts/plot_layout.py (`make layout-figure`) from the built GDS.
+
+## Open budgets
+
+Still open, apart from the list in signoff/pending, are these of the architecture's design budgets.
 None of them is a limit of the specification, and every row above meets its limit.
 
-| Budget | Target | Reached (block bench, schematic) |
+| Budget | Target | Reached |
 |---|---|---|
-| Comparator offset sigma | 8 mV | 10.5 mV at tt (20 seeds); 9.0 to 13.2 mV in the sign-off run |
-| Kickback on the signal pins | LSB/16 | 8.7 mV at tt, 12.4 mV at ff 1.98 V 0 C |
-| Comparator energy | 250 fJ | 312 fJ at 1.8 V |
-| Clock driver edges and power | 200 ps, 20 uW | 324 ps rise at ss, 23 uW at tt |
+| Comparator offset sigma, extracted bank | 10 mV | 12.9 mV (comparator 7 at ss, sign-off run) |
+| Whole IP, active | 110 uW | 129.0 uW at tt (sign-off run) |
+| Kickback on the signal pins | LSB/16 | not measured for the present sizing; 2.8% gain error at tt in the offset bench |
+| Comparator energy | 250 fJ | not measured for the present sizing; 489 fJ for the 0.84/3 um sizing (scratch deck, schematic) |
+| Clock driver edges and power | 200 ps, 20 uW | 324 ps rise at ss, 23 uW at tt (scratch deck, schematic, before the bank was drawn) |
 
-The block-level figures in this table come from scratch decks run while each block was designed,
-which are not part of the repository. Their failures and fixes are in doc/design_notes.rst. The
-review of the plan, with the bench that covers each finding, is in doc/design_review.rst, and the
-time of every run of the sign-off is in doc/ci_time.rst.
+The failures met and their fixes are in doc/design_notes.rst. The review of the plan, with the
+bench that covers each finding, is in doc/design_review.rst, the crossings of the specification's
+ranges in doc/crossings.rst, the ramp under mismatch in doc/mismatch.rst, and the time of every run
+of the sign-off in doc/ci_time.rst.
 
 ## Tools
 
-The project needs the SKY130 kit under PDK_ROOT (sky130A), xschem, ngspice, Yosys with read_slang,
-Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on
-the project's machines. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends
+The project needs the SKY130 kit under PDK_ROOT (sky130A), xschem, ngspice, Magic, netgen, KLayout,
+Yosys with read_slang, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off
+command installed on the project's machines. The layout picture needs the Python in $PYTHON_EXE,
+which has the klayout module. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item on the list in signoff/pending, which CI prints.
 
 ## Use
@@ -104,10 +138,18 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, synthesises the sequencer and types it into SPICE, writes the stimuli, and runs the typical conversion (codes, then SNDR and power) |
+| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and types it into SPICE, writes the stimuli, and runs the typical conversion (codes, then SNDR and power) |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
-`signoff sim signoff/iwf.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+`signoff sim signoff/iwf.toml BENCH --corner CORNER` runs one bench at one corner while designing, and
+`signoff extract signoff/iwf_bank.toml iwf_bank` writes the bank's extracted netlist in seconds.
+Three targets run outside CI and write their records into doc/, failures too:
+
+| Command | Record |
+|---|---|
+| `make crossings` | codes, wake, pd, ladder and delay at the eight crossings of crossings/iwf_crossings.toml, in doc/crossings.rst |
+| `make mismatch` | the ramp with 8 fixed-seed mismatch samples at ss, in doc/mismatch.rst |
+| `make offset-ss100 RUN="..."` | the offset search with 100 samples at ss, in doc/offset_ss100.rst |
 
 ## Layout of the repository
 
@@ -115,10 +157,12 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | xschem | leaf schematics and symbols (iwf_ladder is typed out by scripts/gen_ladder_sch.py) |
 | spice | upper levels: iwf_bank, iwf_dec, iwf_adc, iwf_top |
+| layout | the bank's Magic layout script |
 | rtl | the sequencer iwf_seq and its synthesis script |
-| benches | ngspice decks, the two search benches and the shared bench fixtures |
-| meas | measurement code: waveforms, codes, SNDR, DNL, power, the trip-point search |
-| scripts | generators and netlist converters |
+| benches | ngspice decks, the search benches, the bank's capacitance bench and the shared bench fixtures |
+| meas | measurement code: waveforms, codes, SNDR, DNL, power, the trip-point search, extracted capacitance |
+| scripts | generators, netlist converters, record collectors and plots |
 | tests | pytest, with cases and the deliberate test bugs in tests/faults |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
-| doc | design notes, the design review table and the CI time log |
+| signoff | the configurations, the copies of the locked limits, and the pending list |
+| crossings | configurations of the crossings and the mismatch ramp, outside CI |
+| doc | design notes, the design review table, the records and the CI time log |

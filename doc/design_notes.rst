@@ -286,9 +286,12 @@ Bank layout
 
 Figures in this section come from `signoff run signoff/iwf_bank.toml` with the checks named, and
 from benches/bank_caps.py on the netlist that `signoff extract signoff/iwf_bank.toml iwf_bank`
-writes. The first entries were met with provisional 1.0/2.5 um input units, the later ones with the
-comparator's present sizes (two 0.42/6 um units a device). The picture
-doc/iwf_bank.png is drawn from the built GDS by scripts/plot_layout.py (`make layout-figure`).
+writes. The first entries were met with provisional 1.0/2.5 um input units, the later ones with
+0.42/6 um units, the comparator's first sizing. The script takes every size from variables at its
+top, and the later sizings of 0.84/3 um and 0.6/3 um units were drawn by changing those alone, clean
+in DRC and LVS at the first run. With the present 0.6/3 um units the bank is 215.6 by 34.0 um, and
+xa lies 0.42% above xb in the worst slice. The picture doc/iwf_bank.png is drawn from the built GDS
+by scripts/plot_layout.py (`make layout-figure`).
 
 outp shorted to outn
    LVS found every op and on port shorted together with xa and xb. The offsets of the mirrored

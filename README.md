@@ -44,8 +44,8 @@ The figures below come from the sign-off run of `.ci/run` (`make test`, which ru
 2026-12-25. The bank is simulated from its extracted layout (capacitance only) in every row, and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between the
 blocks. "Worst" is the worst of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C where a row covers all
-three. Both runs end SIGNOFF OPEN: every transistor row is met, and the open items are the parts not
-built yet, listed in signoff/pending.
+three. signoff/iwf_bank.toml ends SIGNOFF PASS. signoff/iwf.toml ends SIGNOFF OPEN: every transistor
+row is met, and the open items are the parts not built yet, listed in signoff/pending.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -66,7 +66,7 @@ built yet, listed in signoff/pending.
 | ladder_settle, tap difference at the same decision (own row) | at most 0.0625 LSB | 0.0006 LSB | ss (worst) |
 | bank_xab_match, extracted C(xa) against C(xb), worst slice (own row) | at most 2% | 0.42% | extraction |
 | bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.002% | extraction |
-| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | BANKDELAY ns | ss |
+| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 3.38 ns (comparator 4) | ss |
 
 The offset of every comparator, as mean and sigma of the 30 samples at each corner, is below.
 The means are the trip points less their ideal thresholds. Their spread from comparator 1 to 7 is

@@ -2,9 +2,10 @@
 """Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
 
 One ngspice process a sample, on the front end of the macro (no decoder, which no decision reads).
-Each step starts from the precharged operating point and takes one decision 6 ns after clk rises.
-A decision 1 mV from the trip point takes about 2.3 ns at ss and every further decade of overdrive
-about 0.5 ns more, so 6 ns leaves room for some seven decades. Steps are kept at 20 ps, because a
+Each step starts from the precharged operating point and reads one decision 6 ns after clk rises.
+A decision 1 mV from the trip point takes about 3.4 ns at ss on the extracted bank and every further
+decade of overdrive about 0.75 ns more, so a last step that lands within a few microvolts of the
+trip point is run again and read 20 ns after the edge, still before clkc falls. Steps are kept at 20 ps, because a
 100 ps largest step once left a comparator with both outputs low for 10 ns where a 10 ps run decided
 in 4 ns. Six steps from 32 mV cover 7 sigma of a 9 mV offset and end within 1 mV of the trip point.
 """
@@ -20,6 +21,7 @@ from meas.wave import MeasurementError  # noqa: E402
 FIRST_STEP = 0.032
 STEPS = 6
 STOP = 6.3e-9
+RETRY_STOP = 20e-9
 PRINT_STEP = 20e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
 
@@ -35,12 +37,12 @@ def main():
         control = ["save " + " ".join(f"op{k} on{k}" for k in range(1, 8))]
         for comparator in range(1, 8):
             control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, FIRST_STEP, STEPS, STOP, dc_input,
-                                PRINT_STEP, prefix="")
+                                PRINT_STEP, prefix="", retry=(vdd, RETRY_STOP))
         deck = search_deck("offset: successive-approximation search of every comparator", includes, vdd,
                            CLOCK, control, FRONT)
         log = run_ngspice(deck, run_dir, "offset")
         rows = parse_sar(log, range(1, 8), STEPS)
-        offsets = {k: trip_offset(rows[k], FIRST_STEP, vdd, STOP) for k in range(1, 8)}
+        offsets = {k: trip_offset(rows[k], FIRST_STEP, vdd, STOP, RETRY_STOP) for k in range(1, 8)}
     except (MeasurementError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -260,6 +260,15 @@ Offset search at 70 s a sample
    sequencer takes them, and the pd bench runs on two copies of iwf_adc. Neither involves the
    sequencer, which draws from vccd.
 
+Three of 100 offset samples undecided at the read
+   The 100-sample offset run at ss (`make offset-ss100` on commit fb32e49, extracted bank) left 3
+   samples without a value. In each, the last search step had landed so close to a trip point
+   that the outputs stood at 0.76 and 0.75 V, or had not yet passed 90% of vdda, 6 ns after the
+   clock edge. On the extracted bank each decade of overdrive costs about 0.75 ns at ss, more than
+   the 0.5 ns that the read time was chosen for. A step whose outputs are not at opposite rails at
+   6 ns is now run again and read 20 ns after the edge, before clkc falls, and sample 47 then
+   decided at 20 ns. The sign-off samples 1 to 30 needed no such run in the sign-off run.
+
 A delay search from the precharged state
    The delay bench takes 310 s at ss on the schematic and 457 s on the extracted bank, because
    every search step runs 61 ns to preset the latch with a first decision. Searching each trip

@@ -84,11 +84,15 @@ def parse_sar(text, comparators, steps):
     return result
 
 
-def trip_offset(rows, first_step, vdd, stop):
-    """Trip point less the starting point, from checked step lines (x, vop, von, tend)."""
+def trip_offset(rows, first_step, vdd, stop, retry_stop=None):
+    """Trip point less the starting point, from checked step lines (x, vop, von, tend).
+
+    A step may end at retry_stop where the search runs undecided steps again.
+    """
+    ends = [stop] + ([retry_stop] if retry_stop is not None else [])
     x, step = 0.0, first_step
     for index, (shown, vop, von, tend) in enumerate(rows):
-        if abs(tend - stop) > STOP_TOLERANCE:
+        if all(abs(tend - end) > STOP_TOLERANCE for end in ends):
             raise MeasurementError(f"step {index}: the run ended at {tend:.4g} s, not {stop:.4g} s")
         if abs(shown - x) > 1e-9:
             raise MeasurementError(f"step {index}: input {shown:.6g} V, the search expected {x:.6g} V")
@@ -99,8 +103,13 @@ def trip_offset(rows, first_step, vdd, stop):
     return x
 
 
-def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut."):
+def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut.",
+             retry=None):
     """Control-language lines of one search. stimulus(x) gives the lines that set the input.
+
+    With retry = (vdd, stop) a step whose outputs are not at opposite rails at the first stop is run
+    again to the later stop, since a step that lands within microvolts of the trip point can take
+    several nanoseconds more to decide.
 
     ngspice takes the print step as its largest time step, so it is kept well above the 10 ps
     that edges need; the step control still resolves every edge and the regeneration.
@@ -115,10 +124,8 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
         f"  let vn = {vcm!r} - ({threshold!r} + x) / 2",
         *[f"  {line}" for line in stimulus(comparator)],
         f"  tran {print_step!r} {stop!r}",
-        "  let last = length(time) - 1",
-        f"  let vop = v({prefix}op{comparator})[last]",
-        f"  let von = v({prefix}on{comparator})[last]",
-        "  let tend = time[last]",
+        *read_outputs(comparator, prefix),
+        *retry_lines(comparator, prefix, print_step, retry),
         f"  echo \"sar {comparator} $&n $&x $&vop $&von $&tend\"",
         "  set won = 0",
         "  if vop gt von",
@@ -137,6 +144,29 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
     ]
     return lines
 
+
+
+def read_outputs(comparator, prefix):
+    return [
+        "  let last = length(time) - 1",
+        f"  let vop = v({prefix}op{comparator})[last]",
+        f"  let von = v({prefix}on{comparator})[last]",
+        "  let tend = time[last]",
+    ]
+
+
+def retry_lines(comparator, prefix, print_step, retry):
+    if retry is None:
+        return []
+    vdd, stop = retry
+    high, low = 0.9 * vdd, 0.1 * vdd
+    return [
+        f"  let decided = ((vop gt {high!r}) and (von lt {low!r})) or ((von gt {high!r}) and (vop lt {low!r}))",
+        "  if decided eq 0",
+        f"    tran {print_step!r} {stop!r}",
+        *["  " + line for line in read_outputs(comparator, prefix)],
+        "  end",
+    ]
 
 ADC = [
     "xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc",

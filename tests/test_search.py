@@ -149,3 +149,24 @@ def test_drawn_bank_replaces_the_hand_written_one(monkeypatch, tmp_path):
     with pytest.raises(MeasurementError):
         search.bench_setting([search.BANK])
 
+
+
+def test_a_step_run_again_may_end_at_the_later_stop():
+    rows = emulate(1e-3, 0.032, 6)
+    rows[5][3] = 20e-9
+    assert search.trip_offset(rows, 0.032, VDD, STOP, 20e-9) == pytest.approx(1e-3, abs=1e-3)
+    with pytest.raises(MeasurementError, match="ended"):
+        search.trip_offset(rows, 0.032, VDD, STOP)
+    rows[5][3] = 15e-9
+    with pytest.raises(MeasurementError, match="ended"):
+        search.trip_offset(rows, 0.032, VDD, STOP, 20e-9)
+
+
+def test_retry_runs_only_an_undecided_step_again():
+    lines = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 6.3e-9, lambda _k: [], prefix="", retry=(1.8, 20e-9))
+    assert sum(line.strip().startswith("tran ") for line in lines) == 2
+    decided = next(line for line in lines if "let decided" in line)
+    assert "1.62" in decided and "0.18" in decided
+    assert "tran 1e-10 2e-08" in " ".join(lines)
+    assert sum(line.strip().startswith("tran ") for line in search.sar_loop(3, 0.0, 0.9, 0.032, 6, 6.3e-9,
+                                                                            lambda _k: [])) == 1

@@ -287,8 +287,9 @@ No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
    threshold, and the falling test at -7.0375 mV, entered from the other side, still decided high.
    With the other history the trip point therefore sits at least 37.5 uV lower, more than the
    bench's margin at 0.1 mV. Every 1 mV decision in the same run was made, the slowest in 1.09 ns
-   (comparator 5, rising). The row stays open until the bench searches each side with its own
-   history or keeps the 1 mV figure when a 0.1 mV step fails.
+   (comparator 5, rising). The crossings run on the extracted bank (`make crossings` on commit
+   fb32e49) failed the same way there, on comparator 2's falling test. The case is listed in
+   signoff/pending until the bench searches each side with its own history.
 
 Bank layout
 -----------

@@ -119,7 +119,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        30 samples of the extracted bank; a 100-sample run at ss outside CI.
      - offset rows on the extracted bank; `make offset-ss100` (doc/offset_ss100.rst).
      - open as a budget: 12.9 mV worst (comparator 7 at ss), under the 15 mV limit and over the
-       10 mV aim, after three sizings recorded in doc/design_notes.rst; OFFSET100
+       10 mV aim, after three sizings recorded in doc/design_notes.rst; 8.2 to 11.7 mV over 100
+       samples at ss with no failed sample
    * - 13
      - The wake bench releases pd 1 ns before a falling clk edge, the synchroniser's best phase,
        and reads 301.5 ns. Released 1 ns after one, ready comes 48 ns later.

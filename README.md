@@ -83,11 +83,20 @@ Every sigma meets the specification's 15 mV, but five of the seven exceed the ar
 of 10 mV on the extracted bank. Three sizings were tried (doc/design_notes.rst, Comparator). The
 one with the smallest offset, 10.4 mV worst on the extracted bank, drew 146.3 uW and left the tap
 common mode 11.2 mV off at ff, so the present sizing trades offset for power and tap kickback. A
-100-sample run at ss is recorded in doc/offset_ss100.rst. The delay bench also prints
+100-sample run at ss (doc/offset_ss100.rst, extracted bank) reads 8.2 to 11.7 mV with no failed
+sample. The delay bench also prints
 tcq_100uv_ns, the delay at 0.1 mV, which is 4.13 ns at ss. The wake figure is the later of two
 copies, released 1 ns before a falling clk edge (301.7 ns at ss) and 1 ns after one (349.7 ns).
 The power-down bench resolves about 1 nA, because the clock's displacement current leaves an
 integration error of that size at its 0.5 ns step (doc/design_notes.rst, Benches).
+
+At the eight crossings of the specification's ranges (doc/crossings.rst, `make crossings` on
+commit fb32e49, extracted bank) every row of codes, wake, pd and ladder met its limit. The delay
+met its limit at seven of them, and at ff, 1.98 V, 70 C with high passives the delay bench stopped
+on its 0.1 mV test, so that case is listed in signoff/pending. The pd bench reads -0.12 nA at sf,
+within its resolution of about 1 nA, and signoff judged that reading met. The ramp under mismatch
+(doc/mismatch.rst, `make mismatch` on the same commit, 8 samples at ss) reads a worst DNL of
+0.29 LSB and no missing code.
 
 ![Registered codes and spectrum of the sndr bench at tt](doc/sndr_tt.png)
 

@@ -66,8 +66,14 @@ typical: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is printed when all are done
 signoff: build
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+	@status=0; pids=""; for c in $(CONFIGS); do \
+		signoff run $$c > build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for c in $(CONFIGS); do cat build/$$(basename $$c .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -74,10 +74,11 @@ extracted, the other blocks on their schematics), or that it does not cover the 
    * - 7
      - Thirty samples at three corners, with a process for every step, would take longer than CI.
      - moderate
-     - Each sample's whole search runs in one ngspice process, eight steps down to 0.5 mV.
+     - Each sample's whole search runs in one ngspice process, six steps down to 1 mV on the front
+       end of the macro, and the searches and the ramp leave the sequencer out.
      - time of every bench and sample logged in doc/ci_time.rst.
-     - met: one sample's search takes 20 to 35 s on the extracted bank, and the whole of .ci/run
-       CIMINUTES
+     - met: one sample's search takes 20 to 37 s on the extracted bank, and the whole of .ci/run
+       17 minutes of wall time and 95 CPU minutes on 8 cores
    * - 8
      - Nine falling-edge flops at 20 MHz take about 10 uW, twice the first sequencer budget.
      - moderate

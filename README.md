@@ -40,7 +40,7 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` (`make test`, which runs
-`signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit CICOMMIT on
+`signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit c63e154 on
 2026-12-25. The bank is simulated from its extracted layout (capacitance only) in every row, and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between the
 blocks. "Worst" is the worst of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C where a row covers all

@@ -424,7 +424,7 @@ T {long l, precharge has 25 ns} 240 -960 0 0 0.2 0.2 {}
 T {quad units of 0.6/3, area set by offset against tap kickback} -800 -830 0 0 0.2 0.2 {}
 T {quad units of 0.6/3, area set by offset against tap kickback} 420 -830 0 0 0.2 0.2 {}
 T {l of 0.3 for leakage at ff} 140 -400 0 0 0.2 0.2 {}
-T {tail strong enough to resolve 0.1 mV in 3 ns} 1640 -950 0 0 0.2 0.2 {}
+T {latch tail kept small, its crowbar current sets power} 1640 -950 0 0 0.2 0.2 {}
 T {short l for regeneration speed at ss} 1740 -740 0 0 0.2 0.2 {}
 T {strong reset hides latch mismatch} 1020 -400 0 0 0.2 0.2 {}
 T {regeneration gm at ss} 1740 -400 0 0 0.2 0.2 {}

@@ -168,14 +168,14 @@ def retry_lines(comparator, prefix, print_step, retry):
         "  end",
     ]
 
-ADC = [
+# each circuit: its lines, and the instance path of its clock driver
+ADC = ([
     "xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc",
     "xload2 d2 0 0 vbuf vbuf load2 sky130_fd_sc_hd__buf_1",
     "xload1 d1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1",
     "xload0 d0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1",
-]
-FRONT = [f".include {os.path.abspath('benches/include/front.inc')}", "vvddl vddl 0 {vdd}"]
-CLOCK_DRIVER = {id(ADC): "xdut.xclkdrv", id(FRONT): "xclkdrv"}
+], "xdut.xclkdrv")
+FRONT = ([f".include {os.path.abspath('benches/include/front.inc')}", "vvddl vddl 0 {vdd}"], "xclkdrv")
 
 
 def search_deck(title, includes, vdd, clock, control, circuit=ADC):
@@ -185,7 +185,7 @@ def search_deck(title, includes, vdd, clock, control, circuit=ADC):
     can settle at its metastable point and cut the first clkc pulse short. The nodeset starts it
     where a release of pd leaves it.
     """
-    driver = CLOCK_DRIVER[id(circuit)]
+    circuit_lines, driver = circuit
     lines = [title]
     lines += [f".include {os.path.abspath(path)}" for path in includes]
     lines += [
@@ -199,7 +199,7 @@ def search_deck(title, includes, vdd, clock, control, circuit=ADC):
         f"vsrcn srcn 0 dc {vdd / 2!r}",
         "rsrcp srcp inp 1k",
         "rsrcn srcn inn 1k",
-        *circuit,
+        *circuit_lines,
         f".nodeset v({driver}.g)={vdd!r} v({driver}.gb)=0",
         ".control",
         "set num_threads=1",

@@ -3,10 +3,10 @@
 
 Each timed run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets
 the latch against the answer expected from the second, so the second decision must move it.
-The trip point is searched once, every step with the history of a rising output, because the
-trip point from the precharged operating point lies up to a few millivolts from the one after a
-previous decision. Searches with each side's own history agreed to within the last search step
-(62 uV) on every comparator at ss.
+Each side is timed from a trip point searched with its own history, because the trip point after a
+previous decision lies up to a few millivolts from the one from the precharged operating point, and
+the two histories gave trip points more than 0.1 mV apart at ff, 1.98 V, 70 C with high passives.
+The falling side's search starts from the rising side's result and covers 2 mV either way.
 """
 import argparse
 import os
@@ -20,6 +20,8 @@ from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.016
 STEPS = 9
+SECOND_FIRST_STEP = 0.001
+SECOND_STEPS = 5
 PRESET = 0.015
 STOP = 61e-9
 SECOND_EDGE_AFTER = 40e-9
@@ -72,15 +74,22 @@ def main():
             threshold = (comparator - 4) * lsb
             control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(+1),
                                 print_step=50e-12)
-            for sign in SIDES:
-                control += test_runs(comparator, threshold, vdd / 2, sign, args.overdrives)
+            control += test_runs(comparator, threshold, vdd / 2, +1, args.overdrives)
+            control += ["setplot const", "let rising = x"]
+            control += sar_loop(comparator, threshold, vdd / 2, SECOND_FIRST_STEP, SECOND_STEPS, STOP,
+                                preset_input(-1), print_step=50e-12, tag="sardown", start="rising")
+            control += test_runs(comparator, threshold, vdd / 2, -1, args.overdrives)
         deck = search_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
         log = run_ngspice(deck, run_dir, "delay")
 
         rows = parse_sar(log, range(1, 8), STEPS)
+        falling_rows = parse_sar(log, range(1, 8), SECOND_STEPS, tag="sardown")
         delays = {label: [] for label in args.overdrives}
+        history_gap = []
         for comparator in range(1, 8):
-            trip_offset(rows[comparator], FIRST_STEP, vdd, STOP)
+            rising = trip_offset(rows[comparator], FIRST_STEP, vdd, STOP)
+            falling = trip_offset(falling_rows[comparator], SECOND_FIRST_STEP, vdd, STOP, start=rising)
+            history_gap.append(abs(falling - rising))
             for sign in SIDES:
                 for label in args.overdrives:
                     path = os.path.join(run_dir, f"tcq_{comparator}_{SIDES[sign]}_{label}.txt")
@@ -95,6 +104,7 @@ def main():
     print(f"tcq_worst_comparator = {comparator}")
     if "100uv" in delays:
         print(f"tcq_100uv_ns = {max(delays['100uv'])[0] * 1e9:.4f}")
+    print(f"history_gap_mv = {max(history_gap) * 1e3:.4f}")
     return 0
 
 

@@ -288,8 +288,12 @@ No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
    With the other history the trip point therefore sits at least 37.5 uV lower, more than the
    bench's margin at 0.1 mV. Every 1 mV decision in the same run was made, the slowest in 1.09 ns
    (comparator 5, rising). The crossings run on the extracted bank (`make crossings` on commit
-   fb32e49) failed the same way there, on comparator 2's falling test. The case is listed in
-   signoff/pending until the bench searches each side with its own history.
+   fb32e49) failed the same way there, on comparator 2's falling test. The falling side is now
+   searched with its own history, in five steps from 1 mV around the rising side's result. At
+   ff_rchigh_1v98_70C (signoff sim of crossings/iwf_crossings.toml, delay bench, extracted bank)
+   the two histories put the trip points up to 0.19 mV apart, and every test decided, with tcq
+   1.68 ns at 1 mV and 1.82 ns at 0.1 mV. At ss_1v62_0C the gap is one search step (62.5 uV) and
+   the figures are unchanged (3.38 ns and 4.13 ns). The bench takes 454 s at ss, 78 s more.
 
 Bank layout
 -----------

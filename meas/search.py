@@ -5,14 +5,12 @@ ngspice's control loop moves the differential input and prints one line a step:
 Python checks every line again: the decision, the step arithmetic and the end time.
 """
 import os
-import re
 import subprocess
 
 import numpy as np
 
 from .wave import MeasurementError, crossings, read_wrdata
 
-SAR_LINE = re.compile(r"^sar\s")
 KIT_CELLS = "build/seq/iwf_seq.spice"
 BANK = "spice/iwf_bank.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
@@ -55,12 +53,12 @@ def decision(vop, von, vdd):
     raise MeasurementError(f"no decision: outp {vop:.3f} V, outn {von:.3f} V (vdd {vdd} V)")
 
 
-def parse_sar(text, comparators, steps):
+def parse_sar(text, comparators, steps, tag="sar"):
     """Step lines of every comparator, in order; a missing, repeated or garbled line fails."""
     found = {comparator: {} for comparator in comparators}
     for line in text.splitlines():
         line = line.strip()
-        if not SAR_LINE.match(line):
+        if line.split()[:1] != [tag]:
             continue
         fields = line.split()
         try:
@@ -84,13 +82,14 @@ def parse_sar(text, comparators, steps):
     return result
 
 
-def trip_offset(rows, first_step, vdd, stop, retry_stop=None):
-    """Trip point less the starting point, from checked step lines (x, vop, von, tend).
+def trip_offset(rows, first_step, vdd, stop, retry_stop=None, start=0.0):
+    """Trip point less the ideal threshold, from checked step lines (x, vop, von, tend).
 
-    A step may end at retry_stop where the search runs undecided steps again.
+    A step may end at retry_stop where the search runs undecided steps again. A search may start
+    from an earlier search's result.
     """
     ends = [stop] + ([retry_stop] if retry_stop is not None else [])
-    x, step = 0.0, first_step
+    x, step = start, first_step
     for index, (shown, vop, von, tend) in enumerate(rows):
         if all(abs(tend - end) > STOP_TOLERANCE for end in ends):
             raise MeasurementError(f"step {index}: the run ended at {tend:.4g} s, not {stop:.4g} s")
@@ -98,13 +97,13 @@ def trip_offset(rows, first_step, vdd, stop, retry_stop=None):
             raise MeasurementError(f"step {index}: input {shown:.6g} V, the search expected {x:.6g} V")
         x -= step * decision(vop, von, vdd)
         step /= 2
-    if abs(x) >= 2 * first_step - 2 * step - 1e-12:
+    if abs(x - start) >= 2 * first_step - 2 * step - 1e-12:
         raise MeasurementError(f"the trip point lies outside the search range of {2 * first_step:.4g} V")
     return x
 
 
 def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut.",
-             retry=None):
+             retry=None, tag="sar", start="0"):
     """Control-language lines of one search. stimulus(x) gives the lines that set the input.
 
     With retry = (vdd, stop) a step whose outputs are not at opposite rails at the first stop is run
@@ -116,7 +115,7 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
     """
     lines = [
         "setplot const",
-        "let x = 0",
+        f"let x = {start}",
         f"let step = {first_step!r}",
         "let n = 0",
         f"repeat {steps}",
@@ -126,7 +125,7 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
         f"  tran {print_step!r} {stop!r}",
         *read_outputs(comparator, prefix),
         *retry_lines(comparator, prefix, print_step, retry),
-        f"  echo \"sar {comparator} $&n $&x $&vop $&von $&tend\"",
+        f"  echo \"{tag} {comparator} $&n $&x $&vop $&von $&tend\"",
         "  set won = 0",
         "  if vop gt von",
         "    set won = 1",

@@ -16,9 +16,9 @@ def read(case):
         return handle.read()
 
 
-def emulate(trip, first_step, steps, swapped=False):
+def emulate(trip, first_step, steps, swapped=False, start=0.0):
     """Step lines of an ideal comparator with the given trip point, as the control loop prints them."""
-    rows, x, step = [], 0.0, first_step
+    rows, x, step = [], start, first_step
     for _ in range(steps):
         won = x > trip
         if swapped:
@@ -42,6 +42,23 @@ def test_decision_needs_opposite_rails():
 def test_search_finds_the_trip_point(trip):
     rows = emulate(trip, 0.064, 8)
     assert search.trip_offset(rows, 0.064, VDD, STOP) == pytest.approx(trip, abs=0.5e-3)
+
+
+def test_search_from_an_earlier_result():
+    rows = emulate(5.4e-3, 0.001, 5, start=4.8e-3)
+    assert search.trip_offset(rows, 0.001, VDD, STOP, start=4.8e-3) == pytest.approx(5.4e-3, abs=0.07e-3)
+    with pytest.raises(MeasurementError):
+        search.trip_offset(rows, 0.001, VDD, STOP)
+    with pytest.raises(MeasurementError, match="outside"):
+        search.trip_offset(emulate(7.5e-3, 0.001, 5, start=4.8e-3), 0.001, VDD, STOP, start=4.8e-3)
+
+
+def test_search_lines_are_read_by_their_tag():
+    text = "sardown 3 0 0.001 1.62 0.0 2.9e-08\nsar 3 0 0.0 0.0 1.62 2.9e-08\n"
+    assert search.parse_sar(text, [3], 1, tag="sardown")[3][0][0] == pytest.approx(0.001)
+    assert search.parse_sar(text, [3], 1)[3][0][0] == 0.0
+    with pytest.raises(MeasurementError):
+        search.parse_sar(text, [3], 1, tag="sarup")
 
 
 def test_swapped_outputs_do_not_pass():

@@ -8,10 +8,11 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set.
 
-    Returns a dict of arrays keyed by the requested names, plus "time".
+    Returns a dict of arrays keyed by the requested names, plus the scale ("time", or "frequency"
+    for a noise or AC plot).
     """
     try:
         with open(path) as handle:
@@ -19,8 +20,8 @@ def read_wrdata(path, names):
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: no vector-name header starting with time")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: no vector-name header starting with {scale}")
     if not rows:
         raise MeasurementError(f"{path}: no data")
 
@@ -34,14 +35,14 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: non-finite values")
 
     columns = {vector_name(name): data[:, index] for index, name in enumerate(header)}
-    result = {"time": columns["time"]}
+    result = {scale: columns[scale]}
     for name in names:
         key = vector_name(name)
         if key not in columns:
             raise MeasurementError(f"{path}: vector {name} is missing")
         result[name] = columns[key]
-    if np.any(np.diff(result["time"]) < 0):
-        raise MeasurementError(f"{path}: time is not monotonic")
+    if np.any(np.diff(result[scale]) < 0):
+        raise MeasurementError(f"{path}: {scale} is not monotonic")
     return result
 
 

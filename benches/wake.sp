@@ -33,8 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save clk srcp srcn pda code2a code1a code0a readya pdb code2b code1b code0b readyb
+save clk srcp srcn pda code2a code1a code0a readya pdb code2b code1b code0b readyb xa.xadc.t13 xa.xadc.t19
 run
-wrdata wave.txt clk srcp srcn pda code2a code1a code0a readya pdb code2b code1b code0b readyb
+wrdata wave.txt clk srcp srcn pda code2a code1a code0a readya pdb code2b code1b code0b readyb xa.xadc.t13 xa.xadc.t19
 .endc
 .end

@@ -89,17 +89,18 @@ clean:
 	rm -rf build
 
 # datasheet plots and CI time log from the last whole sign-off run
+# the spectra come last, because they fail until the model bench has left its record
 RUN ?= the last signoff run of signoff/iwf.toml in this work tree
 SPEC ?= build/signoff/iwf/spec
 SIGNOFF_CORNERS := --corner tt_1v80_27C --corner ss_1v62_0C --corner ff_1v98_70C
 doc-figures:
 	$(PYTHON) scripts/plot_sndr.py $(SPEC)/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
 	$(PYTHON) scripts/plot_datasheet.py transfer $(SPEC) build/stim doc/transfer.png $(SIGNOFF_CORNERS)
-	$(PYTHON) scripts/plot_datasheet.py spectra $(SPEC) build/stim doc/spectrum_tt.png --corner tt_1v80_27C
 	$(PYTHON) scripts/plot_datasheet.py wake $(SPEC) build/stim doc/wake_tt.png --corner tt_1v80_27C
 	$(PYTHON) scripts/plot_datasheet.py offset $(SPEC) build/stim doc/offset.png $(SIGNOFF_CORNERS)
 	$(PYTHON) scripts/ci_time.py "Sign-off run time" "$(RUN)" build/signoff/iwf/spec build/signoff/iwf_bank/spec \
 		> doc/ci_time.rst
+	$(PYTHON) scripts/plot_datasheet.py spectra $(SPEC) build/stim doc/spectrum_tt.png --corner tt_1v80_27C
 
 # outside CI: the offset search with 100 samples at ss, recorded with its failures
 JOBS ?= $(shell nproc)

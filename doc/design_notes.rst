@@ -291,6 +291,22 @@ No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
    fb32e49) failed the same way there, on comparator 2's falling test. The case is listed in
    signoff/pending until the bench searches each side with its own history.
 
+No noise analysis with KLU
+   A .noise of the ladder in a scratch deck with ``.option klu`` stopped with "Noise simulation is
+   not (yet) supported with 'option KLU'" and wrote no spectrum. The noise bench's deck sets
+   ``.option sparse``, and the bench fails on any ngspice error line, so a solver that cannot run
+   .noise fails the run.
+
+t16 below kT/C of its capacitance
+   The noise bench (``signoff sim signoff/iwf.toml noise`` at each corner on commit 4648ee6,
+   extracted bank) reads every tap but t16 within 0.1% of kT/C of its capacitance, and t16 at
+   0.977 at tt, 0.966 at ss and 0.986 at ff. Read as Im(Y)/(2 pi f) in a scratch deck of the
+   ladder at tt, t16 has 2.25 pF at 1 GHz, 1.10 pF at 100 GHz and 0.99 pF at 10 THz, because the
+   switch's channel of about 20 Ohm (gds of 49 mS) joins it to the 1 pF capacitor on the drain
+   node mid. No single capacitance describes t16, so the tap_noise_ratio row allows 0.9 to 1.1.
+   With res_high_po made silent (noisy=0 on its head and body resistors in a scratch copy of the
+   kit's model), t13 read 1.08 uV against 64.9 uV, so the row still catches a silent string.
+
 Bank layout
 -----------
 

@@ -1,0 +1,244 @@
+# InstantWakeFlash datasheet
+
+InstantWakeFlash is a 3-bit, 20 MS/s, fully differential flash ADC hard macro in SKY130 for the
+analog wake-up path of a low-power microcontroller. A res_high_po ladder gated by an NMOS switch
+and seven four-input double-tail comparators need no bias current to start, so the macro draws a
+few nanoamps in power-down and hands over a valid code within 350 ns of release at 20 MHz. Every
+threshold is a fraction of vdda, so the transfer tracks the supply from 1.62 to 1.98 V. The
+differential full scale is half the supply peak to peak, and 1 LSB is vdda/16 (112.5 mV at 1.8 V).
+
+```
+              vdda
+               |
+          iwf_ladder    32 x res_high_po, NMOS power-down switch between t16 and t17,
+               |        a cap_mim_m3_1 from each of t13..t19 to vssa
+               | t13..t19
+               v
+inp --+--> iwf_bank --op, on--> 7 x iwf_srl --th1..th7--> iwf_dec --d2..d0--> iwf_seq --> code2..code0, ready
+inn --+    7 x iwf_cmp
+   2 pF each   ^ clkc, clkcb
+   to vssa     |
+clk -------> iwf_clkdrv --en--> ladder switch
+pd  -------> iwf_clkdrv, iwf_seq
+```
+
+Comparator k (1 to 7) compares inp - inn with the tap pair t(12+k) - t(20-k), so it trips at
+(k - 4) LSB. One nfet_01v8_lvt pair of each comparator takes the signal and the other the tap
+pair, which keeps every gate between 12/32 and 20/32 of vdda. An SR latch holds each decision
+through the precharge, a three-level multiplexer decoder turns the thermometer code into d2..d0,
+and the wake-up sequencer iwf_seq registers the code and raises ready. The analog macro iwf_adc
+is supplied from vdda, and the IP iwf_top adds iwf_seq on sky130_fd_sc_hd cells, supplied from
+vccd.
+
+## Pins of iwf_top
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda, vssa | supply | analog macro |
+| vccd, vssd | supply | wake-up sequencer |
+| inp, inn | analog input | differential input, common mode vdda/2 |
+| clk | digital input | conversion clock, the rising edge decides and the falling edge registers |
+| pd | digital input | power-down, active high, clears code2..code0 and ready asynchronously |
+| code2, code1, code0 | digital output | registered code, MSB first, valid while ready is high |
+| ready | digital output | high from the seventh falling clk edge after pd falls until pd rises |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda | 1.62 | 1.80 | 1.98 | V |
+| vccd | | equal to vdda | | V |
+| Temperature | 0 | 27 | 70 | C |
+| clk frequency | | 20 | 40 | MHz |
+| clk duty cycle | | 50 | | % |
+| Input common mode | | vdda/2 | | V |
+| Differential input, inp - inn | -vdda/4 | | +vdda/4 | V |
+| Source impedance, each pin | | 1 | | kOhm |
+
+The corners of sign-off are tt at 1.80 V and 27 C, ss at 1.62 V and 0 C with high resistors and
+capacitors, and ff at 1.98 V and 70 C with low resistors and capacitors. Every bench ties vccd to
+vdda, drives clk and pd through a kit buffer (sky130_fd_sc_hd__buf_1) from 200 ps edges, and
+loads each output with the same buffer. Operation at 40 MHz is shown at tt only.
+
+## Electrical characteristics
+
+Min and max are the least and greatest figure of tt, ss and ff, with the corner in parentheses,
+and typ is the tt figure. A figure under typ alone was taken at one corner only, which is tt
+except for the comparator delay, taken at ss. In the source column, "extracted bank" means a simulation of the extracted comparator
+bank (capacitance only) with every other block on its schematic, junction areas and estimated
+wire loads. The runs are listed below the table.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Resolution | | | 3 | | bit | design | |
+| LSB | vdda/16 | 101.25 | 112.5 | 123.75 | mV | design | |
+| Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted bank | A |
+| Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted bank | A |
+| DNL, largest of codes 1 to 6 | 256-step ramp, LSB from the mean width of codes 1 to 6 | 0.015 (ss) | 0.020 | 0.020 (ff) | LSB | extracted bank | A |
+| DNL and INL of the model | 2048-point record | pending final run | pending final run | pending final run | LSB | model | |
+| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, mean of 30 samples | 2.37 (ss) | 2.80 | 3.09 (ff) | % | extracted bank | A |
+| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 11.73 (ff) | 12.30 | 12.93 (ss) | mV | extracted bank | A |
+| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 7 | 0.98 (ss) | 1.06 | 1.17 (ff) | mV | extracted bank | N |
+| Input-referred noise sigma, worst comparator | the same in LSB | 0.0094 (tt) | 0.0094 | 0.0097 (ss) | LSB | extracted bank | N |
+| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 58.4 (ss) | 64.9 | 73.9 (ff) | uV rms | schematic | N |
+| SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.98 | | dB | extracted bank | A |
+| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.98 | | dB | extracted bank | A |
+| SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | pending final run | | dB | model | |
+| SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | pending final run | pending final run | pending final run | dB | model | |
+| Model SNDR less transistor SNDR | 128 points, at most 1 dB | | pending final run | | dB | model | |
+| Active power, whole IP | 20 MS/s, full-scale sine | | 129.0 | | uW | extracted bank | A |
+| of which vdda and vccd | 20 MS/s | | 125.6 and 3.4 | | uW | extracted bank | A |
+| Active power, whole IP | 40 MS/s, full-scale sine | | 219.8 | | uW | extracted bank | A |
+| Ladder string current | en high | 16.1 (ss) | 20.0 | 25.1 (ff) | uA | extracted bank | A |
+| vdda current in power-down | clk running at 20 MHz, entered from conversion | 1.26 (tt) | 1.26 | 3.92 (ff) | nA | extracted bank | A |
+| Sequencer leakage | from its Liberty | | pending final run | | nW | Liberty | |
+| Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 3.38 | | ns | extracted bank | A |
+| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 4.13 | | ns | extracted bank | A |
+| Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.37 (ff) | 349.47 | 349.75 (ss) | ns | extracted bank | A |
+| Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.37 (ff) | 301.48 | 301.75 (ss) | ns | extracted bank | A |
+| Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted bank | A |
+| Tap common-mode error | last decision within 200 ns of en, worst tap pair | 1.47 (ss) | 3.13 | 8.17 (ff) | mV | extracted bank | A |
+| Tap difference error | the same decision, worst tap pair | 0.00007 (ff) | 0.00013 | 0.00059 (ss) | LSB | extracted bank | A |
+| Model parameters tcq and twake | from the block simulations at each corner | pending final run | pending final run | pending final run | ns | model | |
+| Sequencer bench failures | self-checking bench around the model | | pending final run | | | logic | |
+| Unknown outputs after reset | Icarus, d held unknown | | pending final run | | | logic | |
+| Setup and hold slack of iwf_seq | slow and fast Liberty, 5% derate | pending final run | | | ns | flow | |
+| Routing and antenna violations of iwf_seq | routed by the stock flow | | pending final run | | | flow | |
+| Bank area | 215.6 um by 34.0 um | | 7319 | | um2 | layout | A |
+| Extracted xa against xb, worst slice | | | 0.42 | | % | extraction | A |
+| Extracted outp against outn, worst slice | | | 0.002 | | % | extraction | A |
+
+| Run | What was run |
+|---|---|
+| A | the sign-off run of commit c63e154 (`.ci/run`, which runs `make test`), whose figures the README lists |
+| N | `signoff sim signoff/iwf.toml noise --corner CORNER` at each corner on commit 4648ee6 |
+
+The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
+are the trip points less their ideal thresholds (k - 4) LSB, and their spread from comparator 1 to
+7 is the gain error above.
+
+| Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
+|---|---|---|---|---|---|---|---|
+| tt, mean / sigma (mV) | -10.7 / 9.51 | -5.1 / 10.18 | -3.2 / 8.98 | 0.3 / 8.72 | 3.5 / 10.97 | 4.3 / 9.57 | 8.2 / 12.30 |
+| ss, mean / sigma (mV) | -8.5 / 9.54 | -4.0 / 9.95 | -2.6 / 8.86 | 0.4 / 8.44 | 2.5 / 10.66 | 2.9 / 9.81 | 5.9 / 12.93 |
+| ff, mean / sigma (mV) | -12.5 / 9.84 | -6.1 / 10.03 | -3.7 / 9.55 | 0.2 / 8.75 | 4.5 / 11.37 | 5.6 / 9.54 | 10.5 / 11.73 |
+
+The power-down bench resolves about 1 nA, because the clock's displacement current leaves an
+integration error of that size at its 0.5 ns step, so the tt and ss figures mean only that the
+current is a few nanoamps at most.
+
+![Code transfer of the ramp bench at tt, ss and ff](transfer.png)
+
+The code transfer is drawn from the ramp bench's decisions against the source voltage at each
+decision, beside the ideal staircase. The outer codes are wider than 1 LSB by the gain error.
+
+![Offset of every comparator over 30 samples at three corners](offset.png)
+
+Both plots were drawn by scripts/plot_datasheet.py (`make doc-figures`) from the run folders of a
+local `signoff run` of signoff/iwf.toml whose every figure equals that of run A. The spectrum
+below was drawn by scripts/plot_sndr.py from run A itself.
+
+![Registered codes and spectrum of the sndr bench at tt](sndr_tt.png)
+
+The spectrum of the 128-point record on transistors beside the model's (doc/spectrum_tt.png,
+`make doc-figures`) is pending the final run, which will hold the model's record.
+
+## Conversion timing
+
+Both clk edges are used, so the duty cycle sets the time that the comparators have to decide.
+
+| Event | What happens |
+|---|---|
+| clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.1 to 2.3 ns (T of the noise estimate) and regenerate |
+| 3.38 ns later | every latch output has settled, at ss and 1 mV from its trip point (4.13 ns at 0.1 mV) |
+| clk falls | the comparators precharge, the SR latches hold, and iwf_seq registers d2..d0 into code2..code0 |
+
+A conversion therefore takes half a clock period from the rising edge that decides to the falling
+edge that registers it, and the code stays until the next falling edge. The macro has no
+track-and-hold, so the decision takes the input over the integration time after clk rises, and
+the input must not step during that window. The decoder's delay after the latches was not measured
+apart. At 20 MHz the falling edge comes 25 ns after the rising one, and at 40 MHz 12.5 ns after it.
+
+## Wake-up timing
+
+| Event | What happens |
+|---|---|
+| pd falls | en rises and closes the ladder switch, clkc follows clk at once, and the taps start from vssa (t13 to t16) and vdda (t17 to t19) |
+| first falling clk edges | iwf_seq registers codes from the first decision on, but they are wrong until the taps settle |
+| two falling clk edges | the release of pd has passed the two-flop synchroniser |
+| five more falling clk edges | ready rises |
+
+ready rises on the seventh falling clk edge after pd falls, which is between six and seven clock
+periods plus the flop's delay (300 to 350 ns at 20 MHz). The decision registered with ready is
+taken at least 275 ns after release, when the taps have settled to the tap common-mode and
+difference errors in the table. No wrong code was seen in the eight clocks after ready at any
+corner.
+
+![Wake-up from power-down at tt](wake_tt.png)
+
+The waveform shows copy a of the wake bench, released 1 ns before a falling clk edge, with the
+ready of copy b, released 1 ns after the same edge, one period later. It was drawn from
+`signoff sim signoff/iwf.toml wake --corner tt_1v80_27C` on commit ba91055, which read the same
+figures as run A.
+
+## Power-down behaviour
+
+While pd is high, iwf_clkdrv holds clkc low and clkcb high, so every comparator rests in its
+precharge with its tail and latch supply off. en is low, so the ladder switch is open, the lower
+half of the string rests at vssa and the upper half at vdda, and no string current flows. code2..
+code0 and ready are held at 0. clk may keep running, and the figure in the table was taken with it
+running at 20 MHz. The power-down current was measured after the macro had converted, with pd
+rising once while clk was high and once while it was low. The SR latches keep their last decision
+through power-down.
+
+## Integration notes
+
+- The input common mode must be vdda/2, with each pin within vdda/2 +- vdda/8 at full scale.
+- Every figure was simulated with 1 kOhm in series with each pin. Each pin carries 2 pF of
+  cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven comparators at the
+  gain error above. A higher source impedance raises the kickback and was not characterised.
+- pd must be high while vccd ramps, because pd is the only reset of the sequencer's flops. code
+  and ready are then 0 until pd is released.
+- Codes are valid only while ready is high. The sequencer registers a code on every falling edge
+  after release, before the taps have settled.
+- vdda and vccd are separate supplies so that their currents can be measured apart. Every bench
+  ties vssa and vssd together and vccd to the voltage of vdda.
+- Every bench drove clk with a 50% duty cycle and 200 ps edges from a kit buffer. A shorter high
+  phase leaves less time for the decision and a shorter low phase less time for the precharge,
+  and neither was characterised.
+
+## The drawn bank
+
+The comparator bank iwf_bank is drawn by a Magic script from the kit's device generators at fixed
+coordinates. Its seven comparators are slices of one pitch between dummy lanes, and each input
+quad is placed in common centroid with dummy units at both ends of each row. The bank is 215.6 um
+by 34.0 um (7319 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error,
+matches its schematic in netgen, and every converter row above simulates its extracted netlist.
+The ladder, latches, decoder, clock driver and sequencer are not drawn yet, so the area of the
+whole macro is not known.
+
+![The drawn bank](iwf_bank.png)
+
+## Estimates and rows that do not apply
+
+The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices make
+no noise in transient, so the noise bench takes the integration time and the operating point of
+each comparator's first stage from a short transient, runs a .noise of the first stage at that
+operating point, and weights the input-referred density by the integration's response, whose noise
+bandwidth is 1/(2T). Every corner lies a factor of five below the architecture's budget of LSB/20.
+The method and the figures of every comparator are in the Noise estimate document. The tap noise
+is a plain .noise of the ladder, which is not clocked, and agrees with kT/C of the tap's capacitance.
+
+The macro has no feedback amplifier, so no stability row applies, and it has no self-biased block,
+because the ladder is passive and the comparators are dynamic. Its start-up is the wake-up from
+power-down, which the wake rows cover at every corner.
+
+The following were not measured or not met:
+
+- At the crossing ff, 1.98 V, 70 C with high resistors and capacitors (outside CI) the delay bench
+  stopped on its 0.1 mV test, so the delay there is not measured. Every other row of codes, wake,
+  pd and ladder met its limit at all eight crossings of the specification's ranges.
+- The kickback on the signal pins and the energy per comparison were not measured for the present
+  sizing.
+- Five of the seven offset sigmas exceed the architecture's aim of 10 mV on the extracted bank,
+  though all meet the specification's 15 mV.

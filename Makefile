@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .DELETE_ON_ERROR:
 
 .PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
-.PHONY: crossings mismatch offset-ss100
+.PHONY: crossings mismatch offset-ss100 flow
 
 all: build typical
 
@@ -51,12 +51,18 @@ build/stim/codes.inc: scripts/gen_stimuli.py
 
 seq: build/seq/iwf_seq.spice
 
-build/seq/iwf_seq.v: rtl/iwf_seq.sv rtl/iwf_seq_synth.tcl
+build/seq/kit_cells.v: scripts/kit_cells.py
 	@mkdir -p build/seq
+	$(PYTHON) scripts/kit_cells.py verilog $(STDCELLS) > $@
+
+build/seq/iwf_seq.cir: rtl/iwf_seq.sv rtl/iwf_seq_synth.tcl build/seq/kit_cells.v
 	TMPDIR=/tmp HD_LIB=$(HD_LIB) yosys -q -l build/seq/yosys.log -c rtl/iwf_seq_synth.tcl
 
-build/seq/iwf_seq.spice: build/seq/iwf_seq.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py build/seq/iwf_seq.v $(STDCELLS) \
+# the benches take their kit buffers from this file too
+SEQ_PORTS := vccd vssd clk pd d2 d1 d0 code2 code1 code0 ready
+
+build/seq/iwf_seq.spice: build/seq/iwf_seq.cir scripts/kit_cells.py
+	$(PYTHON) scripts/kit_cells.py spice $(STDCELLS) $< --ports "$(SEQ_PORTS)" \
 		--extra sky130_fd_sc_hd__buf_1 > $@
 
 typical: build
@@ -65,6 +71,10 @@ typical: build
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer through the stock OpenROAD flow, into build/flow; the flow bench runs the same script
+flow:
+	sh flow/run.sh
 
 # the configurations run side by side, each into its own log, which is printed when all are done
 signoff: build

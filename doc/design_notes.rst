@@ -190,8 +190,36 @@ An isolation cell in the netlist
    abc chose lpflow_isobufsrc_1. The lpflow cells are excluded from mapping.
 
 conb_1 cannot be simulated
-   Its res_generic_po model is missing in ngspice. The netlist converter ties the tie cell's nets
-   to vccd and vssd and drops the cell.
+   Its res_generic_po model is missing in ngspice. The synthesis script maps no tie cell, and
+   write_spice takes constants straight to vccd and vssd.
+
+Ports of iwf_seq out of order in the SPICE netlist
+   The first netlist from write_spice began .SUBCKT iwf_seq clk vccd vssd pd, because read_slang
+   does not keep a module header's port order (a scratch module with ports vccd, vssd, clk, a, y
+   came out as a, clk, y, vccd, vssd). SPICE connects by position, so scripts/kit_cells.py writes
+   the header in the order of SEQ_PORTS in the Makefile and fails when the names differ.
+
+No .SUBCKT line for iwf_seq
+   write_spice writes the top module's instances at the top level of the file. The synthesis
+   script clears the top attribute before writing, so iwf_seq comes out as a subcircuit.
+
+Known codes taken as unknown in the logic bench
+   The first Icarus run of the logic bench counted 166 failures, nearly all "ready high" on codes
+   such as 110. Icarus 13 returns 1 from $isunknown on a concatenation of known bits, while it
+   reads a vector net correctly. The checks now apply $isunknown to the nets decision and code.
+
+vvp exits 0 after a run-time error
+   In the same run a stand-in model written for the first tests made vvp print VVP ERROR lines
+   on every parameter, and vvp still exited 0. meas/icarus.py therefore fails a run whose output
+   has a line beginning with VVP ERROR, ERROR, FATAL or Error.
+
+Leakage of 47.9 nW from a session with three corners
+   OpenSTA with the slow, fast and typical libraries in one session (define_corners) reported
+   47.9 nW of leakage for the typical corner and 48.1 nW for the fast one on the routed sequencer.
+   Sessions with one library each read 0.228 nW and 0.395 nW, and the slow corner read 339.5 nW
+   both ways. The typical figure agrees with the cells' own leakage in the library (11.65 pW for
+   dfrtn_1). flow/report.tcl now reads one corner a session. Note that the stock flow's final
+   report and its finish__power__leakage__total come from a session with both flow corners.
 
 Six wake cycles miss the 400 ns budget
    With the release just after a falling edge, ready rises (2 + W) periods later, so W = 6 gives

@@ -1,4 +1,4 @@
-* tiny on sky130_fd_sc_hd cells
+* tiny on the kit's standard cells
 
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
@@ -21,7 +21,7 @@ X3 X x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
 .ends
 
 .subckt tiny vccd vssd a b y z
-X_2_ a vccd vssd vssd vccd vccd n_0_ sky130_fd_sc_hd__nand2_1
-X_3_ n_0_ vssd vssd vccd vccd y sky130_fd_sc_hd__inv_1
-X_5_ b vssd vssd vccd vccd z sky130_fd_sc_hd__inv_1
-.ends tiny
+X0 a vccd vssd vssd vccd vccd 1 sky130_fd_sc_hd__nand2_1
+X1 1 vssd vssd vccd vccd y sky130_fd_sc_hd__inv_1
+X2 b vssd vssd vccd vccd z sky130_fd_sc_hd__inv_1
+.ENDS tiny

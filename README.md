@@ -136,8 +136,9 @@ of the sign-off in doc/ci_time.rst.
 ## Tools
 
 The project needs the SKY130 kit under PDK_ROOT (sky130A), xschem, ngspice, Magic, netgen, KLayout,
-Yosys with read_slang, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off
-command installed on the project's machines. The layout picture needs the Python in $PYTHON_EXE,
+Yosys with read_slang, Icarus Verilog, the OpenROAD flow scripts under FLOW_HOME, Python 3 with
+numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on the project's
+machines. The layout picture needs the Python in $PYTHON_EXE,
 which has the klayout module. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item on the list in signoff/pending, which CI prints.
 
@@ -168,9 +169,11 @@ Three targets run outside CI and write their records into doc/, failures too:
 | spice | upper levels: iwf_bank, iwf_dec, iwf_adc, iwf_top |
 | layout | the bank's Magic layout script |
 | rtl | the sequencer iwf_seq and its synthesis script |
-| benches | ngspice decks, the search benches, the bank's capacitance bench and the shared bench fixtures |
+| tb | the sequencer's testbenches in Icarus: the self-checking bench around the model, and the reset test |
+| flow | the OpenROAD configuration of iwf_seq, its constraints, the script that runs the flow, and the corner reports |
+| benches | ngspice decks, the search benches, the bank's capacitance bench, the sequencer's benches and the shared bench fixtures |
 | meas | measurement code: waveforms, codes, SNDR, DNL, power, the trip-point search, extracted capacitance |
-| scripts | generators, netlist converters, record collectors and plots |
+| scripts | generators, netlist converters, the kit-cell wrapper of the sequencer's netlist, record collectors and plots |
 | tests | pytest, with cases and the deliberate test bugs in tests/faults |
 | signoff | the configurations, the copies of the locked limits, and the pending list |
 | crossings | configurations of the crossings and the mismatch ramp, outside CI |

@@ -88,10 +88,12 @@ test: build
 clean:
 	rm -rf build
 
-# datasheet plot and CI time log from the last whole sign-off run
+# datasheet plots and CI time log from the last whole sign-off run
 RUN ?= the last signoff run of signoff/iwf.toml in this work tree
 doc-figures:
 	$(PYTHON) scripts/plot_sndr.py build/signoff/iwf/spec/sndr/tt_1v80_27C build/stim/sndr.json 1.8 doc/sndr_tt.png
+	$(PYTHON) scripts/plot_model.py build/signoff/iwf/spec/model/tt_1v80_27C doc/model_spectrum_tt.png \
+		doc/model_linearity_tt.png
 	$(PYTHON) scripts/ci_time.py "Sign-off run time" "$(RUN)" build/signoff/iwf/spec build/signoff/iwf_bank/spec \
 		> doc/ci_time.rst
 

@@ -30,19 +30,25 @@ def dc_input(_comparator):
     return ["alter vsrcp dc = $&vp", "alter vsrcn dc = $&vn"]
 
 
+def search_offsets(vdd, run_dir, includes, first_step=FIRST_STEP, steps=STEPS):
+    """Trip point less ideal threshold of comparators 1 to 7, in V, from one ngspice process."""
+    lsb = vdd / 16
+    control = ["save " + " ".join(f"op{k} on{k}" for k in range(1, 8))]
+    for comparator in range(1, 8):
+        control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, first_step, steps, STOP, dc_input,
+                            PRINT_STEP, prefix="", retry=(vdd, RETRY_STOP))
+    deck = search_deck("offset: successive-approximation search of every comparator", includes, vdd,
+                       CLOCK, control, FRONT)
+    log = run_ngspice(deck, run_dir, "offset")
+    rows = parse_sar(log, range(1, 8), steps)
+    return {k: trip_offset(rows[k], first_step, vdd, STOP, RETRY_STOP) for k in range(1, 8)}
+
+
 def main():
     try:
         vdd, run_dir, includes = bench_setting([BANK, "spice/iwf_adc.spice"])
         lsb = vdd / 16
-        control = ["save " + " ".join(f"op{k} on{k}" for k in range(1, 8))]
-        for comparator in range(1, 8):
-            control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, FIRST_STEP, STEPS, STOP, dc_input,
-                                PRINT_STEP, prefix="", retry=(vdd, RETRY_STOP))
-        deck = search_deck("offset: successive-approximation search of every comparator", includes, vdd,
-                           CLOCK, control, FRONT)
-        log = run_ngspice(deck, run_dir, "offset")
-        rows = parse_sar(log, range(1, 8), STEPS)
-        offsets = {k: trip_offset(rows[k], FIRST_STEP, vdd, STOP, RETRY_STOP) for k in range(1, 8)}
+        offsets = search_offsets(vdd, run_dir, includes)
     except (MeasurementError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Converter figures: ideal codes, registered codes, SNDR, DNL and power."""
+"""Converter figures: ideal codes, registered codes, SNDR, DNL, INL and power."""
 import numpy as np
 from scipy import fft
 
@@ -112,6 +112,26 @@ def ramp_linearity(codes):
         raise MeasurementError("no inner code on the ramp")
     dnl = inner / inner.mean() - 1
     return float(np.max(np.abs(dnl))), missing, dnl
+
+
+def ramp_inl(codes):
+    """Largest |INL| of codes 1 to 6 and the INL of each, from a full-scale ramp, in LSB.
+
+    Each code's centre is held against the line through the first and last transitions, so
+    offset and gain error stay out of INL. The LSB is the mean width of codes 1 to 6, as for DNL,
+    and a missing code's centre is its one transition.
+    """
+    counts = code_histogram(codes)
+    if counts[0] == 0 or counts[-1] == 0:
+        raise MeasurementError("the ramp does not reach codes 0 and 7")
+    width = counts[1:LEVELS - 1].mean()
+    if width == 0:
+        raise MeasurementError("no inner code on the ramp")
+    transitions = np.cumsum(counts)[:LEVELS - 1].astype(float)
+    centres = (transitions[:-1] + transitions[1:]) / 2
+    ideal = transitions[0] + (np.arange(1, LEVELS - 1) - 0.5) * width
+    inl = (centres - ideal) / width
+    return float(np.max(np.abs(inl))), inl
 
 
 def average_power(record, current, vdd, start, stop):

@@ -215,11 +215,12 @@ vvp exits 0 after a run-time error
 
 Leakage of 47.9 nW from a session with three corners
    OpenSTA with the slow, fast and typical libraries in one session (define_corners) reported
-   47.9 nW of leakage for the typical corner and 48.1 nW for the fast one on the routed sequencer.
-   Sessions with one library each read 0.228 nW and 0.395 nW, and the slow corner read 339.5 nW
-   both ways. The typical figure agrees with the cells' own leakage in the library (11.65 pW for
-   dfrtn_1). flow/report.tcl now reads one corner a session. Note that the stock flow's final
-   report and its finish__power__leakage__total come from a session with both flow corners.
+   47.9 nW of leakage for the typical corner and 48.1 nW for the fast one on the routed sequencer
+   (the flow's 6_final.odb). Sessions with one library each read 0.228 nW and 0.395 nW, and the
+   slow corner read 339.5 nW both ways. The typical figure agrees with the cells' own leakage in
+   the library (11.65 pW for dfrtn_1). flow/report.tcl now reads one corner a session. Note that
+   the stock flow's final report and its finish__power__leakage__total come from a session with
+   both flow corners.
 
 Six wake cycles miss the 400 ns budget
    With the release just after a falling edge, ready rises (2 + W) periods later, so W = 6 gives

@@ -341,3 +341,35 @@ xa 1.1% above xb
    between vssa shields, and xa's stub to the farther track was 0.6 um longer than xb's. xb's
    stub now runs on to the farther track too, under xa's via, which left xa 0.55% above xb in
    every slice (7.694 fF against 7.652 fF). outp and outn differ by under 0.01%.
+
+Model
+-----
+
+Figures in this section come from the model bench (`signoff sim signoff/iwf.toml model`, schematic
+ladder and extracted bank, nominal), or from its wake-up deck run longer, at the corner named.
+
+Tap common mode above 10 mV in steady conversion at ff
+   With the input stepping between the centres of codes 3 and 4 at every clock, the worst tap
+   pair's difference settled within LSB/16 in 54 ns at ff, but its common mode kept rising long
+   after, from 1.5 mV at 76 ns to 12.7 mV 676 ns after the release at ff_1v98_70C. At tt it read
+   8.0 mV 476 ns after the release, and at ss 5.6 mV 676 ns after it, both still rising. A
+   wake-up time defined by the last decision outside 10 mV therefore had no value at ff. The
+   model's wake-up ends at the first decision within tolerance, and the ladder_cm row, read at the
+   last decision within 200 ns of en, is not affected. The drift is left open for the ladder.
+
+Search range too narrow for a misplaced trip point
+   With t17 and t18 swapped in the bank's port list, comparator 3 trips 73 mV below its threshold
+   at tt and 77 mV at ff, beyond the 64 mV that the offset bench's search spans, which would have
+   stopped the bench without a figure. The model's search starts from 64 mV and takes seven steps,
+   which spans 128 mV either side at the same 1 mV resolution, for about 4 s more at tt.
+
+No INL with a missing code
+   Under the same fault the model bench stopped on the INL of the ramp, because a missing code
+   had been taken as undefined, and a bench that stops catches no fault. A missing code's centre is
+   now its one transition, and the bench reads DNL 1.0 and INL 0.31 LSB at tt with codes 2 and 5
+   missing.
+
+Icarus constructs not supported
+   Icarus Verilog 13.0 rejected associative arrays, unpacked array parameters, case on a string
+   and the inside operator in the model's parameter reader. The model looks each name up in a
+   string array instead.

@@ -62,7 +62,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - moderate
      - pd clears code and ready asynchronously.
      - logic_reset row (Icarus reset test with d unknown).
-     - met: no unknown output (signoff sim reset, RTL)
+     - met: no unknown output (RTL in Icarus)
    * - 6
      - At 1 mV both double-tail outputs rise together before the latch separates them, so a bench
        timing the first 50% crossing times the common-mode rise and can accept a wrong decision.

@@ -44,8 +44,9 @@ KLU cannot run .noise in ngspice, so the noise deck sets Sparse as its solver. A
 Results
 -------
 
-From ``signoff sim signoff/iwf.toml noise --corner CORNER`` at each corner on commit 4648ee6, with
-the extracted bank and the other blocks on their schematics. LSB is vdda/16. The worst comparator
+From the noise bench of the sign-off run of ``.ci/run`` in a fresh clone of commit b5d1e3c, which
+read the same figures as ``signoff sim signoff/iwf.toml noise`` at each corner on commit 4648ee6,
+with the extracted bank and the other blocks on their schematics. LSB is vdda/16. The worst comparator
 is 7 at every corner, with comparator 1 within 0.1%, and the centre comparators have the least.
 The outer comparators decide soonest, because at their thresholds they see their own systematic
 offset of 6 to 13 mV as overdrive.

@@ -39,34 +39,57 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` (`make test`, which runs
-`signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit c63e154 on
-2026-12-25. The bank is simulated from its extracted layout (capacitance only) in every row, and the
-other blocks from their schematic netlists with junction areas and estimated wire loads between the
-blocks. "Worst" is the worst of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C where a row covers all
-three. signoff/iwf_bank.toml ends SIGNOFF PASS. signoff/iwf.toml ends SIGNOFF OPEN: every transistor
-row is met, and the open items are the parts not built yet, listed in signoff/pending.
+The datasheet (doc/datasheet.md) gives every figure as min, typical and max over the corners,
+with its source and run. The figures below come from the sign-off run of `.ci/run` (`make test`,
+which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
+b5d1e3c on 2026-12-25. Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
+In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
+other blocks from their schematic netlists with junction areas and estimated wire loads between
+the blocks. The model rows come from the real-number model with its parameters from nominal block
+simulations on the same netlists at the same corner, and the sequencer rows from its RTL in Icarus
+and from the stock OpenROAD flow. "Worst" is the worst of tt_1v80_27C, ss_1v62_0C and ff_1v98_70C
+where a row covers all three.
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| convert_tt, wrong codes on the code-centre staircase | 0 | 0 | tt |
-| convert, the same at every corner | 0 | 0 | all three |
-| sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.98 dB | tt |
-| power, whole IP at 20 MS/s | at most 150 uW | 129.0 uW (vdda 125.6, vccd 3.4) | tt |
-| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.98 dB | tt |
-| dnl, codes 1 to 6, 256-step ramp | at most 0.5 LSB | 0.020 LSB | tt and ff (worst) |
-| missing_codes | 0 | 0 | all three |
-| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 8.4 to 12.9 mV (worst: comparator 7 at ss) | all three |
-| delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 3.38 ns (comparator 4) | ss |
-| wake, release to ready, worse of the two release phases | at most 500 ns | 349.7 ns | ss (worst) |
-| wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three |
-| ipd, vdda in power-down with clk running | at most 250 nA | 3.9 nA | ff (worst) |
-| ipd_50 (stretch) | at most 50 nA | 3.9 nA | ff (worst) |
-| ladder_cm, tap common mode at the last decision within 200 ns of en (own row) | at most 10 mV | 8.2 mV | ff (worst) |
-| ladder_settle, tap difference at the same decision (own row) | at most 0.0625 LSB | 0.0006 LSB | ss (worst) |
-| bank_xab_match, extracted C(xa) against C(xb), worst slice (own row) | at most 2% | 0.42% | extraction |
-| bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.002% | extraction |
-| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 3.38 ns (comparator 4) | ss |
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| convert_tt, wrong codes on the code-centre staircase | 0 | 0 | tt | extracted bank |
+| convert, the same at every corner | 0 | 0 | all three | extracted bank |
+| sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.98 dB | tt | extracted bank |
+| power, whole IP at 20 MS/s | at most 150 uW | 129.0 uW (vdda 125.6, vccd 3.4) | tt | extracted bank |
+| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.98 dB | tt | extracted bank |
+| dnl, codes 1 to 6, 256-step ramp | at most 0.5 LSB | 0.020 LSB | tt (worst) | extracted bank |
+| missing_codes | 0 | 0 | all three | extracted bank |
+| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 8.4 to 12.9 mV (worst: comparator 7 at ss) | all three | extracted bank |
+| delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 3.38 ns (comparator 4) | ss | extracted bank |
+| wake, release to ready, worse of the two release phases | at most 500 ns | 349.7 ns | ss (worst) | extracted bank |
+| wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three | extracted bank |
+| ipd, vdda in power-down with clk running | at most 250 nA | 3.9 nA | ff (worst) | extracted bank |
+| ipd_50 (stretch) | at most 50 nA | 3.9 nA | ff (worst) | extracted bank |
+| model_sndr (stretch), the sndr row's 128-point record | none | 19.59 dB | tt | model |
+| model_sndr_error_db (goal), model against transistors | at most 1 dB | 0.39 dB | tt | model and extracted bank |
+| model_sndr_2048 (stretch), 498.046875 kHz, 2048 points, bin 51 | none | 19.71 to 19.79 dB | all three | model |
+| model_dnl, 4096-step ramp (own row) | at most 0.5 LSB | 0.019 LSB | ss (worst) | model |
+| model_inl, end-point line, same ramp (own row) | at most 0.5 LSB | 0.012 LSB | ff (worst) | model |
+| logic_bench, failures of the sequencer's bench around the model | 0 | 0 | RTL | Icarus |
+| logic_reset, outputs unknown after reset with d unknown | 0 | 0 | RTL | Icarus |
+| flow_setup_slow / flow_hold_slow, 5% derate | at least 0 ns | 11.81 / 0.84 ns | ss, 1.60 V, 100 C Liberty | routed netlist |
+| flow_setup_fast / flow_hold_fast, 5% derate | at least 0 ns | 11.99 / 0.28 ns | ff, 1.95 V, -40 C Liberty | routed netlist |
+| flow_violations, routing and antenna | 0 | 0 | | routed layout |
+| logic_leakage (stretch), sequencer | none | 0.23 nW | tt Liberty | routed netlist |
+| ladder_cm, tap common mode at the last decision within 200 ns of en (own row) | at most 10 mV | 8.2 mV | ff (worst) | extracted bank |
+| ladder_settle, tap difference at the same decision (own row) | at most 0.0625 LSB | 0.0006 LSB | ss (worst) | extracted bank |
+| cmp_noise, comparator input-referred noise, estimate from .noise (own row) | at most 0.05 LSB | 0.0097 LSB (0.98 mV) | ss (worst) | extracted bank |
+| tap_noise_ratio, tap noise from .noise against kT/C (own row) | 0.9 to 1.1 | 0.966 to 0.986 | all three | schematic ladder |
+| bank_xab_match, extracted C(xa) against C(xb), worst slice (own row) | at most 2% | 0.42% | extraction | extracted bank |
+| bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.002% | extraction | extracted bank |
+| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 3.38 ns (comparator 4) | ss | extracted bank |
+| iwf_bank DRC and LVS | 0 errors, match | 0 errors, match | | layout |
+
+The four planted faults are caught in the same run. logic_bench reads 2 failures with the
+synchroniser one flop short (tests/faults/seq_sync_one_flop_short.patch), convert_tt reads 14
+wrong codes with the sixth latch's inputs swapped, model_dnl reads 1 LSB at every corner with t17
+and t18 traded in the bank's port list (LVS still matches, because the ports keep their names),
+and LVS of the bank fails with two taps crossed in the drawn bank.
 
 The offset of every comparator, as mean and sigma of the 30 samples at each corner, is below.
 The means are the trip points less their ideal thresholds. Their spread from comparator 1 to 7 is
@@ -91,16 +114,30 @@ The power-down bench resolves about 1 nA, because the clock's displacement curre
 integration error of that size at its 0.5 ns step (doc/design_notes.rst, Benches).
 
 At the eight crossings of the specification's ranges (doc/crossings.rst, `make crossings` on
-commit fb32e49, extracted bank) every row of codes, wake, pd and ladder met its limit. The delay
-met its limit at seven of them, and at ff, 1.98 V, 70 C with high passives the delay bench stopped
-on its 0.1 mV test, so that case is listed in signoff/pending. The pd bench reads -0.12 nA at sf,
-within its resolution of about 1 nA, and signoff judged that reading met. The ramp under mismatch
-(doc/mismatch.rst, `make mismatch` on the same commit, 8 samples at ss) reads a worst DNL of
-0.29 LSB and no missing code.
+commit 935ada5, extracted bank) every row of codes, wake, pd, ladder and delay met its limit. The
+delay bench searches each side of a trip point with its own history, which put the two trip points
+0.19 mV apart at ff, 1.98 V, 70 C with high passives, and the delay there is 1.68 ns. The ramp
+under mismatch (doc/mismatch.rst, `make mismatch` on commit fb32e49, 8 samples at ss) reads a
+worst DNL of 0.29 LSB and no missing code.
+
+The real-number model (rtl/iwf_adc_model.sv) runs in Icarus. On each rising clk edge comparator k
+compares inp - inn with its trip point (k - 4) vdda/16 + offset_k, its decision reaches the
+decoder one clock-to-output delay later, and no code is valid while pd is high or before the
+wake-up time after pd falls. The model bench takes the parameters at each corner from nominal
+runs on the sign-off netlist: the offset search gives the trip points (to 1 mV), and one run of
+iwf_adc from power-down, with the input stepping between codes 3 and 4, gives the wake-up time of
+the ladder (70 ns at tt, 99 ns at ss, 56 ns at ff) and the delay from clk to the code (2.6, 4.0 and
+2.0 ns). Noise is not modelled, because the transistor benches carry none, and the estimate below
+is under 1% of an LSB. The model reads 19.59 dB on the sndr row's record against 19.98 dB on the
+transistors. The noise of the comparators is an estimate from .noise of the first stage at the
+operating point of its integration phase, because ngspice has no periodic noise analysis and its
+devices are silent in transient (doc/noise.rst).
 
 ![Registered codes and spectrum of the sndr bench at tt](doc/sndr_tt.png)
 
 The plot was drawn by scripts/plot_sndr.py (`make doc-figures`) from the same run's sndr bench.
+The datasheet's other plots are drawn by scripts/plot_datasheet.py and scripts/plot_model.py from
+the same run.
 
 ## The drawn bank
 
@@ -117,8 +154,8 @@ The picture is drawn by scripts/plot_layout.py (`make layout-figure`) from the b
 
 ## Open budgets
 
-Still open, apart from the list in signoff/pending, are these of the architecture's design budgets.
-None of them is a limit of the specification, and every row above meets its limit.
+signoff/pending holds no row. These of the architecture's design budgets are still open. None of
+them is a limit of the specification, and every row above meets its limit.
 
 | Budget | Target | Reached |
 |---|---|---|
@@ -128,7 +165,14 @@ None of them is a limit of the specification, and every row above meets its limi
 | Comparator energy | 250 fJ | not measured for the present sizing; 489 fJ for the 0.84/3 um sizing (scratch deck, schematic) |
 | Clock driver edges and power | 200 ps, 20 uW | 324 ps rise at ss, 23 uW at tt (scratch deck, schematic, before the bank was drawn) |
 
-The failures met and their fixes are in doc/design_notes.rst. The review of the plan, with the
+The tap common-mode budget of 10 mV applies 200 ns after en and is met there (ladder_cm). In
+steady conversion the common mode keeps drifting for some hundred nanoseconds more and reached
+12.7 mV 676 ns after release at ff (a longer copy of the model bench's wake-up run, extracted bank,
+doc/design_notes.rst, Model). No code is wrong in the codes and wake benches, which convert long
+after release, but the drift was not followed to its end.
+
+The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
+fixes are in doc/design_notes.rst. The review of the plan, with the
 bench that covers each finding, is in doc/design_review.rst, the crossings of the specification's
 ranges in doc/crossings.rst, the ramp under mismatch in doc/mismatch.rst, and the time of every run
 of the sign-off in doc/ci_time.rst.

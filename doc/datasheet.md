@@ -75,7 +75,8 @@ wire loads. The runs are listed below the table.
 | Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted bank | A |
 | Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted bank | A |
 | DNL, largest of codes 1 to 6 | 256-step ramp, LSB from the mean width of codes 1 to 6 | 0.015 (ss) | 0.020 | 0.020 (ff) | LSB | extracted bank | A |
-| DNL and INL of the model | 2048-point record | pending final run | pending final run | pending final run | LSB | model | |
+| DNL of the model, largest of codes 1 to 6 | 4096-step ramp | 0.010 (tt) | 0.010 | 0.019 (ss) | LSB | model | A |
+| INL of the model, largest of codes 1 to 6 | the same ramp, end-point line | 0.005 (tt) | 0.005 | 0.012 (ff) | LSB | model | A |
 | Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, mean of 30 samples | 2.37 (ss) | 2.80 | 3.09 (ff) | % | extracted bank | A |
 | Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 11.73 (ff) | 12.30 | 12.93 (ss) | mV | extracted bank | A |
 | Input-referred noise sigma, worst comparator | estimate from .noise, comparator 7 | 0.98 (ss) | 1.06 | 1.17 (ff) | mV | extracted bank | N |
@@ -83,15 +84,15 @@ wire loads. The runs are listed below the table.
 | Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 58.4 (ss) | 64.9 | 73.9 (ff) | uV rms | schematic | N |
 | SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.98 | | dB | extracted bank | A |
 | SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.98 | | dB | extracted bank | A |
-| SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | pending final run | | dB | model | |
-| SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | pending final run | pending final run | pending final run | dB | model | |
-| Model SNDR less transistor SNDR | 128 points, at most 1 dB | | pending final run | | dB | model | |
+| SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | 19.59 | | dB | model | A |
+| SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | 19.71 (ss) | 19.77 | 19.79 (ff) | dB | model | A |
+| Model SNDR less transistor SNDR | 128 points, at most 1 dB | | -0.39 | | dB | model | A |
 | Active power, whole IP | 20 MS/s, full-scale sine | | 129.0 | | uW | extracted bank | A |
 | of which vdda and vccd | 20 MS/s | | 125.6 and 3.4 | | uW | extracted bank | A |
 | Active power, whole IP | 40 MS/s, full-scale sine | | 219.8 | | uW | extracted bank | A |
 | Ladder string current | en high | 16.1 (ss) | 20.0 | 25.1 (ff) | uA | extracted bank | A |
 | vdda current in power-down | clk running at 20 MHz, entered from conversion | 1.26 (tt) | 1.26 | 3.92 (ff) | nA | extracted bank | A |
-| Sequencer leakage | from its Liberty | | pending final run | | nW | Liberty | |
+| Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
 | Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 3.38 | | ns | extracted bank | A |
 | Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 4.13 | | ns | extracted bank | A |
 | Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.37 (ff) | 349.47 | 349.75 (ss) | ns | extracted bank | A |
@@ -99,19 +100,21 @@ wire loads. The runs are listed below the table.
 | Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted bank | A |
 | Tap common-mode error | last decision within 200 ns of en, worst tap pair | 1.47 (ss) | 3.13 | 8.17 (ff) | mV | extracted bank | A |
 | Tap difference error | the same decision, worst tap pair | 0.00007 (ff) | 0.00013 | 0.00059 (ss) | LSB | extracted bank | A |
-| Model parameters tcq and twake | from the block simulations at each corner | pending final run | pending final run | pending final run | ns | model | |
-| Sequencer bench failures | self-checking bench around the model | | pending final run | | | logic | |
-| Unknown outputs after reset | Icarus, d held unknown | | pending final run | | | logic | |
-| Setup and hold slack of iwf_seq | slow and fast Liberty, 5% derate | pending final run | | | ns | flow | |
-| Routing and antenna violations of iwf_seq | routed by the stock flow | | pending final run | | | flow | |
+| Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 2.01 (ff) | 2.63 | 3.96 (ss) | ns | extracted bank | A |
+| Model parameter twake, pd falling to settled taps | nominal block simulation | 56.4 (ff) | 69.6 | 98.9 (ss) | ns | extracted bank | A |
+| Sequencer bench failures | self-checking bench around the model | | 0 | | | RTL | A |
+| Unknown outputs after reset | Icarus, d held unknown | | 0 | | | RTL | A |
+| Setup slack of iwf_seq | slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty, 5% derate | 11.81 (slow) | | 11.99 (fast) | ns | flow | A |
+| Hold slack of iwf_seq | the same | 0.28 (fast) | | 0.84 (slow) | ns | flow | A |
+| Routing and antenna violations of iwf_seq | routed by the stock flow | | 0 | | | flow | A |
 | Bank area | 215.6 um by 34.0 um | | 7319 | | um2 | layout | A |
 | Extracted xa against xb, worst slice | | | 0.42 | | % | extraction | A |
 | Extracted outp against outn, worst slice | | | 0.002 | | % | extraction | A |
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of commit c63e154 (`.ci/run`, which runs `make test`), whose figures the README lists |
-| N | `signoff sim signoff/iwf.toml noise --corner CORNER` at each corner on commit 4648ee6 |
+| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit b5d1e3c, whose figures the README lists |
+| N | the noise bench of run A |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, and their spread from comparator 1 to
@@ -134,14 +137,24 @@ decision, beside the ideal staircase. The outer codes are wider than 1 LSB by th
 
 ![Offset of every comparator over 30 samples at three corners](offset.png)
 
-Both plots were drawn by scripts/plot_datasheet.py (`make doc-figures`) from the run folders of a
-local `signoff run` of signoff/iwf.toml whose every figure equals that of run A. The spectrum
-below was drawn by scripts/plot_sndr.py from run A itself.
+Every plot of this datasheet was drawn by `make doc-figures` from the run folders of run A: the
+code transfer, the offsets, the wake-up waveform and the spectra beside each other by
+scripts/plot_datasheet.py, the codes and spectrum of the sndr bench by scripts/plot_sndr.py, and
+the model's own plots by scripts/plot_model.py.
 
 ![Registered codes and spectrum of the sndr bench at tt](sndr_tt.png)
 
-The spectrum of the 128-point record on transistors beside the model's (doc/spectrum_tt.png,
-`make doc-figures`) is pending the final run, which will hold the model's record.
+![The 128-point spectrum on transistors beside the model's, tt](spectrum_tt.png)
+
+The model takes its trip points, its clock-to-code delay and its wake-up time from nominal block
+simulations at the same corner, so the two spectra differ by the transistors' own dynamics (the
+input network and the kickback during a sine), which the model leaves out. The model reads
+0.39 dB below the transistors on this record. Noise is not modelled, because the transistor
+benches carry none.
+
+![The model's 2048-point spectrum, 498.046875 kHz, bin 51, tt](model_spectrum_tt.png)
+
+![DNL and INL of the model from the 4096-step ramp, tt](model_linearity_tt.png)
 
 ## Conversion timing
 
@@ -177,9 +190,7 @@ corner.
 ![Wake-up from power-down at tt](wake_tt.png)
 
 The waveform shows copy a of the wake bench, released 1 ns before a falling clk edge, with the
-ready of copy b, released 1 ns after the same edge, one period later. It was drawn from
-`signoff sim signoff/iwf.toml wake --corner tt_1v80_27C` on commit ba91055, which read the same
-figures as run A.
+ready of copy b, released 1 ns after the same edge, one period later. It was drawn from the wake bench of run A at tt.
 
 ## Power-down behaviour
 
@@ -235,9 +246,12 @@ power-down, which the wake rows cover at every corner.
 
 The following were not measured or not met:
 
-- At the crossing ff, 1.98 V, 70 C with high resistors and capacitors (outside CI) the delay bench
-  stopped on its 0.1 mV test, so the delay there is not measured. Every other row of codes, wake,
-  pd and ladder met its limit at all eight crossings of the specification's ranges.
+- Outside CI, every row of codes, wake, pd, ladder and delay met its limit at all eight crossings
+  of the specification's ranges (`make crossings` on commit 935ada5, extracted bank). The slowest
+  delay there is 3.41 ns at 1 mV, at ss, 1.62 V, 70 C.
+- In steady conversion after a wake-up the tap common mode keeps drifting after the 200 ns at
+  which ladder_cm is read, and reached 12.7 mV 676 ns after release at ff (nominal, extracted
+  bank). It does not move a code in any bench, but its end value was not followed.
 - The kickback on the signal pins and the energy per comparison were not measured for the present
   sizing.
 - Five of the seven offset sigmas exceed the architecture's aim of 10 mV on the extracted bank,

@@ -192,11 +192,14 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and types it into SPICE, writes the stimuli, and runs the typical conversion (codes, then SNDR and power) |
+| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli, and runs the typical conversion (codes, then SNDR and power) |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
 `signoff sim signoff/iwf.toml BENCH --corner CORNER` runs one bench at one corner while designing, and
 `signoff extract signoff/iwf_bank.toml iwf_bank` writes the bank's extracted netlist in seconds.
+`make flow` takes the sequencer through the stock OpenROAD flow into build/flow, as the flow bench
+does, and `make doc-figures` draws the datasheet's plots and the CI time log from the last
+sign-off run in build/signoff.
 Three targets run outside CI and write their records into doc/, failures too:
 
 | Command | Record |

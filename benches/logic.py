@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.icarus import SimulationError, count, simulate  # noqa: E402
+from meas.icarus import bench  # noqa: E402
 
 SOURCES = ["tb/iwf_seq_tb.sv", "rtl/iwf_seq.sv", "rtl/iwf_adc_model.sv"]
 
@@ -19,29 +19,13 @@ MODEL_PARAMETERS = {
 }
 
 
-def write_parameters(path):
+def write_parameters(run_dir):
+    path = os.path.join(run_dir, "logic_params.txt")
     with open(path, "w") as handle:
         for name, value in MODEL_PARAMETERS.items():
             handle.write(f"{name} {value}\n")
-
-
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("logic: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    parameters = os.path.join(run_dir, "logic_params.txt")
-    try:
-        write_parameters(parameters)
-        output = simulate([os.path.abspath(path) for path in SOURCES], "iwf_seq_tb", run_dir,
-                          [f"+iwf_params={parameters}"])
-        failures = count(output, "failures")
-    except (OSError, SimulationError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    print(f"failures = {failures}")
-    return 0
+    return [f"+iwf_params={path}"]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench("logic", "iwf_seq_tb", SOURCES, "failures", write_parameters))

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 
 # vvp reports some run-time faults on stdout and still exits 0
 RUN_ERROR = re.compile(r"^(VVP ERROR|ERROR|FATAL|Error)\b", re.M)
@@ -47,3 +48,23 @@ def count(text, name):
     if not re.fullmatch(r"\d+", value):
         raise SimulationError(f"{name} is '{value}', not a count")
     return int(value)
+
+
+def bench(name, top, sources, figure, prepare=None):
+    """One Icarus testbench as a command bench: print "figure = N", or fail with exit code 1.
+
+    prepare(run_dir) writes what the run needs and returns its plusargs.
+    """
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        plusargs = prepare(run_dir) if prepare else []
+        output = simulate([os.path.abspath(path) for path in sources], top, run_dir, plusargs)
+        value = count(output, figure)
+    except (OSError, SimulationError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(f"{figure} = {value}")
+    return 0

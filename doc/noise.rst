@@ -44,7 +44,7 @@ KLU cannot run .noise in ngspice, so the noise deck sets Sparse as its solver. A
 Results
 -------
 
-From the noise bench of the sign-off run of ``.ci/run`` in a fresh clone of commit b5d1e3c, which
+From the noise bench of the sign-off run of ``.ci/run`` in a fresh clone of commit 5e7612b, which
 read the same figures as ``signoff sim signoff/iwf.toml noise`` at each corner on commit 4648ee6,
 with the extracted bank and the other blocks on their schematics. LSB is vdda/16. The worst comparator
 is 7 at every corner, with comparator 1 within 0.1%, and the centre comparators have the least.

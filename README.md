@@ -42,7 +42,7 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 The datasheet (doc/datasheet.md) gives every figure as min, typical and max over the corners,
 with its source and run. The figures below come from the sign-off run of `.ci/run` (`make test`,
 which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
-b5d1e3c on 2026-12-25. Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
+5e7612b on 2026-12-25. Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
 In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between
 the blocks. The model rows come from the real-number model with its parameters from nominal block

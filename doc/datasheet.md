@@ -113,7 +113,7 @@ wire loads. The runs are listed below the table.
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit b5d1e3c, whose figures the README lists |
+| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 5e7612b, whose figures the README lists |
 | N | the noise bench of run A |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means

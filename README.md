@@ -43,6 +43,7 @@ The datasheet (doc/datasheet.md) gives every figure as min, typical and max over
 with its source and run. The figures below come from the sign-off run of `.ci/run` (`make test`,
 which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
 5e7612b on 2026-12-25. Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
+The run took 19 minutes of wall time on 8 cores and 99 CPU minutes (doc/ci_time.rst).
 In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between
 the blocks. The model rows come from the real-number model with its parameters from nominal block

@@ -49,6 +49,25 @@ def staircase(name, period, start, levels, per_level):
     return lines
 
 
+# steady conversion: the input visits every code centre in a scrambled order, so that it moves
+# by several LSB at every clock and every comparator decides both ways
+STEADY_AFTER_EN = 1.5e-6
+SCRAMBLED_CENTRES = [-3.5, 1.5, -1.5, 3.5, -2.5, 0.5, 2.5, -0.5]
+
+
+def full_scale_levels(count):
+    """Differential levels in LSB for count clocks of steady conversion."""
+    return [SCRAMBLED_CENTRES[index % len(SCRAMBLED_CENTRES)] for index in range(count)]
+
+
+def steady_start(period, release):
+    """First falling edge at least STEADY_AFTER_EN after release, and its index."""
+    index = 0
+    while falling_edge(period, index) < release + STEADY_AFTER_EN:
+        index += 1
+    return falling_edge(period, index), index
+
+
 def converting(period):
     """pd released 1 ns before the third falling edge; ready is due 500 ns later."""
     release = falling_edge(period, 2) - 1e-9

@@ -128,7 +128,7 @@ layout-figure: build/layout/iwf_bank.gds
 # corners beyond the sign-off three, and mismatch on the ramp; neither is part of CI
 CROSSINGS_CONFIG := crossings/iwf_crossings.toml
 CROSSINGS := $(shell $(PYTHON) scripts/corner_names.py $(CROSSINGS_CONFIG))
-CROSSINGS_BENCHES := codes wake pd ladder delay
+CROSSINGS_BENCHES := codes wake pd steady delay
 CROSSINGS_OUT ?= build/crossings
 
 # the corners run side by side, one core each

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Extracted capacitance of xa, xb, outp and outn in every comparator of the bank."""
+"""Extracted capacitances of every comparator of the bank: xa, xb, outp, outn and the pins' coupling onto the tail."""
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.caps import bank_matching, net_totals  # noqa: E402
+from meas.caps import bank_matching, net_totals, pair_totals, tail_coupling  # noqa: E402
 from meas.wave import MeasurementError  # noqa: E402
 
 
@@ -16,7 +16,9 @@ def main():
         return 1
     try:
         with open(path) as handle:
-            figures = bank_matching(net_totals(handle.read()))
+            text = handle.read()
+        figures = bank_matching(net_totals(text))
+        figures.update(tail_coupling(pair_totals(text)))
     except (OSError, MeasurementError) as error:
         print(f"bank_caps: {error}", file=sys.stderr)
         return 1

@@ -38,18 +38,34 @@ def subckt_lines(text, cell):
     return lines
 
 
-def net_totals(text, cell="iwf_bank"):
-    """Sum of the capacitors on each net, in farads; one between two nets counts on both."""
-    totals = {}
+def capacitors(text, cell):
+    """Each capacitor of one subcircuit as (net, net, farads)."""
+    found = []
     for line in subckt_lines(text, cell):
         words = line.split()
         if not words or words[0][0] not in "cC":
             continue
         if len(words) < 4:
             raise MeasurementError(f"garbled capacitor line: {line!r}")
-        value = spice_value(words[3])
-        for net in set(words[1:3]):
+        found.append((words[1], words[2], spice_value(words[3])))
+    return found
+
+
+def net_totals(text, cell="iwf_bank"):
+    """Sum of the capacitors on each net, in farads; one between two nets counts on both."""
+    totals = {}
+    for first, second, value in capacitors(text, cell):
+        for net in {first, second}:
             totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def pair_totals(text, cell="iwf_bank"):
+    """Sum of the capacitors between each two nets, in farads, keyed by the pair as a frozenset."""
+    totals = {}
+    for first, second, value in capacitors(text, cell):
+        pair = frozenset((first, second))
+        totals[pair] = totals.get(pair, 0.0) + value
     return totals
 
 
@@ -59,6 +75,12 @@ def relative_pct(first, second):
 
 def slice_nets(k):
     return {"xa": f"x{k}_xa", "xb": f"x{k}_xb", "outp": f"op{k}", "outn": f"on{k}"}
+
+
+def slice_tails(nets, k):
+    """Nets of slice k whose schematic name begins with tail; the extraction prefixes them x{k}_."""
+    prefix = f"x{k}_"
+    return sorted(net for net in nets if net.startswith(prefix) and net[len(prefix):].startswith("tail"))
 
 
 def bank_matching(totals, slices=SLICES):
@@ -78,4 +100,24 @@ def bank_matching(totals, slices=SLICES):
         worst["out"] = max(worst["out"], figures[f"c{k}_out_pct"])
     figures["xab_mismatch_pct"] = worst["xab"]
     figures["out_mismatch_pct"] = worst["out"]
+    return figures
+
+
+def tail_coupling(pairs, slices=SLICES):
+    """Per-slice coupling of inp and of inn onto the tail nets in fF, and the worst difference in per cent."""
+    nets = set().union(*pairs) if pairs else set()
+    figures = {}
+    worst = 0.0
+    for k in slices:
+        tails = slice_tails(nets, k)
+        if not tails:
+            raise MeasurementError(f"comparator {k} has no tail net in the netlist")
+        caps = {}
+        for pin in ("inp", "inn"):
+            caps[pin] = sum(pairs.get(frozenset((pin, tail)), 0.0) for tail in tails) * 1e15
+            figures[f"c{k}_{pin}_tail_ff"] = caps[pin]
+        if caps["inp"] <= 0 and caps["inn"] <= 0:
+            raise MeasurementError(f"comparator {k}: no capacitor joins inp or inn to {', '.join(tails)}")
+        worst = max(worst, relative_pct(caps["inp"], caps["inn"]))
+    figures["tail_mismatch_pct"] = worst
     return figures

@@ -65,9 +65,18 @@ build/seq/iwf_seq.spice: build/seq/iwf_seq.cir scripts/kit_cells.py
 	$(PYTHON) scripts/kit_cells.py spice $(STDCELLS) $< --ports "$(SEQ_PORTS)" \
 		--extra sky130_fd_sc_hd__buf_1 > $@
 
+# the typical benches run side by side, each into its own folder and log, printed when all are done
+TYPICAL ?= codes sndr steady
+
 typical: build
-	signoff sim signoff/iwf.toml codes --corner tt_1v80_27C
-	signoff sim signoff/iwf.toml sndr --corner tt_1v80_27C
+	@mkdir -p build/typical
+	@status=0; pids=""; for bench in $(TYPICAL); do \
+		signoff sim signoff/iwf.toml $$bench --corner tt_1v80_27C --out build/typical/$$bench \
+			> build/typical/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(TYPICAL); do cat build/typical/$$bench.log; done; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -61,9 +61,7 @@ def blocks(netlist_text):
 
 def timing():
     release, _ = stimuli.converting(PERIOD)
-    first = 0
-    while stimuli.falling_edge(PERIOD, first) < release:
-        first += 1
+    first = stimuli.first_after(PERIOD, release)
     start = stimuli.falling_edge(PERIOD, first) + 1e-9
     steady_edge, _ = stimuli.steady_start(PERIOD, release)
     stop = steady_edge + STEADY_DECISIONS * PERIOD + STOP_MARGIN

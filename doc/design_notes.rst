@@ -289,6 +289,18 @@ Offset search at 70 s a sample
    sequencer takes them, and the pd bench runs on two copies of iwf_adc. Neither involves the
    sequencer, which draws from vccd.
 
+Gain error taken from a state that conversion never reaches
+   The datasheet's gain error of 2.8% came from the offset search, whose steps start from an
+   operating point with no ripple on the taps. The ramp's code transitions put comparators 1 and 7
+   at -0.156 and +0.156 LSB from their thresholds at tt, a gain error of 5.2%. The ramp now starts
+   1.5 us after en, with the input on a different code centre at every clock before it, and prints
+   every comparator's trip point less its threshold (1/32 LSB a step), the worst of them and the
+   magnitude of the gain error. The bench fails when a comparator does not change exactly once,
+   upward, on the ramp, or when its first decision comes less than 1.5 us after en. Started 600 ns
+   after the release, as before, the ramp read the same trip points at tt, because its first
+   transition came 1.9 us after the release. The longer record costs little: ngspice ran 151 s at
+   tt against 149 s before, 138 s at ss and 173 s at ff (signoff sim ramp, extracted bank).
+
 Three of 100 offset samples undecided at the read
    The 100-sample offset run at ss (`make offset-ss100` on commit fb32e49, extracted bank) left 3
    samples without a value. In each, the last search step had landed so close to a trip point

@@ -134,6 +134,42 @@ def ramp_inl(codes):
     return float(np.max(np.abs(inl))), inl
 
 
+def trip_points(levels, codes):
+    """Trip point of every comparator less its ideal threshold (k - 4), from a rising ramp.
+
+    levels are the differential inputs at the decisions and the results are in their unit, LSB.
+    A comparator trips midway between its last level below and its first level at or above. One
+    that never changes on the ramp, or that changes more than once or downward, fails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if levels.size < 2 or levels.shape != codes.shape:
+        raise MeasurementError(f"{levels.size} levels for {codes.size} codes, at least two of each needed")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the input does not rise at every decision")
+    errors = []
+    for k in range(1, LEVELS):
+        above = codes >= k
+        changes = np.nonzero(above[1:] != above[:-1])[0]
+        if not len(changes):
+            side = "above" if above[0] else "below"
+            raise MeasurementError(f"comparator {k} stays {side} its trip point over the whole ramp")
+        if len(changes) > 1 or above[0]:
+            spots = ", ".join(f"{levels[index + 1]:+.4f}" for index in changes)
+            raise MeasurementError(f"comparator {k} is not monotone: it changes at {spots} LSB")
+        index = changes[0]
+        errors.append((levels[index] + levels[index + 1]) / 2 - (k - 4))
+    return np.array(errors)
+
+
+def gain_error_pct(trips):
+    """Span of the trip points of comparators 1 and 7 against its ideal 6 LSB, in per cent."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.size != LEVELS - 1:
+        raise MeasurementError(f"{trips.size} trip points, {LEVELS - 1} expected")
+    return float((trips[-1] - trips[0]) / (LEVELS - 2) * 100)
+
+
 def average_power(record, current, vdd, start, stop):
     """Mean power of a supply from its source current (ngspice's sign: negative when delivering)."""
     return -vdd * window_average(record["time"], record[current], start, stop)

@@ -7,10 +7,11 @@ import sys
 import numpy as np
 
 from . import adc
-from .wave import MeasurementError, crossings, read_wrdata
+from .wave import MeasurementError, crossings, read_wrdata, sample
 
 CODE_BITS = ["clk", "srcp", "srcn", "code2", "code1", "code0", "ready"]
 DECISION_BITS = ["clk", "srcp", "srcn", "d2", "d1", "d0"]
+ENABLE = "xdut.en"
 
 
 def conversions(record, vdd, timing, read=adc.registered_codes):
@@ -41,10 +42,29 @@ def codes(record, vdd, timing):
     return {"code_errors": errors}
 
 
+def steady_from(record, vdd, timing, decisions):
+    """Fails unless the first decision comes steady_after_en or more after en rises."""
+    rises = crossings(record["time"], record[ENABLE], vdd / 2, +1)
+    if len(rises) != 1:
+        raise MeasurementError(f"en rises {len(rises)} times, once expected")
+    after = decisions[0] - rises[0]
+    if after < timing["steady_after_en"]:
+        raise MeasurementError(f"the first decision comes {after * 1e6:.4f} us after en, "
+                               f"{timing['steady_after_en'] * 1e6:.4f} us needed")
+
+
 def ramp(record, vdd, timing):
-    _, _, codes = conversions(record, vdd, timing, adc.decided_codes)
+    _, decisions, codes = conversions(record, vdd, timing, adc.decided_codes)
+    steady_from(record, vdd, timing, decisions)
     dnl, missing, _ = adc.ramp_linearity(codes)
-    return {"dnl_lsb": dnl, "missing_codes": missing}
+    time = record["time"]
+    vdiff = sample(time, record["srcp"], decisions) - sample(time, record["srcn"], decisions)
+    trips = adc.trip_points(vdiff / adc.lsb(vdd), codes)
+    figures = {"dnl_lsb": dnl, "missing_codes": missing}
+    figures.update({f"trip{k}_lsb": float(trip) for k, trip in enumerate(trips, 1)})
+    figures["trip_worst_lsb"] = float(np.max(np.abs(trips)))
+    figures["gain_error_pct"] = abs(adc.gain_error_pct(trips))
+    return figures
 
 
 def sndr(record, vdd, timing):
@@ -137,7 +157,7 @@ BENCHES = {
     "pd": (power_down, ["clk", "pda", "pdb", "vvddaa#branch", "vvddab#branch"]
            + held_nodes("a") + held_nodes("b")),
     "codes": (codes, CODE_BITS),
-    "ramp": (ramp, DECISION_BITS),
+    "ramp": (ramp, DECISION_BITS + [ENABLE]),
     "sndr": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
     "sndr40": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
     "wake": (wake, ["clk", "srcp", "srcn"] + [f"{name}{copy}" for copy in WAKE_COPIES for name in WAKE_BITS]),

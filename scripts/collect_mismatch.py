@@ -17,7 +17,7 @@ from scripts.collect_crossings import load_config, read_figures, run_stamp  # no
 def code_widths(folder, vdd, timing):
     """Steps of the ramp spent in each code, or None when the wave cannot be read."""
     try:
-        record = read_wrdata(os.path.join(folder, "wave.txt"), post.BENCHES["ramp"][1])
+        record = read_wrdata(os.path.join(folder, "wave.txt"), post.DECISION_BITS)
         _, _, codes = post.conversions(record, vdd, timing, adc.decided_codes)
     except (MeasurementError, OSError, ValueError):
         return None

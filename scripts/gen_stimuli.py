@@ -89,13 +89,27 @@ def codes_bench(period=50e-9):
     return lines, {"period": period, "release": release, "start": start, "count": count, "stop": stop}
 
 
+def first_after(period, release):
+    index = 0
+    while falling_edge(period, index) < release:
+        index += 1
+    return index
+
+
 def ramp_bench(period=50e-9, steps=256):
-    release, first = converting(period)
-    start = falling_edge(period, first) + 1e-9
-    levels = [-4 + 8 * (index + 0.5) / steps for index in range(steps)]
+    """Steady conversion from the first clock after release, then the ramp from steady_start."""
+    release, _ = converting(period)
+    first = first_after(period, release)
+    edge, index = steady_start(period, release)
+    start = edge + 1e-9
+    ramp = [-4 + 8 * (step + 0.5) / steps for step in range(steps)]
+    levels = full_scale_levels(index - first) + ramp
     stop = start + (steps + 1) * period
-    lines = [clock(period), power_down(release)] + staircase("ramp", period, start, levels, 1)
-    return lines, {"period": period, "release": release, "start": start, "count": steps, "stop": stop}
+    lines = [clock(period), power_down(release)]
+    lines += staircase("ramp", period, falling_edge(period, first) + 1e-9, levels, 1)
+    timing = {"period": period, "release": release, "start": start, "count": steps, "stop": stop,
+              "steady_after_en": STEADY_AFTER_EN}
+    return lines, timing
 
 
 def sine_bench(period, signal_bin, points=128):

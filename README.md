@@ -193,7 +193,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli, and runs the typical conversion (codes, then SNDR and power) |
+| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli, and runs the codes, sndr and steady benches at tt side by side, each into its own log under build/typical, failing when any of their rows misses its limit |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
 `signoff sim signoff/iwf.toml BENCH --corner CORNER` runs one bench at one corner while designing, and
@@ -220,7 +220,7 @@ Three targets run outside CI and write their records into doc/, failures too:
 | tb | the sequencer's testbenches in Icarus: the self-checking bench around the model, and the reset test |
 | flow | the OpenROAD configuration of iwf_seq, its constraints, the script that runs the flow, and the corner reports |
 | benches | ngspice decks, the search benches, the bank's capacitance bench, the sequencer's benches and the shared bench fixtures |
-| meas | measurement code: waveforms, codes, SNDR, DNL, power, the trip-point search, extracted capacitance |
+| meas | measurement code: waveforms, codes, SNDR, DNL, trip points and gain error from the ramp, power, the trip-point search, steady conversion, extracted capacitance |
 | scripts | generators, netlist converters, the kit-cell wrapper of the sequencer's netlist, record collectors and plots |
 | tests | pytest, with cases and the deliberate test bugs in tests/faults |
 | signoff | the configurations, the copies of the locked limits, and the pending list |

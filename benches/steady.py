@@ -169,10 +169,16 @@ def measure(record, nodes, vdd):
     if len(late) < STEADY_DECISIONS:
         raise MeasurementError(f"{len(late)} decisions from {STEADY_AFTER_EN * 1e6:.1f} us after en, "
                                f"{STEADY_DECISIONS} needed")
-    kick, kick_time = steady.kickback(record, late, steady.evaluation_ends(record, "clkc", vdd, late))
+    ends = steady.evaluation_ends(record, "clkc", vdd, late)
+    instants = steady.decision_instants(record, late, ends, vdd, COMPARATORS)
+    kick, kick_time = steady.kick_at(record, instants)
     figures["kick_mv"] = kick * 1e3
     figures["kick_lsb"] = kick / (vdd / 16)
-    log(f"kickback: {kick * 1e3:.3f} mV at {kick_time * 1e6:.4f} us, over the evaluations of {len(late)} decisions")
+    log(f"kickback at the decision instants: {kick * 1e3:.3f} mV at {kick_time * 1e6:.4f} us, "
+        f"{(kick_time - late[np.argmax(instants == kick_time)]) * 1e9:.2f} ns after the read, over {len(late)} decisions")
+    peak, peak_time = steady.kickback(record, late, ends)
+    figures["kick_peak_mv"] = peak * 1e3
+    log(f"kickback over the whole evaluations: {peak * 1e3:.3f} mV at {peak_time * 1e6:.4f} us")
     before = np.max(np.abs(sample(time, steady.pin_error(record), late)))
     log(f"kickback just before the decisions: {before * 1e3:.3f} mV at most")
 

@@ -231,12 +231,25 @@ def pin_error(record):
     return (vector(record, "inp") - vector(record, "inn")) - (vector(record, "srcp") - vector(record, "srcn"))
 
 
-def kickback(record, reads, ends):
-    """Largest |(inp - inn) - (srcp - srcn)| from each read to its end, in V, and its time.
+def decision_instants(record, reads, ends, vdd, comparators=7):
+    """Time of each evaluation's last decision: the latest comparator whose outputs part by vdd/2."""
+    time = record["time"]
+    parted = [np.abs(vector(record, f"op{k}") - vector(record, f"on{k}")) for k in range(1, comparators + 1)]
+    instants = []
+    for start, end in zip(reads, ends):
+        latest = None
+        for k, difference in enumerate(parted, 1):
+            inside = (time > start) & (time < end)
+            found = crossings(time[inside], difference[inside], vdd / 2, +1)
+            if not len(found):
+                raise MeasurementError(f"comparator {k} does not decide in the evaluation from {start * 1e6:.4f} us")
+            latest = found[0] if latest is None else max(latest, found[0])
+        instants.append(latest)
+    return np.array(instants)
 
-    A decision kicks the pins while it resolves, and the kick has decayed through 1 kOhm long
-    before the next one, so the pins are read over the whole evaluation rather than at its start.
-    """
+
+def kickback(record, reads, ends):
+    """Largest |(inp - inn) - (srcp - srcn)| from each read to its end, in V, and its time."""
     reads, ends = np.asarray(reads, dtype=float), np.asarray(ends, dtype=float)
     if not len(reads) or len(reads) != len(ends) or np.any(ends <= reads):
         raise MeasurementError("no decision, or evaluations that do not pair up, to read the kickback over")
@@ -250,6 +263,13 @@ def kickback(record, reads, ends):
         if worst is None or values[index] > worst[0]:
             worst = (float(values[index]), float(times[index]))
     return worst
+
+
+def kick_at(record, instants):
+    """Largest |(inp - inn) - (srcp - srcn)| at the given instants, in V, and its time."""
+    values = np.abs(sample(record["time"], pin_error(record), instants))
+    index = int(np.argmax(values))
+    return float(values[index]), float(instants[index])
 
 
 def energy_per_comparison(record, supply, vdd, bounds, comparators=7):

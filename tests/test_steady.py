@@ -272,6 +272,38 @@ def test_kickback_needs_paired_windows():
         steady.kickback(record, np.array([50e-9]), np.array([40e-9]))
 
 
+def latch_record(decisions, comparators=7):
+    """Every comparator parts its outputs at 1 ns, except the ones given as (comparator, time)."""
+    time = np.linspace(0, 100e-9, 10001)
+    record = {"time": time}
+    late = dict(decisions)
+    for k in range(1, comparators + 1):
+        at = late.get(k, 51e-9)
+        record[f"op{k}"] = VDD * np.clip((time - at) / 0.2e-9 + 0.5, 0, 1) * (time > 50e-9)
+        record[f"on{k}"] = np.zeros(len(time))
+    return record
+
+
+@pytest.mark.parametrize("slow", [1, 7])
+def test_decision_instant_is_the_slowest_comparator(slow):
+    record = latch_record([(slow, 53e-9)])
+    instants = steady.decision_instants(record, np.array([49.9e-9]), np.array([75e-9]), VDD)
+    assert instants[0] == pytest.approx(53e-9, abs=2e-11)
+
+
+def test_undecided_comparator_fails():
+    record = latch_record([(4, 90e-9)])
+    with pytest.raises(MeasurementError):
+        steady.decision_instants(record, np.array([49.9e-9]), np.array([75e-9]), VDD)
+
+
+def test_kick_read_at_the_instants_only():
+    record = pin_record([(51e-9, 0.05)])
+    kick, at = steady.kick_at(record, np.array([51e-9 + 4e-9]))
+    assert kick == pytest.approx(0.05 * np.exp(-2), rel=1e-2)
+    assert at == pytest.approx(55e-9)
+
+
 def test_energy_known_answer_and_sign():
     # 1 mA drawn for 1 ns of every 50 ns period from 1.8 V is 1.8 pJ a period
     time = np.linspace(0, 200e-9, 200001)

@@ -1,23 +1,25 @@
 # iwf_bank: seven iwf_cmp slices in one row, drawn with the kit's device generators
 # run from the project root: magic -dnull -noconsole -rcfile sky130A.magicrc layout/iwf_bank.tcl
 
-# device sizes in um, as in xschem/iwf_cmp.sch; w is one finger's width
-set in_w 0.6   ;# input unit; each input device is two units in parallel
+# device sizes in um, as in spice/iwf_cmp.spice; w is one finger's width
+set in_w 0.6     ;# input unit, two to each input device
 set in_l 3.0
-set tail_w 1.0 ;# tail switch, the two halves as two fingers around a shared drain
+set comp_w 0.6   ;# compensation unit, gate on xa or xb, source and drain on one tail
+set comp_l 1.5
+set kick_w 0.6   ;# kick cancellation, two fingers a pin, source and drain on clkc
+set kick_l 1.5
+set tail_w 1.0   ;# tail switch, one finger for each tail around a shared source
 set tail_l 0.3
-set tail_nf 2
-set rst_w 0.42 ;# first-stage reset
+set rst_w 0.42   ;# first-stage reset
 set rst_l 0.5
-set st2_w 3.0  ;# second-stage input
-set st2_l 0.15
-set ln_w 1.0   ;# latch nfet
+set st2_w 3.0    ;# second-stage input
+set st2_l 0.3
+set ln_w 1.0     ;# latch nfet
 set ln_l 0.15
-set lp_w 2.0   ;# latch pfet
+set lp_w 1.0     ;# latch pfet
 set lp_l 0.15
-set sw_w 1.0   ;# latch supply switch, the two halves as two fingers
+set sw_w 0.42    ;# latch supply switch, two fingers around a shared drain
 set sw_l 0.3
-set sw_nf 2
 
 set gds_out build/layout/iwf_bank.gds
 
@@ -185,22 +187,32 @@ foreach r $rails {
     incr i
 }
 set y_t0 [expr {$rail_y(shield_hi) + 1.0}]
-set y_qb [dict create shield0 [expr {$y_t0 + 0.8}]]
-foreach {net n} {xa 1 xb 2 shield1 3 tail 4} {
-    dict set y_qb $net [expr {$y_t0 + 0.8 + $n * $pitch}]
+set i 0
+foreach net {shield0 xa xb shield1 tailp tailn} {
+    set y_qb($net) [expr {$y_t0 + 0.8 + $i * $pitch}]
+    incr i
 }
-set y_rowb [expr {[dict get $y_qb tail] + 0.6}]
-set y_q [expr {$y_rowb + $in_w + 0.85}]
-foreach {net n} {refn 0 refp 1 inp 2 inn 3} {
-    set y_gate($net) [expr {$y_q + $n * $pitch}]
+set row_h [expr {max($in_w, $comp_w)}]
+set y_rowb [expr {$y_qb(tailn) + 0.6}]
+set y_q [expr {$y_rowb + $row_h + 0.85}]
+set i 0
+foreach net {refp inn inp refn} {
+    set y_gate($net) [expr {$y_q + $i * $pitch}]
+    incr i
 }
-set y_rowt [expr {$y_gate(inn) + 0.85}]
-set y_qt_tail [expr {$y_rowt + $in_w + 0.6}]
-set y_qt_x [expr {$y_rowt + $in_w + 1.2}]
-set y_t1 [expr {$y_rowt + $in_w + 2.0}]
+set y_rowt [expr {$y_gate(refn) + 0.85}]
+set i 1
+foreach net {tailp tailn x} {
+    set y_qt($net) [expr {$y_rowt + $row_h + $i * $pitch}]
+    incr i
+}
+set y_t1 [expr {$y_qt(x) + 0.8}]
 set y_a [expr {$y_t1 + 0.8}]
 set y_rown [expr {$y_a + 0.6}]
-set wn_max [expr {max($st2_w, $ln_w, $tail_w)}]
+# the kick units' gate via sits below the contact's centre, or its pad comes within 0.14 um
+# of the middle strip
+set y_kick [expr {$y_rown - 0.35}]
+set wn_max [expr {max($st2_w, $ln_w, $tail_w, $kick_w)}]
 set y_b0 [expr {$y_rown + $wn_max + 0.85}]
 set i 0
 foreach net {x shield0 out_lo out_hi shield1 clkc clkcb} {
@@ -213,123 +225,143 @@ set y_c0 [expr {$y_rowp + 0.6}]
 set y_c1 [expr {$y_rowp + 1.2}]
 set y_t3 [expr {$y_rowp + 2.0}]
 
-# lanes and columns of the left half; the right half is their mirror
+# columns of the left half; the right half is their mirror
 set x_st2 8.0
 set x_latch 4.0
 set x_out 6.0
-set quad_half [expr {2.5 * $unit_pitch + $in_l / 2.0 + 0.29}]
-set x_xa [expr {-max($unit_pitch, $x_out + 1.0)}]
-set x_ref [expr {-max($quad_half + 0.7, $x_st2 + 2.0)}]
-set x_in [expr {$x_ref - $lane}]
-set slice_pitch [expr {2 * (-$x_in + 0.7)}]
+set x_comp [expr {1.5 * $unit_pitch + $in_l / 2.0 + 0.29 + $unit_gap + $comp_l / 2.0 + 0.29}]
+set x_strap [expr {$x_comp + $comp_l / 2.0 + 0.145}]
+set quad_half [expr {$x_comp + $comp_l / 2.0 + 0.29}]
+set kick_half [expr {$kick_l + 0.29 + 0.145}]
+set x_xa [expr {-$x_comp}]
+set x_in [expr {-max($x_st2 + $st2_l / 2.0 + 0.29 + 0.5 + $kick_half, \
+                     $x_comp + 0.7 + $kick_half, $quad_half + 0.7 + $lane)}]
+set x_ref [expr {$x_in + $lane}]
+set x_tail [expr {$tail_l + 0.29}]
+set slice_pitch [expr {2 * (-$x_in + $kick_half + 0.3)}]
 
 proc slice {k xc} {
-    global in_w in_l tail_w tail_l tail_nf rst_w rst_l st2_w st2_l ln_w ln_l
-    global lp_w lp_l sw_w sw_l sw_nf
-    global unit_pitch y_t0 y_qb y_rowb y_gate y_rowt y_qt_tail y_qt_x y_t1 y_a y_rown y_b y_rowp
-    global y_c0 y_c1 y_t3 x_xa x_ref x_in x_st2 x_latch x_out rail_y
+    global in_w in_l comp_w comp_l kick_w kick_l tail_w tail_l rst_w rst_l st2_w st2_l
+    global ln_w ln_l lp_w lp_l sw_w sw_l pin
+    global unit_pitch row_h y_qb y_rowb y_gate y_rowt y_qt y_t1 y_a y_rown y_kick y_b
+    global y_rowp y_c0 y_c1 y_t3 x_comp x_strap x_xa x_ref x_in x_tail x_st2 x_latch x_out rail_y
 
-    # input quad: tail A xa D tail C xb B tail over tail B xb C tail D xa A tail
-    set top {dum inp refn refp inn dum}
-    set bottom {dum inn refp refn inp dum}
+    # input rows, tailp A xa D tailn | tailp C xb B tailn over the same row turned half a turn,
+    # so that every centroid lies on the axis and the mirror maps inp onto inn and tailp onto tailn
+    # the compensation units close the rows, xa's on the left and xb's on the right
+    # each unit is gate, kind, left strip, right strip
+    set rows {
+        t {{xa comp tailp tailp} {inp in tailp xa} {refn in xa tailn}
+           {refp in tailp xb} {inn in xb tailn} {xb comp tailn tailn}}
+        b {{xa comp tailn tailn} {inn in tailn xb} {refp in xb tailp}
+           {refn in tailn xa} {inp in xa tailp} {xb comp tailp tailp}}
+    }
     set off [expr {min(0.6, $in_l / 2.0 - 0.2)}]
-    foreach row {t b} nets [list $top $bottom] {
+    set lanes [list xa [expr {$xc + $x_xa}] xb [expr {$xc - $x_xa}]]
+    foreach {row units} $rows {
+        set strips {}
         for {set i 0} {$i < 6} {incr i} {
+            lassign [lindex $units $i] net kind left right
             set name c${k}_${row}$i
-            set x [expr {$xc + ($i - 2.5) * $unit_pitch}]
-            set net [lindex $nets $i]
-            set side [expr {$i < 3 ? -1 : 1}]
-            if {$row eq "t"} {
-                set y [expr {$y_rowt + $in_w}]
-                set gate [expr {$net eq "dum" ? "up" : "down"}]
-                set y [expr {$net eq "dum" ? $y_rowt : $y}]
+            if {$kind eq "comp"} {
+                set w $comp_w
+                set l $comp_l
+                set x [expr {$xc + ($i < 3 ? -1 : 1) * $x_comp}]
             } else {
-                set y $y_rowb
-                set gate [expr {$net eq "dum" ? "down" : "up"}]
-                set y [expr {$net eq "dum" ? $y_rowb + $in_w : $y}]
+                set w $in_w
+                set l $in_l
+                set x [expr {$xc + ($i - 2.5) * $unit_pitch}]
             }
-            device $name nfet_01v8_lvt $in_w $in_l 1 $x $y $gate
-            if {$net eq "dum"} {
-                # dummy: gate, source and drain shorted to the nearest substrate tap
-                set h [expr {$in_l / 2.0 + 0.26}]
-                if {$row eq "t"} {
-                    set y1 [expr {$y_rowt + $in_w + 0.4}]
-                    rect metal1 [expr {$x - $h}] $y_rowt [expr {$x + $h}] $y1
-                    vwire metal1 $x $y_rowt $y_t1 0.4
-                } else {
-                    set y1 [expr {$y_rowb - 0.4}]
-                    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$y_rowb + $in_w}]
-                    vwire metal1 $x [expr {$y_rowb + $in_w}] $y_t0 0.4
-                }
+            if {$row eq "t"} {
+                device $name nfet_01v8_lvt $w $l 1 $x [expr {$y_rowt + $w}] down
+                set y0 $y_rowt
+                set y1 [expr {$y_rowt + $w}]
+            } else {
+                device $name nfet_01v8_lvt $w $l 1 $x [expr {$y_rowb + $row_h - $w}] up
+                set y0 [expr {$y_rowb + $row_h - $w}]
+                set y1 [expr {$y_rowb + $row_h}]
+            }
+            lassign [dict get $pin($name) strips] xl xr
+            lappend strips [list $xl $left $y0 $y1 $i] [list $xr $right $y0 $y1 $i]
+
+            # compensation gates straight up to the lane of xa or xb
+            if {$kind eq "comp"} {
+                set gy [dict get $pin($name) gate]
+                via1 $x $gy
+                via2 $x $gy
                 continue
             }
+
+            # gate stubs, each row's on its own side of the unit's centre so that they never meet
+            set side [expr {$i < 3 ? -1 : 1}]
             set dx [expr {$row eq "t" ? $side * $off : -$side * $off}]
             set gx [gate $name $y_gate($net) $dx]
             via1 $gx $y_gate($net)
-            lappend gate_x($net) $gx
+        }
+
+        # neighbouring strips on one net are bridged and share one stub
+        set nodes {}
+        set last {}
+        foreach strip $strips {
+            lassign $strip x net y0 y1 unit
+            if {$last ne "" && [lindex $last 1] eq $net && [lindex $last 4] != $unit} {
+                lassign $last xp - py0 py1
+                set b0 [expr {max($y0, $py0)}]
+                set b1 [expr {min($y1, $py1)}]
+                rect metal1 [expr {$xp - 0.115}] $b0 [expr {$x + 0.115}] $b1
+                set nodes [lreplace $nodes end end [list [expr {($xp + $x) / 2.0}] $net $b0 $b1 $unit]]
+            } else {
+                lappend nodes $strip
+            }
+            set last $strip
+        }
+
+        # stubs out of the row to the tail straps and the drain tracks
+        foreach node $nodes {
+            lassign $node x net y0 y1
+            if {$row eq "t"} {
+                set y_strap $y_qt([expr {[string match tail* $net] ? $net : "x"}])
+                vwire metal1 $x [expr {$y1 - 0.1}] $y_strap 0.23
+                via1 $x $y_strap
+                if {![string match tail* $net]} {
+                    hwire metal2 $y_strap $x [dict get $lanes $net]
+                }
+            } elseif {[string match tail* $net]} {
+                vwire metal1 $x [expr {$y0 + 0.1}] $y_qb($net) 0.23
+                via1 $x $y_qb($net)
+            } else {
+                # xb's stub runs on to xa's track, under xa's via, so both stubs have one length
+                vwire metal1 $x [expr {$y0 + 0.1}] $y_qb(xa) 0.23
+                via1 $x $y_qb($net)
+                hwire metal2 $y_qb($net) $x [dict get $lanes $net]
+            }
         }
     }
 
-    # shared strips: bridge the two strips of each pair
-    set h [expr {$in_l / 2.0 + 0.145}]
-    foreach row {t b} y0 [list $y_rowt $y_rowb] {
-        foreach i {1 2 3} {
-            set xl [expr {$xc + ($i - 2.5) * $unit_pitch + $h}]
-            set xr [expr {$xc + ($i + 1 - 2.5) * $unit_pitch - $h}]
-            rect metal1 [expr {$xl - 0.115}] $y0 [expr {$xr + 0.115}] [expr {$y0 + $in_w}]
-        }
+    # tail straps across the whole row, and a lane from each up to its tail switch
+    foreach net {tailp tailn} sign {-1 1} {
+        hwire metal2 $y_qt($net) [expr {$xc - $x_strap}] [expr {$xc + $x_strap}]
+        hwire metal2 $y_qb($net) [expr {$xc - $x_strap}] [expr {$xc + $x_strap}]
+        set x [expr {$xc + $sign * $x_tail}]
+        via2 $x $y_qb($net)
+        via2 $x $y_qt($net)
+        vwire metal3 $x $y_qb($net) $y_a 0.4
     }
 
-    # quad drains and tails
-    set xpair [expr {$xc - $unit_pitch}]
-    set xpair_b [expr {$xc + $unit_pitch}]
-    set xend [expr {$xc - 1.5 * $unit_pitch - $h}]
-    set xend_b [expr {$xc + 1.5 * $unit_pitch + $h}]
-    set y_top [expr {$y_rowt + $in_w}]
-    foreach x [list $xend $xc $xend_b] {
-        vwire metal1 $x [expr {$y_top - 0.1}] $y_qt_tail 0.23
-        via1 $x $y_qt_tail
-        vwire metal1 $x [expr {$y_rowb + 0.1}] [dict get $y_qb tail] 0.23
-        via1 $x [dict get $y_qb tail]
-    }
-    hwire metal2 $y_qt_tail $xend $xend_b
-    hwire metal2 [dict get $y_qb tail] $xend $xend_b
-    foreach x [list $xpair $xpair_b] {
-        vwire metal1 $x [expr {$y_top - 0.1}] $y_qt_x 0.23
-        via1 $x $y_qt_x
-    }
-    set x_xa_abs [expr {$xc + $x_xa}]
-    set x_xb_abs [expr {$xc - $x_xa}]
-    hwire metal2 $y_qt_x $x_xa_abs $xpair
-    hwire metal2 $y_qt_x $xpair_b $x_xb_abs
-    set yqa [dict get $y_qb xa]
-    set yqb [dict get $y_qb xb]
-    vwire metal1 $xpair_b [expr {$y_rowb + 0.1}] $yqa 0.23
-    via1 $xpair_b $yqa
-    hwire metal2 $yqa $x_xa_abs $xpair_b
-    # xb's stub runs on to xa's track, under xa's via, so both stubs have one length
-    vwire metal1 $xpair [expr {$y_rowb + 0.1}] $yqa 0.23
-    via1 $xpair $yqb
-    hwire metal2 $yqb $xpair $x_xb_abs
-
-    # tail lane up to the tail switch
-    foreach y [list [dict get $y_qb tail] $y_qt_tail] { via2 $xc $y }
-    vwire metal3 $xc [dict get $y_qb tail] $y_a 0.4
-
-    # gate tracks out to the lanes and down to the rails
-    set lanes [list inp [expr {$xc + $x_in}] refn [expr {$xc + $x_ref}] \
-                   refp [expr {$xc - $x_ref}] inn [expr {$xc - $x_in}]]
+    # gate tracks over the whole slice, so that inp and inn see the same rows and straps
+    set gate_lanes [list inp [expr {$xc + $x_in}] refn [expr {$xc + $x_ref}] \
+                        refp [expr {$xc - $x_ref}] inn [expr {$xc - $x_in}]]
     set taps [list inp inp inn inn refp [refp_tap $k] refn [refn_tap $k]]
-    foreach {net x} $lanes {
-        set xs [concat $gate_x($net) $x]
-        hwire metal2 $y_gate($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    foreach {net x} $gate_lanes {
+        hwire metal2 $y_gate($net) [expr {$xc + $x_in}] [expr {$xc - $x_in}]
         via2 $x $y_gate($net)
         set r $rail_y([dict get $taps $net])
-        vwire metal3 $x $r $y_gate($net) 0.4
+        set top [expr {[string match ref* $net] ? $y_gate($net) : $y_kick}]
+        vwire metal3 $x $r $top 0.4
         via3 $x $r
     }
 
-    # second stage, latch and reset, each pair mirrored about the slice axis
+    # second stage, latch, reset and kick cancellation, each pair mirrored about the slice axis
     foreach sign {-1 1} half {a b} {
         set xs [expr {$xc + $sign * $x_st2}]
         set xl [expr {$xc + $sign * $x_latch}]
@@ -337,12 +369,15 @@ proc slice {k xc} {
         device c${k}_ln$half nfet_01v8 $ln_w $ln_l 1 $xl $y_rown up
         device c${k}_rst$half pfet_01v8 $rst_w $rst_l 1 $xs $y_rowp down
         device c${k}_lp$half pfet_01v8 $lp_w $lp_l 1 $xl $y_rowp down
+        set xk [expr {$xc + $sign * -$x_in}]
+        device c${k}_kick$half nfet_01v8_lvt $kick_w $kick_l 2 $xk [expr {$y_rown + $kick_w}] down
     }
-    device c${k}_tail nfet_01v8 $tail_w $tail_l $tail_nf $xc $y_rown up
-    device c${k}_sw pfet_01v8 $sw_w $sw_l $sw_nf $xc $y_rowp down
+    device c${k}_tail nfet_01v8 $tail_w $tail_l 2 $xc $y_rown up
+    device c${k}_sw pfet_01v8 $sw_w $sw_l 2 $xc $y_rowp down
 
     # wiring of each half; strip 0 of a device is its left one
-    foreach sign {-1 1} half {a b} x_lane [list $x_xa_abs $x_xb_abs] {
+    foreach sign {-1 1} half {a b} net {xa xb} {
+        set x_lane [dict get $lanes $net]
         set outer [expr {$sign < 0 ? 0 : 1}]
         set inner [expr {1 - $outer}]
         set xo [expr {$xc + $sign * $x_out}]
@@ -360,17 +395,15 @@ proc slice {k xc} {
         hwire metal2 $y_a $x1 $x2
         via2 $xo $y_a
 
-        # xa or xb up its lane beside the quad's drain pair
+        # xa or xb up its lane through the compensation gates
         set gx [gate c${k}_st2$half $y_b(x)]
         via1 $gx $y_b(x)
         hwire metal2 $y_b(x) $x_lane $gx
         set xr [strip c${k}_rst$half $inner $y_c0]
         via1 $xr $y_c0
         hwire metal2 $y_c0 $x_lane $xr
-        foreach y [list $y_qt_x $y_b(x) $y_c0] { via2 $x_lane $y }
-        set y_low [expr {$half eq "a" ? $yqa : $yqb}]
-        via2 $x_lane $y_low
-        vwire metal3 $x_lane [expr {min($yqa, $yqb) - 0.2}] $y_c0 0.4
+        foreach y [list $y_qb($net) $y_qt(x) $y_b(x) $y_c0] { via2 $x_lane $y }
+        vwire metal3 $x_lane [expr {$y_qb(xa) - 0.2}] $y_c0 0.4
 
         # reset gates on clkc
         set gx [gate c${k}_rst$half $y_b(clkc)]
@@ -384,6 +417,16 @@ proc slice {k xc} {
         via1 $xs $y_c1
         via2 $xo $y_c0
         vwire metal3 $xo $y_a $y_c0 0.4
+
+        # kick units on the pin's lane, their strips joined and taken up to clkc
+        set xk [gate c${k}_kick$half $y_kick]
+        via1 $xk $y_kick
+        via2 $xk $y_kick
+        set y_bar [expr {$y_rown + $kick_w + 0.3}]
+        foreach i {0 1 2} { set xj($i) [strip c${k}_kick$half $i $y_bar] }
+        hwire metal1 $y_bar $xj(0) $xj(2) 0.23
+        vwire metal1 $xk $y_bar $y_b(clkc) 0.23
+        via1 $xk $y_b(clkc)
     }
 
     # latch cross-coupling in channel B: outp takes outn's gates and the reverse
@@ -396,20 +439,20 @@ proc slice {k xc} {
     via2 [expr {$xc - $x_out}] $y_b(out_lo)
     via2 [expr {$xc + $x_out}] $y_b(out_hi)
 
-    # tail switch and latch supply switch
-    for {set i 0} {$i <= $tail_nf} {incr i 2} { strip c${k}_tail $i $y_t1 }
-    for {set i 1} {$i < $tail_nf} {incr i 2} {
+    # tail switches, tailp and tailn on the outer strips around a vssa source
+    strip c${k}_tail 1 $y_t1
+    foreach i {0 2} {
         set x [strip c${k}_tail $i $y_a]
         via1 $x $y_a
         via2 $x $y_a
     }
     set gx [gate c${k}_tail $y_b(clkc)]
     via1 $gx $y_b(clkc)
-    for {set i 0} {$i <= $sw_nf} {incr i 2} { strip c${k}_sw $i $y_t3 }
-    for {set i 1} {$i < $sw_nf} {incr i 2} {
-        set x [strip c${k}_sw $i $y_c1]
-        via1 $x $y_c1
-    }
+
+    # latch supply switch
+    foreach i {0 2} { strip c${k}_sw $i $y_t3 }
+    set x [strip c${k}_sw 1 $y_c1]
+    via1 $x $y_c1
     hwire metal2 $y_c1 [expr {$xc - $x_latch}] [expr {$xc + $x_latch}]
     set gx [gate c${k}_sw $y_b(clkcb)]
     via1 $gx $y_b(clkcb)
@@ -434,16 +477,18 @@ foreach side {l r} xd [list [expr {$x0 + $end_x}] [expr {$x1 - $end_x}]] {
     device end${side}_t nfet_01v8_lvt $in_w $in_l 1 $xd $y_rowt up
     rect metal1 [expr {$xd - $h}] $y_rowt [expr {$xd + $h}] [expr {$y_rowt + $in_w + 0.4}]
     vwire metal1 $xd $y_rowt $y_t1 0.4
-    device end${side}_b nfet_01v8_lvt $in_w $in_l 1 $xd [expr {$y_rowb + $in_w}] down
-    rect metal1 [expr {$xd - $h}] [expr {$y_rowb - 0.4}] [expr {$xd + $h}] [expr {$y_rowb + $in_w}]
-    vwire metal1 $xd [expr {$y_rowb + $in_w}] $y_t0 0.4
+    set yb [expr {$y_rowb + $row_h}]
+    device end${side}_b nfet_01v8_lvt $in_w $in_l 1 $xd $yb down
+    rect metal1 [expr {$xd - $h}] [expr {$yb - $in_w - 0.4}] [expr {$xd + $h}] $yb
+    vwire metal1 $xd $yb $y_t0 0.4
 }
 
 # lanes of the missing neighbours, on vssa, so that the end slices see the same metal
 foreach xv [list [expr {-0.5 * $slice_pitch}] [expr {7.5 * $slice_pitch}]] sign {-1 1} {
-    foreach x [list $x_in $x_ref] {
+    set ref_top [expr {$sign < 0 ? $y_gate(refp) : $y_gate(refn)}]
+    foreach x [list $x_in $x_ref] top [list $y_kick $ref_top] {
         set xl [expr {$xv + $sign * $x}]
-        vwire metal3 $xl $rail_y(shield_lo) $y_gate(inn) 0.4
+        vwire metal3 $xl $rail_y(shield_lo) $top 0.4
         via3 $xl $rail_y(shield_lo)
     }
 }
@@ -456,8 +501,7 @@ rect nwell [expr {$x0 - 0.3}] $y_well [expr {$x1 + 0.3}] [expr {$y_t3 + 0.5}]
 ntap $y_t3 $x0 $x1
 
 # shields and clocks across the bank
-foreach y [list [dict get $y_qb shield0] [dict get $y_qb shield1] $y_b(shield0) $y_b(shield1) \
-               $y_b(clkc) $y_b(clkcb)] {
+foreach y [list $y_qb(shield0) $y_qb(shield1) $y_b(shield0) $y_b(shield1) $y_b(clkc) $y_b(clkcb)] {
     hwire metal2 $y $x0 $x1
 }
 foreach r $rails { hwire metal4 $rail_y($r) $x0 $x1 0.4 }
@@ -466,7 +510,7 @@ foreach r $rails { hwire metal4 $rail_y($r) $x0 $x1 0.4 }
 foreach xs [list [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]] {
     vwire metal1 $xs $rail_y(shield_lo) $y_t1 0.4
     vwire metal1 $xs $y_t1 $y_b(shield1) 0.4
-    foreach y [list [dict get $y_qb shield0] [dict get $y_qb shield1] $y_b(shield0) $y_b(shield1)] {
+    foreach y [list $y_qb(shield0) $y_qb(shield1) $y_b(shield0) $y_b(shield1)] {
         via1 $xs $y
     }
     foreach r {shield_lo shield_hi} {

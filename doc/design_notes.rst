@@ -360,8 +360,8 @@ from benches/bank_caps.py on the netlist that `signoff extract signoff/iwf_bank.
 writes. The first entries were met with provisional 1.0/2.5 um input units, the later ones with
 0.42/6 um units, the comparator's first sizing. The script takes every size from variables at its
 top, and the later sizings of 0.84/3 um and 0.6/3 um units were drawn by changing those alone, clean
-in DRC and LVS at the first run. With the present 0.6/3 um units the bank is 215.6 by 34.0 um, and
-xa lies 0.42% above xb in the worst slice. The picture doc/iwf_bank.png is drawn from the built GDS
+in DRC and LVS at the first run. With the present comparator the bank is 217.4 by 34.15 um, and
+xa lies 0.45% above xb in the worst slice. The picture doc/iwf_bank.png is drawn from the built GDS
 by scripts/plot_layout.py (`make layout-figure`).
 
 outp shorted to outn
@@ -402,6 +402,33 @@ xa 1.1% above xb
    between vssa shields, and xa's stub to the farther track was 0.6 um longer than xb's. xb's
    stub now runs on to the farther track too, under xa's via, which left xa 0.55% above xb in
    every slice (7.694 fF against 7.652 fF). outp and outn differ by under 0.01%.
+
+Split tails, compensation and kick cancellation
+   The comparator's tail was split into tailp (inp and refp) and tailn (inn and refn), and each
+   comparator gained four compensation units on xa and xb and four kick-cancellation units on the
+   pins, which the quad around one tail strap could not carry. Each input row is now tailp A xa D
+   tailn | tailp C xb B tailn (A = inp, B = inn, C = refp, D = refn), and the lower row is the same
+   row turned half a turn, so every centroid stays on the axis and the slice mirror maps inp onto
+   inn, xa onto xb and tailp onto tailn. The two middle strips of a row belong to different tails
+   and are not bridged. The compensation units replace the dummy units at the row ends, xa's two
+   on the left and xb's two on the right, each bridged to the tail strip beside it, and their gates
+   rise straight into the lanes of xa and xb. Each tail has a strap above the upper row and one
+   below the lower row, all four across the whole row, and a lane of its own to its finger of the
+   tail switch, whose two fingers now share the vssa source. The two kick units of each pin are one
+   two-finger device on that pin's lane beside the second-stage input, with its strips joined to
+   clkc. The slice is 0.26 um wider (28.64 um) and the bank 0.2 um taller.
+
+Unequal coupling of inp and inn onto the tail
+   The design review (Unequal coupling onto the tail) found 0.647 fF from inn to the tail against
+   0.335 fF from inp, because the inn gate track ran next to the upper row. The gate tracks now run
+   in the order refp, inn, inp, refn from the lower row up, each across the whole slice, so inp and
+   inn lie symmetrically between the rows and see the same strips and straps. In
+   ``signoff sim signoff/iwf.toml bank_caps --corner tt_1v80_27C`` on commit 4906970, inp couples
+   0.382 fF onto the tails of comparator 4 and inn 0.385 fF (1.19% in the worst slice, comparator
+   7), xa has 10.07 fF against 10.03 fF for xb (0.45% in the worst slice), and outp and outn differ
+   by 0.007%. xa has 2.4 fF more wiring than the 7.69 fF before the redraw. ``signoff run
+   signoff/iwf_bank.toml`` on the same commit passes DRC and LVS, and its delay at 1 mV is 5.45 ns
+   at ss_1v62_0C (comparator 4).
 
 Model
 -----

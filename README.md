@@ -144,9 +144,19 @@ the same run.
 
 iwf_bank is drawn by layout/iwf_bank.tcl, which places the kit's device generators in Magic at fixed
 coordinates and writes build/layout/iwf_bank.gds. The seven comparators are slices of one pitch
-between dummy lanes, each with its input quad in common centroid (tail A xa D tail C xb B tail over
-tail B xb C tail D xa A tail) and dummy units at both ends of each row. The bank is 215.6 um by
-34.0 um (7319 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error and
+between dummy lanes. Each slice is mirror-symmetric about its axis, and the mirror maps inp onto
+inn, refp onto refn, xa onto xb and tailp onto tailn. The input units of a slice lie in two rows in
+common centroid (A = inp, B = inn, C = refp, D = refn), and its compensation units close the rows:
+
+| Row | Units from left to right |
+|---|---|
+| upper | M15p, tailp A xa D tailn, tailp C xb B tailn, M16n |
+| lower | M15n, tailn B xb C tailp, tailn D xa A tailp, M16p |
+
+The gate tracks run between the rows across the whole slice, with inp and inn in the middle, so
+that both pins see the same tail strips and straps. The two kick-cancellation units of each pin
+are one two-finger device on that pin's lane beside the second stage. The bank is 217.4 um by
+34.15 um (7424 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error and
 matches its schematic (spice/iwf_bank.spice over iwf_cmp) in netgen, in the same sign-off run.
 
 ![The drawn bank](doc/iwf_bank.png)

@@ -107,14 +107,16 @@ wire loads. The runs are listed below the table.
 | Setup slack of iwf_seq | slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty, 5% derate | 11.81 (slow) | | 11.99 (fast) | ns | flow | A |
 | Hold slack of iwf_seq | the same | 0.28 (fast) | | 0.84 (slow) | ns | flow | A |
 | Routing and antenna violations of iwf_seq | routed by the stock flow | | 0 | | | flow | A |
-| Bank area | 215.6 um by 34.0 um | | 7319 | | um2 | layout | A |
-| Extracted xa against xb, worst slice | | | 0.42 | | % | extraction | A |
-| Extracted outp against outn, worst slice | | | 0.002 | | % | extraction | A |
+| Bank area | 217.4 um by 34.15 um | | 7424 | | um2 | layout | L |
+| Extracted xa against xb, worst slice | | | 0.45 | | % | extraction | L |
+| Extracted outp against outn, worst slice | | | 0.007 | | % | extraction | L |
+| Extracted inp against inn coupling onto the tails, worst slice | | | 1.19 | | % | extraction | L |
 
 | Run | What was run |
 |---|---|
 | A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 5e7612b, whose figures the README lists |
 | N | the noise bench of run A |
+| L | `signoff run signoff/iwf_bank.toml` and `signoff sim signoff/iwf.toml bank_caps` on commit 4906970, the bank redrawn for the comparator with split tails |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, and their spread from comparator 1 to
@@ -221,10 +223,11 @@ through power-down.
 ## The drawn bank
 
 The comparator bank iwf_bank is drawn by a Magic script from the kit's device generators at fixed
-coordinates. Its seven comparators are slices of one pitch between dummy lanes, and each input
-quad is placed in common centroid with dummy units at both ends of each row. The bank is 215.6 um
-by 34.0 um (7319 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error,
-matches its schematic in netgen, and every converter row above simulates its extracted netlist.
+coordinates. Its seven comparators are slices of one pitch between dummy lanes. Each comparator's
+input units are placed in common centroid in two rows, which its compensation units close, and
+each slice is mirror-symmetric about its axis. The bank is 217.4 um by 34.15 um (7424 um2). It
+passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in
+netgen, and every converter row above simulates its extracted netlist.
 The ladder, latches, decoder, clock driver and sequencer are not drawn yet, so the area of the
 whole macro is not known.
 

@@ -416,19 +416,20 @@ Split tails, compensation and kick cancellation
    below the lower row, all four across the whole row, and a lane of its own to its finger of the
    tail switch, whose two fingers now share the vssa source. The two kick units of each pin are one
    two-finger device on that pin's lane beside the second-stage input, with its strips joined to
-   clkc. The slice is 0.26 um wider (28.64 um) and the bank 0.2 um taller.
+   clkc. The second-stage inputs are single 6/0.15 um devices, which makes the nfet row 3 um
+   taller. The slice is 0.26 um wider (28.64 um) and the bank 4.2 um taller (217.4 by 38.15 um).
 
 Unequal coupling of inp and inn onto the tail
    The design review (Unequal coupling onto the tail) found 0.647 fF from inn to the tail against
    0.335 fF from inp, because the inn gate track ran next to the upper row. The gate tracks now run
    in the order refp, inn, inp, refn from the lower row up, each across the whole slice, so inp and
    inn lie symmetrically between the rows and see the same strips and straps. In
-   ``signoff sim signoff/iwf.toml bank_caps --corner tt_1v80_27C`` on commit 4906970, inp couples
-   0.382 fF onto the tails of comparator 4 and inn 0.385 fF (1.19% in the worst slice, comparator
-   7), xa has 10.07 fF against 10.03 fF for xb (0.45% in the worst slice), and outp and outn differ
-   by 0.007%. xa has 2.4 fF more wiring than the 7.69 fF before the redraw. ``signoff run
-   signoff/iwf_bank.toml`` on the same commit passes DRC and LVS, and its delay at 1 mV is 5.45 ns
-   at ss_1v62_0C (comparator 4).
+   ``signoff sim signoff/iwf.toml bank_caps --corner tt_1v80_27C`` on the redrawn bank, inp
+   couples 0.382 fF onto the tails of comparator 4 and inn 0.385 fF (1.19% in the worst slice,
+   comparator 7), xa has 10.50 fF against 10.46 fF for xb (0.43% in the worst slice), and outp and
+   outn differ by 0.005%. xa has 2.8 fF more wiring than the 7.69 fF before the redraw.
+   ``signoff run signoff/iwf_bank.toml`` on the same drawing passes DRC and LVS, and its delay at
+   1 mV is 5.56 ns at ss_1v62_0C.
 
 Model
 -----

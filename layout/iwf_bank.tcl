@@ -12,11 +12,11 @@ set tail_w 1.0   ;# tail switch, one finger for each tail around a shared source
 set tail_l 0.3
 set rst_w 0.42   ;# first-stage reset
 set rst_l 0.5
-set st2_w 3.0    ;# second-stage input
-set st2_l 0.3
+set st2_w 6.0    ;# second-stage input
+set st2_l 0.15
 set ln_w 1.0     ;# latch nfet
 set ln_l 0.15
-set lp_w 1.0     ;# latch pfet
+set lp_w 2.0     ;# latch pfet
 set lp_l 0.15
 set sw_w 0.42    ;# latch supply switch, two fingers around a shared drain
 set sw_l 0.3

@@ -7,7 +7,7 @@ SEGMENT_W = 1.41
 SEGMENT_L = 11
 SWITCH_W = 144
 SWITCH_NF = 16
-CAP_SIDE = 26
+CAP_SIDE = 28
 COMPENSATION_SIDE = 10.5
 TAPS = range(13, 20)
 PORTS = [("iopin", "vdda"), ("iopin", "vssa"), ("ipin", "en")] + [
@@ -105,7 +105,7 @@ def build():
                      f"name=C{tap} model=cap_mim_m3_1 W={CAP_SIDE} L={CAP_SIDE} MF=1 spiceprefix=X")
         sheet.label(CAP_X, y - 30, f"t{tap}", left=False)
         sheet.label(CAP_X, y + 30, "vssa", left=False)
-        sheet.text(CAP_X + 120, y - 10, "1.4 pf holds the tap ripple under 10 mv")
+        sheet.text(CAP_X + 120, y - 10, "1.6 pf holds the tap ripple under 10 mv")
 
     # The switch drain gets the same cap as t16, so that the string is mirror-symmetric about
     # the switch and every tap pair keeps its common mode while the halves equalise at wake-up.

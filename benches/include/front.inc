@@ -12,10 +12,7 @@ xsrl4 vdda 0 op4 on4 th4 thb4 iwf_srl
 xsrl5 vdda 0 op5 on5 th5 thb5 iwf_srl
 xsrl6 vdda 0 op6 on6 th6 thb6 iwf_srl
 xsrl7 vdda 0 op7 on7 th7 thb7 iwf_srl
-xcinp1 inp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcinp2 inp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcinn1 inn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcinn2 inn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcin 0 inp inn iwf_cin
 xwires 0 inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19
 + op1 op2 op3 op4 op5 op6 op7 on1 on2 on3 on4 on5 on6 on7
 + th1 th2 th3 th4 th5 th6 th7 0 0 0 iwf_wires

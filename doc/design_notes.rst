@@ -126,6 +126,93 @@ Runt clock pulse after the operating point
    state that the latch holds after a release. The final operating point is still solved with
    every device in place.
 
+xa and xb up to 0.99 V over vdda in steady conversion
+   When the tails fall at the start of evaluation, the input channels form and take part of their
+   charge from xa and xb, after the reset devices have let go. In the steady bench
+   (``signoff sim signoff/iwf.toml steady --schematic`` on 2026-12-25) xb of comparator 7 rose
+   987 mV over vdda at ff and 527 mV at tt, against 100 mV. Shorter input units lift the nodes less
+   but need the same area for offset. The variants below were run on the same day. The node
+   figure is the highest first-stage node over vdda at ff in the steady bench on the schematic, or
+   in a scratch deck of one comparator on ideal clocks where marked.
+   The offset is the sigma at ss, either from a scratch deck of one comparator with the inputs on
+   ideal sources and 20 seeds (one comparator at its trip point, read 20 ns after each of 81
+   evaluations a millivolt apart), or from the offset bench on the schematic with the number of
+   samples given. The energy is the steady bench's figure at tt on the schematic.
+
+   ==============================================  ==========  ===================  =========
+   First stage                                     Over vdda   Offset sigma, ss     Energy
+   ==============================================  ==========  ===================  =========
+   As drawn before, one tail                       987 mV      7.0 mV scratch,      501 fJ
+                                                               6.6 to 8.8 mV (20)
+   MOS capacitor 0.42/2.5 from xa, xb to clkcb     430 mV      24 mV scratch, with
+                                                               split tails and a
+                                                               smaller latch
+   One 0.6/3 unit from xa, xb to a common tail     55 mV       7.9 to 22 mV (12)    583 fJ
+                                                   scratch                          at ff
+   Split tails alone (tailp: inp and refp,                     5.7 to 9.5 mV (12)
+   tailn: inn and refn)
+   Split tails, xa's unit on tailp, xb's on tailn              beyond 64 mV (12)
+   Split tails, 0.6/1.5 units from xa and xb to    under 100   9.1 mV scratch,
+   both tails                                      mV          7.7 to 15 mV (12)
+   The same with linear 7.5 fF capacitors                      13.4 mV scratch
+   Delayed reset, 3/0.15 driven from clkcb         104 to 180  not run              505 fJ
+                                                   mV                               at ff
+   ==============================================  ==========  ===================  =========
+
+   A unit on one tail of each side turns the difference between the two tails' starting levels
+   into an imbalance of xa and xb, so each side needs a unit on both tails. With the nodes held at
+   vdda the first stage integrates over a smaller swing before the latch fires, so the latch's
+   mismatch counts for more, and a linear capacitor in the same place does no better than the MOS
+   units. The delayed reset needed a local inverter, whose own output and the tails then left the
+   rails by 105 to 160 mV, and it drew current through the reset devices while the tails fell.
+   The first stage now has split tails and four 0.6/1.5 compensation units, and the latch was
+   resized for the offset (next entry). In the steady bench on the extracted bank every node of the
+   bank stays within 100 mV of the rails at every corner.
+
+Latch resized after the compensation of xa and xb
+   With the compensation units, the second stage sets the offset. The scratch deck gave, at ss:
+
+   ========================================================  ============  =============
+   Latch supply switch, latch pfets, latch inputs             Offset sigma  Energy, tt
+   ========================================================  ============  =============
+   1/0.3, 2/0.15, 3/0.15 (as before)                          9.1 mV        not run
+   0.42/0.3, 1/0.15, 1/0.15, latch nfets 0.5/0.15             one sample    257 fJ
+                                                              beyond 64 mV
+   0.42/0.3, 1/0.15, 3/0.3                                    9.9 mV        345 fJ
+   1/0.3, latch pfets and nfets and inputs at L = 0.5         7.9 mV        441 fJ
+   1/0.3, 2/0.15, 6/0.15                                      6.9 mV        530 fJ
+   0.42/0.3, 2/0.15, 6/0.15 (chosen)                          7.8 mV        393 fJ
+   ========================================================  ============  =============
+
+   The second row is an offset run of the bench on the schematic (16 samples), the others come from
+   the scratch deck. The L = 0.5 latch left comparator 4 undecided at 0.1 mV in the delay bench at
+   ss, so it was dropped. A latch supply from two PMOS gated by xa and xb, in place of clkcb, cut
+   the energy to 236 fJ at tt, but at ss it turned on only once xa and xb had fallen to about 0.6
+   V, and the decision then came out inverted. The chosen latch gives 7.1 to 11.7 mV over 30
+   samples at ss on the schematic. On the extracted bank the energy is 549 fJ at tt, because xa
+   and xb carry 10.5 fF of wiring, so the energy row stays open (signoff/pending).
+
+Kickback of 19.8 mV at ff in steady conversion
+   The channels draw charge from each pin in proportion to its overdrive as the tails fall, and
+   the first-stage nodes pull on the input gates again as they discharge. The steady bench read
+   19.8 mV at ff on the schematic, as the largest difference over the evaluation. Neutralising
+   units from each pin to the far first-stage node (0.6/1.5 um) left it at 15.0 mV against 15.5 mV
+   at tt, and with the references too at 15.4 mV. A weaker tail switch (0.42/0.5) gave 17.3 mV
+   against 19.1 mV at ff, for 14% more energy, and 4 pF a pin 13.2 mV against 19.7 mV. Two 0.6/1.5
+   units a pin with their source and drain on clkc give back about the charge that the pin's
+   channels take, since their own channels vanish as clkc rises. The cancelling charge arrives
+   about 0.1 ns before the tails fall, so a spike of that length remains, and the kick at the
+   decision instant (the last comparator's outputs parting by vdda/2), which is what the
+   specification budgets, is 7.8 mV at ff against 7.7 mV. Plates of 25 x 25 um (2.5 pF a pin)
+   bring it to 6.9 mV (0.056 LSB) at ff on the extracted bank. The steady bench prints both
+   figures, kick_mv at the decision instant for the row and kick_peak_mv over the evaluation.
+
+Tap common mode of 12.5 mV at ff in steady conversion
+   Read before every decision from 200 ns after en, the tap pairs' common mode reached 12.5 mV at
+   ff with 1 pF on each tap. Cancelling the references' kick in the same way as the pins' did not
+   move it (12.5 mV), so the tap capacitors grew to 28 x 28 um (1.6 pF), which gives 9.5 mV at ff
+   on the extracted bank. The wake rows are unchanged (ready after 349.7 ns at ss, no wrong code).
+
 Ladder
 ------
 

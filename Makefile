@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .DELETE_ON_ERROR:
 
 .PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
-.PHONY: crossings mismatch offset-ss100 flow
+.PHONY: crossings mismatch offset-ss100 flow cm-sweep
 
 all: build typical
 
@@ -161,4 +161,28 @@ mismatch: build
 	$(PYTHON) scripts/collect_mismatch.py $(MISMATCH_CONFIG) $(MISMATCH_OUT) $(MISMATCH_CORNER) \
 		"make mismatch SAMPLES=$(SAMPLES)" > $(MISMATCH_OUT)/mismatch.rst || status=1; \
 	if [ -s $(MISMATCH_OUT)/mismatch.rst ]; then cp $(MISMATCH_OUT)/mismatch.rst doc/mismatch.rst; fi; \
+	exit $$status
+
+# outside CI: the input common mode swept at the three sign-off corners, two runs at a time;
+# each step takes about 27 us of simulation, some five minutes
+CM_SWEEP_CONFIG := crossings/iwf_cm_sweep.toml
+CM_SWEEP_OUT ?= build/cm_sweep
+CM_SWEEP_CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_70C
+CM_SWEEP_STEPS ?= -0.3,-0.25,-0.2,-0.15,-0.1,-0.05,0,0.05,0.1,0.15,0.2,0.25,0.3
+CM_SWEEP_JOBS ?= 2
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+cm-sweep: build
+	@mkdir -p $(dir $(CM_SWEEP_OUT))
+	@stamp="$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | wc -l) $$(date -u +%Y-%m-%d)"; \
+	status=0; \
+	signoff sim $(CM_SWEEP_CONFIG) cm_sweep --corner $(subst $(space),$(comma),$(CM_SWEEP_CORNERS)) \
+		--at input_cm=$(CM_SWEEP_STEPS) -j $(CM_SWEEP_JOBS) --out $(CM_SWEEP_OUT) \
+		> $(CM_SWEEP_OUT).log 2>&1 || status=1; \
+	echo $$stamp > $(CM_SWEEP_OUT)/run_stamp; \
+	$(PYTHON) scripts/cm_range.py $(CM_SWEEP_CONFIG) $(CM_SWEEP_OUT) "make cm-sweep" \
+		$(CM_SWEEP_CORNERS:%=--corner %) > $(CM_SWEEP_OUT)/cm_range.rst || status=1; \
+	if [ -s $(CM_SWEEP_OUT)/cm_range.rst ]; then cp $(CM_SWEEP_OUT)/cm_range.rst doc/cm_range.rst; fi; \
 	exit $$status

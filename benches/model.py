@@ -1,11 +1,25 @@
 #!/usr/bin/env python3
-"""Real-number model of iwf_adc, with its parameters from short nominal block simulations at the corner.
+"""Real-number model of iwf_adc, with its parameters from nominal block simulations at the corner.
+
+The comparators' trip points come from fine ramps in steady conversion, in one transient of
+iwf_adc: full-scale scrambled conversion from release until 1.5 us after en, then a ramp of 1/32 LSB
+steps over 0.5 LSB either side of each ideal threshold, every step after one scrambled full-scale
+level. The seven ramps run together, a step of each in a scrambled order of thresholds. A
+comparator that trips beyond its ramp gets the next window on that side in a transient of its own.
 
 The wake-up run steps the input between the centres of codes 3 and 4 at every clock, so that every
 bit of the code changes at every edge and the taps carry the kickback of normal operation. The
 taps' common mode keeps drifting for some hundred nanoseconds after their difference has settled,
 to over 10 mV at ff, so the wake-up ends at the first decision within tolerance rather than at the
 last one outside it.
+
+code_differences counts the codes of the sndr row's 128-point record that differ between the model
+and the transistors. The transistors convert that record (build/stim/sndr.inc) in the analog macro
+alone, with kit buffers on d2..d0 in place of the sequencer's flops, and the codes are read from
+d2..d0 just before each falling clk edge, where the sequencer registers them, as the ramp bench
+reads them. This leaves out the sequencer's transistors, which only register the code half a
+period later, and at tt it gave the same 128 codes as the sndr bench on the whole IP. The
+comparison is made at the typical corner alone, where the sndr row is read.
 """
 import json
 import math
@@ -16,17 +30,18 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from benches.offset import search_offsets  # noqa: E402
 from meas import adc  # noqa: E402
 from meas import model  # noqa: E402
+from meas import post  # noqa: E402
+from meas import trip  # noqa: E402
 from meas.search import BANK, bench_setting, run_ngspice  # noqa: E402
 from meas.wave import MeasurementError, crossings, read_wrdata  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
-# the search spans 1.1 LSB either side at the high supply, so that a trip point far from its
-# threshold is still measured and shows in DNL, at the same 1 mV resolution as the offset bench
-SEARCH_FIRST_STEP = 0.064
-SEARCH_STEPS = 7
+RAMP_ORDER = [1, 5, 3, 7, 2, 4, 6]
+EXTENSIONS = 3
+COMPARED_CORNER = "tt_1v80_27C"
+SNDR_VECTORS = ["clk", "d2", "d1", "d0"]
 PERIOD = 50e-9
 WAKE_SPAN = 400e-9
 SINE_BIN = 51
@@ -149,6 +164,49 @@ def compile_model(run_dir):
         raise MeasurementError(f"iverilog exited with {result.returncode}; see iverilog.log")
 
 
+def trip_offsets(vdd, run_dir, includes):
+    """Trip point less ideal threshold of every comparator, in V, from fine ramps in steady conversion.
+
+    A comparator whose ramp does not reach its trip point gets the next window on that side in a
+    transient of its own, so that a trip point far from its threshold is still measured and shows
+    in DNL.
+    """
+    offsets = stimuli.fine_offsets()
+
+    def windows(name, ramps):
+        return trip.measure(includes, run_dir, name, vdd, PERIOD, ramps, offsets, fillers=1, together=True,
+                            beyond=True)
+
+    found = trip.bracket(windows, [(k, k - 4) for k in RAMP_ORDER], 2 * stimuli.FINE_SPAN, EXTENSIONS)
+    for k, (value, scatter) in sorted(found.items()):
+        print(f"model: comparator {k} trips at {value:+.5f} LSB, scatter {scatter:.4f} LSB", file=sys.stderr)
+    return {k: value * adc.lsb(vdd) for k, (value, _) in found.items()}
+
+
+def transistor_codes(run_dir, includes, vdd, timing):
+    """The analog macro's codes on the sndr row's record, read where the sequencer registers them."""
+    lines = ["model: the sndr row's record on the analog macro"]
+    lines += [f".include {os.path.abspath(path)}" for path in includes]
+    lines += [
+        f".include {os.path.abspath('build/stim/sndr.inc')}",
+        f".include {os.path.abspath('benches/include/adc_rig.inc')}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save " + " ".join(SNDR_VECTORS),
+        f"tran 0.5n {timing['stop']!r}",
+        "wrdata sndr.txt " + " ".join(SNDR_VECTORS),
+        ".endc",
+        ".end",
+    ]
+    run_ngspice("\n".join(lines) + "\n", run_dir, "sndr")
+    record = read_wrdata(os.path.join(run_dir, "sndr.txt"), SNDR_VECTORS)
+    _, _, codes = post.conversions(record, vdd, timing, adc.decided_codes)
+    return codes
+
+
 def write_lines(path, rows):
     with open(path, "w") as handle:
         handle.write("".join(f"{first} {second}\n" for first, second in rows))
@@ -156,11 +214,10 @@ def write_lines(path, rows):
 
 def main():
     try:
-        vdd, run_dir, front = bench_setting([BANK, "spice/iwf_adc.spice"])
-        _, _, macro = bench_setting([BANK, "spice/iwf_dec.spice", "spice/iwf_adc.spice"])
+        vdd, run_dir, macro = bench_setting([BANK, "spice/iwf_dec.spice", "spice/iwf_adc.spice"])
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-        offsets = search_offsets(vdd, run_dir, front, SEARCH_FIRST_STEP, SEARCH_STEPS)
+        offsets = trip_offsets(vdd, run_dir, macro)
         twake, tcq = wake_and_delay(vdd, run_dir, macro)
         params = {f"offset{k}": offsets[k] for k in range(1, 8)}
         params.update({"tcq": tcq, "twake": twake, "noise": NOISE, "seed": seed})
@@ -184,6 +241,15 @@ def main():
             "inl_lsb": adc.ramp_inl(ramp_codes)[0],
             "missing_codes": adc.ramp_linearity(ramp_codes)[1],
         }
+        if os.environ.get("SIGNOFF_CORNER") == COMPARED_CORNER:
+            transistors = transistor_codes(run_dir, macro, vdd, sine128)
+            differ = [index for index in range(len(codes128)) if codes128[index] != transistors[index]]
+            figures["code_differences"] = len(differ)
+            for index in differ:
+                print(f"model: conversion {index} of the 128: model {codes128[index]}, transistors "
+                      f"{transistors[index]}", file=sys.stderr)
+        else:
+            print(f"model: the codes are compared with the transistors' at {COMPARED_CORNER} only", file=sys.stderr)
     except (MeasurementError, OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -202,6 +268,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for k in range(1, 8):
+        print(f"trip{k}_lsb = {offsets[k] / adc.lsb(vdd):.5f}")
     for k in range(1, 8):
         print(f"os{k}_mv = {offsets[k] * 1e3:.4f}")
     print(f"tcq_ns = {tcq * 1e9:.4f}")

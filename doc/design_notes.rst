@@ -340,6 +340,18 @@ t16 below kT/C of its capacitance
    With res_high_po made silent (noisy=0 on its head and body resistors in a scratch copy of the
    kit's model), t13 read 1.08 uV against 64.9 uV, so the row still catches a silent string.
 
+Common-mode bench over its time budget
+   With a scrambled full-scale level before every fine step, as in the model bench, the cm bench's
+   three runs of four ramps over 0.5 LSB either side would simulate about 43 us a corner, some
+   500 CPU seconds at the 11.6 s a microsecond that a run of fine ramps took at tt with the
+   machine otherwise idle. The bench now runs the four ramps together with no scrambled level
+   between the steps, so that the input still moves by 4 to 6 LSB at every clock, and its shifted
+   runs bracket 0.375 LSB either side of the nominal trip points. That is 20.5 us a corner. On a
+   machine shared with six other simulations it took 328 CPU seconds at tt, 344 s at ss and
+   287 s at ff. The nominal trip points of comparators 1, 2, 6 and 7 equal the model bench's at
+   all three corners, to the 1/32 LSB step, although the model puts a scrambled level before
+   every step (signoff sim of both benches, extracted bank).
+
 Bank layout
 -----------
 
@@ -417,6 +429,17 @@ No INL with a missing code
    had been taken as undefined, and a bench that stops catches no fault. A missing code's centre is
    now its one transition, and the bench reads DNL 1.0 and INL 0.31 LSB at tt with codes 2 and 5
    missing.
+
+Trip points of the offset search inside those of steady conversion
+   The offset search starts every step from an operating point, where the taps carry no ripple,
+   so the model took trip points for comparators 1 and 7 that lay 8 to 10 mV inside those of
+   steady conversion, and 9 of the 128 codes of the sndr row's record differed from the
+   transistors' (the design review, finding 14). The model bench now brackets every threshold
+   with a fine ramp in steady conversion. Comparators 1 and 7 then trip at -0.156 and +0.156 LSB
+   at tt and ff and at -0.125 and +0.156 LSB at ss, and at tt 2 of the 128 codes differ. Both of
+   these samples lie 0.002 LSB from comparator 4's threshold on the steepest part of the sine,
+   where the pins follow the source about 2 ns late through 1 kOhm and 2 pF, about 0.04 LSB of
+   the sine, and the model samples the source itself.
 
 Icarus constructs not supported
    Icarus Verilog 13.0 rejected associative arrays, unpacked array parameters, case on a string

@@ -30,20 +30,21 @@ def power_down(release):
     return f"vpd pd_src 0 pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + EDGE)} 0)"
 
 
-def level(lsb_count, sign):
-    return f"{{vdd/2{'+' if sign > 0 else '-'}({lsb_count:.6f})*vdd/32}}"
+def level(lsb_count, sign, common_mode=0.0):
+    centre = f"vdd/2+({common_mode:.6f})" if common_mode else "vdd/2"
+    return f"{{{centre}{'+' if sign > 0 else '-'}({lsb_count:.6f})*vdd/32}}"
 
 
-def staircase(name, period, start, levels, per_level):
-    """Differential steps (in LSB) changing just after falling edges."""
+def staircase(name, period, start, levels, per_level, common_mode=0.0):
+    """Differential steps (in LSB) changing just after falling edges, about vdd/2 + common_mode (V)."""
     lines = []
     for node, sign in (("srcp", 1), ("srcn", -1)):
-        points = [f"0 {level(levels[0], sign)}"]
+        points = [f"0 {level(levels[0], sign, common_mode)}"]
         for index, value in enumerate(levels):
             begin = start + index * per_level * period
             if index:
-                points.append(f"{ns(begin)} {level(levels[index - 1], sign)}")
-                points.append(f"{ns(begin + STEP_EDGE)} {level(value, sign)}")
+                points.append(f"{ns(begin)} {level(levels[index - 1], sign, common_mode)}")
+                points.append(f"{ns(begin + STEP_EDGE)} {level(value, sign, common_mode)}")
         body = "\n+ ".join(points)
         lines.append(f"v{node} {node} 0 pwl(\n+ {body})")
     return lines
@@ -66,6 +67,55 @@ def steady_start(period, release):
     while falling_edge(period, index) < release + STEADY_AFTER_EN:
         index += 1
     return falling_edge(period, index), index
+
+
+# fine ramps in steady conversion: a scrambled full-scale level before each fine level keeps the
+# taps and the bank in the state that conversion leaves them in. A span of 0.5 LSB either side in
+# steps of 1/32 LSB reaches a trip point up to 31/64 LSB from the ramp's centre.
+FINE_STEP = 1 / 32
+FINE_SPAN = 0.5
+
+
+def fine_offsets(span=FINE_SPAN, step=FINE_STEP):
+    """Offsets of a fine ramp from its centre, in LSB, at the middle of each step and rising."""
+    count = round(2 * span / step)
+    if count < 2 or abs(count * step - 2 * span) > 1e-9:
+        raise ValueError(f"a span of {span} LSB either side is not a whole number of {step} LSB steps")
+    return [-span + (index + 0.5) * step for index in range(count)]
+
+
+def fine_ramps(period, release, ramps, offsets, fillers=1, together=False):
+    """Input levels from the first clock after release, and the fine steps among them.
+
+    Scrambled full-scale levels run until steady conversion. Then each ramp, given as a comparator
+    and its centre in LSB, rises through the offsets, every step after `fillers` scrambled levels.
+    The ramps run one after the other, or together, step by step in the order given. One
+    scrambled level ends the record, so that the last step's decision is held until the next
+    one. Returns the start of the first level, the levels, the fine steps as (level index,
+    comparator, level) and the stop time.
+    """
+    if fillers < 0 or (fillers == 0 and not (together and len(ramps) > 1)):
+        raise ValueError("every fine step needs a full-scale move before it")
+    first = 0
+    while falling_edge(period, first) < release:
+        first += 1
+    start = falling_edge(period, first) + 1e-9
+    _, steady = steady_start(period, release)
+    levels = full_scale_levels(steady - first)
+    scrambled = len(levels)
+    if together:
+        order = [(ramp, offset) for offset in offsets for ramp in ramps]
+    else:
+        order = [(ramp, offset) for ramp in ramps for offset in offsets]
+    steps = []
+    for (comparator, centre), offset in order:
+        levels += full_scale_levels(scrambled + fillers)[scrambled:]
+        scrambled += fillers
+        steps.append((len(levels), comparator, centre + offset))
+        levels.append(centre + offset)
+    levels += full_scale_levels(scrambled + 1)[scrambled:]
+    stop = start + len(levels) * period
+    return start, levels, steps, stop
 
 
 def converting(period):

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Trip points of the outer comparators against the input common mode, in steady conversion.
+
+Each common mode (vdd/2, then 25 mV above and below it) gets its own transient of iwf_adc with
+1.5 us of full-scale conversion at that common mode from release, then fine ramps of 1/32 LSB
+for comparators 1, 2, 6 and 7. The nominal run brackets each comparator over 0.5 LSB either side
+of its ideal threshold, and the shifted runs bracket it over 0.375 LSB either side of its nominal
+trip point, wherever that lies. A comparator that trips beyond its ramp gets the next window on
+that side in a transient of its own, up to two more.
+
+The four ramps run together, one step of each in turn (thresholds -3, +2, -2 and +3 LSB), so that
+the input moves by 4 to 6 LSB at every clock. No scrambled level is put between the steps, unlike
+in the model bench, which keeps the three runs near 250 CPU seconds. The figure is a difference of
+two trip points taken the same way, and the nominal trip points can be held against the model
+bench's at the same corner.
+
+With the argument "sweep" the bench measures all seven comparators as the model bench does, at
+the common mode vdd/2 + $SIGNOFF_INPUT_CM, for the sweep outside CI.
+"""
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from meas import trip  # noqa: E402
+from meas.search import BANK, bench_setting  # noqa: E402
+from meas.wave import MeasurementError  # noqa: E402
+from scripts import gen_stimuli as stimuli  # noqa: E402
+
+PERIOD = 50e-9
+SHIFT = 0.025
+OUTER = [1, 6, 2, 7]
+SHIFTS = {"high": SHIFT, "low": -SHIFT}
+SHIFTED_SPAN = 0.375
+EXTENSIONS = 2
+
+# the model bench's ramps, with a span that reaches past 0.5 LSB so that the sweep can tell
+# which trip points lie within it
+SWEEP_ORDER = [1, 5, 3, 7, 2, 4, 6]
+SWEEP_SPAN = 0.5625
+WITHIN = 0.5
+
+
+def log(message):
+    print(f"cm: {message}", file=sys.stderr)
+
+
+def shifts(vdd, run_dir, includes):
+    offsets = stimuli.fine_offsets()
+    nominal = trip.measure(includes, run_dir, "cm_nominal", vdd, PERIOD,
+                           [(k, k - 4) for k in OUTER], offsets, fillers=0, together=True)
+    figures = {}
+    for k in sorted(OUTER):
+        figures[f"trip{k}_lsb"] = nominal[k][0]
+        log(f"comparator {k} trips at {nominal[k][0]:+.5f} LSB at vdd/2, scatter {nominal[k][1]:.4f} LSB")
+
+    worst = 0.0
+    offsets = stimuli.fine_offsets(SHIFTED_SPAN)
+    for name, common_mode in SHIFTS.items():
+
+        # a further window holds only the comparators beyond the first, which no longer move the
+        # input across the scale between steps, so it puts a scrambled level before each step
+        def windows(window, ramps):
+            fillers = 0 if len(ramps) == len(OUTER) else 1
+            return trip.measure(includes, run_dir, window, vdd, PERIOD, ramps, offsets, fillers=fillers,
+                                together=True, common_mode=common_mode, beyond=True)
+
+        centres = [(k, k - 4 + nominal[k][0]) for k in OUTER]
+        found = trip.bracket(windows, centres, 2 * SHIFTED_SPAN, EXTENSIONS, name=f"cm_{name}")
+        for k in sorted(OUTER):
+            shift = found[k][0] - nominal[k][0]
+            figures[f"shift{k}_{name}_lsb"] = shift
+            worst = max(worst, abs(shift))
+            log(f"comparator {k} trips at {found[k][0]:+.5f} LSB at {common_mode * 1e3:+.0f} mV, "
+                f"a shift of {shift:+.5f} LSB, scatter {found[k][1]:.4f} LSB")
+    return {"cm_shift_lsb": worst, **figures}
+
+
+def sweep(vdd, run_dir, includes):
+    """Trip points of every comparator at one common mode, and whether all lie within WITHIN."""
+    try:
+        common_mode = float(os.environ["SIGNOFF_INPUT_CM"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"the sweep needs SIGNOFF_INPUT_CM in volts: {error}") from None
+    offsets = stimuli.fine_offsets(SWEEP_SPAN)
+    found = trip.measure(includes, run_dir, "cm_sweep", vdd, PERIOD, [(k, k - 4) for k in SWEEP_ORDER], offsets,
+                         fillers=1, together=True, common_mode=common_mode, beyond=True)
+    figures = {"input_cm_mv": common_mode * 1e3, "ramp_span_lsb": SWEEP_SPAN, "ramp_step_lsb": stimuli.FINE_STEP}
+    for k in sorted(found):
+        value = found[k][0]
+        if abs(value) == float("inf"):
+            figures[f"beyond{k}"] = 1 if value > 0 else -1
+            log(f"comparator {k} trips beyond the ramp, {'above' if value > 0 else 'below'} it")
+        else:
+            figures[f"trip{k}_lsb"] = value
+    worst = max(abs(value) for value, _ in found.values())
+    figures["within"] = int(worst <= WITHIN)
+    if worst < float("inf"):
+        figures["worst_lsb"] = worst
+    return figures
+
+
+def main(argv):
+    if argv not in ([], ["sweep"]):
+        print("usage: cm.py [sweep]", file=sys.stderr)
+        return 2
+    try:
+        vdd, run_dir, includes = bench_setting([BANK, "spice/iwf_dec.spice", "spice/iwf_adc.spice"])
+        figures = sweep(vdd, run_dir, includes) if argv else shifts(vdd, run_dir, includes)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"cm: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -125,10 +125,12 @@ The real-number model (rtl/iwf_adc_model.sv) runs in Icarus. On each rising clk 
 compares inp - inn with its trip point (k - 4) vdda/16 + offset_k, its decision reaches the
 decoder one clock-to-output delay later, and no code is valid while pd is high or before the
 wake-up time after pd falls. The model bench takes the parameters at each corner from nominal
-runs on the sign-off netlist: the offset search gives the trip points (to 1 mV), and one run of
-iwf_adc from power-down, with the input stepping between codes 3 and 4, gives the wake-up time of
-the ladder (70 ns at tt, 99 ns at ss, 56 ns at ff) and the delay from clk to the code (2.6, 4.0 and
-2.0 ns). Noise is not modelled, because the transistor benches carry none, and the estimate below
+runs on the sign-off netlist. The trip points come from fine ramps of 1/32 LSB in steady conversion
+(at least 1.5 us after en, the input changing across the full scale at every clock, every fine step
+after a scrambled full-scale level), and one run of iwf_adc from power-down, with the input stepping
+between codes 3 and 4, gives the wake-up time of the ladder (70 ns at tt, 99 ns at ss, 56 ns at ff)
+and the delay from clk to the code (2.6, 4.0 and 2.0 ns). The bench also converts the sndr row's
+record on the analog macro at tt and counts the codes in which the model differs. Noise is not modelled, because the transistor benches carry none, and the estimate below
 is under 1% of an LSB. The model reads 19.59 dB on the sndr row's record against 19.98 dB on the
 transistors. The noise of the comparators is an estimate from .noise of the first stage at the
 operating point of its integration phase, because ngspice has no periodic noise analysis and its
@@ -175,8 +177,8 @@ after release, but the drift was not followed to its end.
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
 fixes are in doc/design_notes.rst. The review of the plan, with the
 bench that covers each finding, is in doc/design_review.rst, the crossings of the specification's
-ranges in doc/crossings.rst, the ramp under mismatch in doc/mismatch.rst, and the time of every run
-of the sign-off in doc/ci_time.rst.
+ranges in doc/crossings.rst, the ramp under mismatch in doc/mismatch.rst, the input common-mode
+range in doc/cm_range.rst, and the time of every run of the sign-off in doc/ci_time.rst.
 
 ## Tools
 
@@ -201,13 +203,14 @@ On a fresh machine two commands do all the set-up:
 `make flow` takes the sequencer through the stock OpenROAD flow into build/flow, as the flow bench
 does, and `make doc-figures` draws the datasheet's plots and the CI time log from the last
 sign-off run in build/signoff.
-Three targets run outside CI and write their records into doc/, failures too:
+Four targets run outside CI and write their records into doc/, failures too:
 
 | Command | Record |
 |---|---|
 | `make crossings` | codes, wake, pd, ladder and delay at the eight crossings of crossings/iwf_crossings.toml, in doc/crossings.rst |
 | `make mismatch` | the ramp with 8 fixed-seed mismatch samples at ss, in doc/mismatch.rst |
 | `make offset-ss100 RUN="..."` | the offset search with 100 samples at ss, in doc/offset_ss100.rst |
+| `make cm-sweep` | the trip points of all seven comparators in steady conversion with the input common mode from vdda/2 - 300 mV to vdda/2 + 300 mV at tt, ss and ff, and the range that keeps them within 0.5 LSB, in doc/cm_range.rst |
 
 ## Layout of the repository
 
@@ -220,7 +223,7 @@ Three targets run outside CI and write their records into doc/, failures too:
 | tb | the sequencer's testbenches in Icarus: the self-checking bench around the model, and the reset test |
 | flow | the OpenROAD configuration of iwf_seq, its constraints, the script that runs the flow, and the corner reports |
 | benches | ngspice decks, the search benches, the bank's capacitance bench, the sequencer's benches and the shared bench fixtures |
-| meas | measurement code: waveforms, codes, SNDR, DNL, power, the trip-point search, extracted capacitance |
+| meas | measurement code: waveforms, codes, SNDR, DNL, power, the trip-point search, fine ramps in steady conversion, extracted capacitance |
 | scripts | generators, netlist converters, the kit-cell wrapper of the sequencer's netlist, record collectors and plots |
 | tests | pytest, with cases and the deliberate test bugs in tests/faults |
 | signoff | the configurations, the copies of the locked limits, and the pending list |

@@ -213,6 +213,19 @@ Tap common mode of 12.5 mV at ff in steady conversion
    move it (12.5 mV), so the tap capacitors grew to 28 x 28 um (1.6 pF), which gives 9.5 mV at ff
    on the extracted bank. The wake rows are unchanged (ready after 349.7 ns at ss, no wrong code).
 
+Trip points that follow the input common mode
+   The outer comparators' signal pair and tap pair sit about 170 mV apart in common mode, and their
+   transconductances differ most at ss, where the inputs run in weak inversion. A scratch deck of
+   comparator 7 on ideal sources gave the shift for 25 mV of input common mode: 0.36 LSB at ss,
+   0.21 at tt and 0.14 at ff with one tail. Input units of 0.42/4.3 or 0.84/2.15 um of the same area
+   and other tail sizes barely moved it, shorter inputs made it worse, and a source resistor for
+   every input unit brought it to 0.22 LSB at ss but took the energy to 423 to 595 fJ. Two tails,
+   one for the signal pair and one for the reference pair, gave 0.32 LSB, and the split tails now
+   used (tailp with inp and refp, tailn with inn and refn) 0.26 LSB at ss and 0.115 at ff. In the
+   cm bench on the extracted bank (``signoff sim signoff/iwf.toml cm``) the finished comparator
+   shifts 0.281 LSB at ss, 0.188 at tt and 0.156 at ff, against 0.344 at ss before, so the row
+   stays open at ss (signoff/pending).
+
 Ladder
 ------
 

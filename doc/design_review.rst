@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the requirements before design work started, by working concrete
 cases through it at the worst corner. A second reading of the plan and the requirements added row
 9. The review of the drawn bank's plan added rows 10 to 12, and a review of the first landing's
-netlists, benches and waveforms the repairs in rows 13 to 17. The fix of each finding is in the
+netlists, benches and waveforms the repairs in rows 13 to 17. A review of the finished design in
+long conversion, at cases that no bench covered, added rows 18 to 23. The fix of each finding is in the
 architecture or the project, and the fifth column names the bench, test or run that covers it. The
 status column says what that bench showed in the sign-off run recorded in the README (the bank
 extracted, the other blocks on their schematics), or that it does not cover the finding yet.
@@ -27,8 +28,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - The switch splits the string between t16 and t17, so each tap pair keeps its common mode at
        vdda/2 in power-down. It sits in an isolated p-well with its body at its source.
      - wake and wake_code rows at every corner, release 1 ns before and 1 ns after a falling clk
-       edge; ladder bench rows ladder_cm and ladder_settle at the last decision within 200 ns of
-       en, with the bank as the taps' load.
+       edge; ladder_cm and ladder_settle rows of the steady bench, read before every decision from
+       200 ns after en.
      - met: ready after 349.7 ns at worst, no wrong code, and 8.2 mV of tap common-mode error at
        ff
    * - 2
@@ -144,8 +145,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - The ladder bench loads each tap with seven 2/0.5 um gates, a size that the comparator no
        longer has, and none of them switches.
      - moderate
-     - The bench carries the real bank with its clock driver and latches, on its extracted netlist,
-       and reads the taps at the decision instant.
+     - The steady bench carries the real bank with its clock driver and latches, on its extracted
+       netlist, and reads the taps before every decision from 200 ns after en (row 19).
      - ladder_cm and ladder_settle rows at every corner.
      - met: 8.2 mV and 0.0006 LSB at worst
    * - 16
@@ -163,3 +164,56 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - The stems rise from the floor of the axis.
      - scripts/plot_sndr.py, looked at after `make doc-figures`.
      - met
+   * - 18
+     - In steady conversion xa and xb rise about 0.5 V over vdda at every decision at ff (0.99 V on
+       the schematic at the first decision), because the input channels draw charge from them
+       after the reset devices have let go.
+     - serious
+     - Split tails and four 0.6/1.5 um compensation units, one from each of xa and xb to each
+       tail, which give the charge back as the tails fall. The latch was resized for the offset
+       that this costs. The variants are in doc/design_notes.rst.
+     - soa_over and soa_under rows of the steady bench at every corner (every node of the bank,
+       the latches and the clock driver, from en on).
+     - STATUS18
+   * - 19
+     - The tap common mode was read during its rise, and in steady conversion it settles at 13.3
+       mV at ff against 10 mV, from the reference pairs' kick at every clkc edge.
+     - serious
+     - Tap capacitors of 1.6 pF (28 x 28 um), with the wake rows rerun.
+     - ladder_cm and ladder_settle rows of the steady bench, read before every decision from 200
+       ns to 1.95 us after en, at every corner; wake and wake_code rows.
+     - STATUS19
+   * - 20
+     - The offset search starts from an operating point that conversion never reaches. In
+       conversion comparators 1 and 7 trip about twice as far out, a gain error of about 5%, and
+       the model's trip points are 8 to 10 mV off.
+     - serious
+     - The ramp starts 1.5 us after en with the input changing at every clock across the full
+       scale before it, and prints every trip point and the gain error. The model takes its trip
+       points from fine ramps in the same state. The offset rows keep the specification's search.
+     - trip_points and gain_error rows of the ramp bench at every corner; model_code_differences
+       row at tt; offset means beside the trip points in doc/steady_trips.rst.
+     - STATUS20
+   * - 21
+     - A 50 mV shift of the input common mode moves the outer trip points by up to 0.69 LSB, and
+       the datasheet gives no range.
+     - serious
+     - Split tails, so that each tail carries a signal pair and a reference pair of opposite
+       sides. The datasheet states the common-mode range from a recorded sweep.
+     - cm_shift row of the cm bench at every corner; `make cm-sweep` (doc/cm_range.rst).
+     - STATUS21
+   * - 22
+     - Kickback (16.0 mV at ff against LSB/16), energy (484 fJ against 250 fJ) and overshoot
+       budgets were not measured.
+     - moderate
+     - Two kick-cancellation units a pin in every comparator, input plates of 2.5 pF a pin, and a
+       latch supply switch of 0.42/0.3 um.
+     - kickback row at every corner and energy row at tt (steady bench).
+     - STATUS22
+   * - 23
+     - The extracted inn-to-tail capacitance was 0.647 fF against 0.335 fF for inp in every slice.
+     - moderate
+     - The gate tracks run refp, inn, inp, refn from the lower input row up, so that inp and inn
+       lie symmetrically between the rows.
+     - bank_tail_match row (extracted).
+     - STATUS23

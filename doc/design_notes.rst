@@ -154,6 +154,27 @@ Edges of 608 ps at ss
    229 ps fall at ss, 1.62 V, 0 C, against the 200 ps budget, at 23 uW at tt against 20 uW.
    Edge speed and power are not both met yet.
 
+Stack node of the disable request lifted by en
+   In the steady bench (signoff sim steady, schematic, with the redesigned comparator's netlist in
+   place of iwf_cmp) the node between the en and gb devices of the disable request's PMOS stack
+   rose to 159 mV over vdda at ff, 1.98 V, 70 C, and 131 mV at ss, as en rose at release. In
+   power-down en holds that node at vdda while gb keeps the device below it off, so the
+   turning-off en device lifted a floating node. The stack now has gb at the rail and en in the
+   middle, so in power-down the nodes under gb reach r, which is low, through the en device. The
+   same bench reads at most 11 mV over vdda on the stack at every corner.
+
+clkcb lifted over vdda by its own inverter
+   The clkcb inverter (12/0.2 um PMOS) took its input from clkc. While clkc rose, the PMOS gave up
+   its channel charge to clkcb faster than it could return it to vdda before the NMOS took over, and
+   clkcb rose to 101 mV over vdda at ss in the steady bench (schematic) and fell to 55 mV under
+   vssa. The inverter now has its own pre-driver, a 2/1 um inverter from the NAND output (pre),
+   whose rising edge takes 240 ps at ss against 160 to 190 ps for clkc. Its PMOS is now 9/0.15 um,
+   whose shorter channel holds about half the charge for the same drive. That device is on in
+   power-down, so the short channel adds no leakage. clkcb now stays within 63 mV over and 34 mV
+   under the rails at ss, and within 50 mV at tt and ff. clkcb lags clkc by 54 ps on the rising edge
+   at ss, as before. Its rise and fall into 100 fF at ss are 208 and 153 ps in a scratch deck of the
+   driver alone, against 229 and 159 ps before, so the driver still serves a heavier bank.
+
 g shorted to s in the first drawing
    In the redrawn iwf_clkdrv the label that brings s into the gate latch sat exactly on the corner
    of the wire that takes g to the clock NAND, so xschem joined the two nets. The same netlist
@@ -176,6 +197,29 @@ Power-down current of 630 nA at ff 1.98 V 70 C
    and multiplexer pfets were 0.15 um long, and pfet_01v8 leaks about 29 nA/um there at that
    length against 0.05 nA/um at 0.2 um. Every pfet of iwf_srl, iwf_mux2 and the decoder's d2
    buffer is now 0.2 um long, and the same bench reads 2.9 nA in the CI run named in the README.
+
+Stack nodes of the latch lifted over vdda
+   In the steady bench (signoff sim steady, schematic, with the redesigned comparator's netlist in
+   place of iwf_cmp) the node between the two series PMOS of each NOR gate (x1 under M1, x2 under
+   M5) rose to 190 mV over vdda at ss, 179 mV at tt and 172 mV at ff. With q low, M2 is off and x1
+   floats at vdda, and every decision that raises r again turns M1 off, whose channel charge then
+   lifts x1. The node stays there until the next precharge. Putting the r device next to the output
+   instead kept x1 low while q is low, but then qb's rising edge lifted x1 to 279 mV at tt whenever
+   q fell, because the r device is off by then. A 1.5/1 um gate capacitor (about 13 fF) on x1 and on
+   x2 now takes the charge. The same bench reads at most 64 mV over vdda on every node of the latch
+   at every corner.
+
+Latch outputs pulled under vssa
+   When one output fell, its edge coupled through the gate-drain capacitance of the other gate's
+   feedback devices into the output that was about to rise, while its holding NMOS was turning off.
+   qb, which carries only the latch's own gates, fell to 122 mV under vssa at ss in the steady bench
+   (schematic), and th, which carries the decoder and its wire, to 81 mV at tt. A 1/1 um PMOS gate
+   capacitor (about 8 fF) on qb gives it about the load that th carries. The capacitors on x1 and x2
+   also help, because M2 and M6 then pull up from a stiffer node. th and thb now stay within 59 mV
+   of vssa at every corner. The latch takes 590 ps from op or on at vdd/2 to th at vdd/2 at ss,
+   against 528 ps before, inside the 1 ns budget. With both fixes in the latch and the clock driver,
+   the delay bench reads 3.94 ns at ss (3.86 ns before), the pd bench 3.03 nA at ff (3.00 nA), and
+   the sndr bench 110.4 uW at tt (110.3 uW), all on the schematic.
 
 Latches metastable at the operating point
    With both comparator outputs at 0 the NOR latch is symmetric, and the operating point at tt

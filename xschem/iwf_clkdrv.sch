@@ -25,8 +25,8 @@ T {three-high stack,
 l for leakage} 530 -120 0 0 0.18 0.18 {}
 T {clk at the output
 keeps the stack quiet} 530 -30 0 0 0.18 0.18 {}
-T {three-high stack,
-l for leakage} 1030 -210 0 0 0.18 0.18 {}
+T {gb at the rail. With en there, en
+rising lifted the idle node 160 mV} 1030 -210 0 0 0.18 0.18 {}
 T {three-high stack,
 l for leakage} 1030 -120 0 0 0.18 0.18 {}
 T {clk at the output
@@ -50,10 +50,17 @@ T {300 ps rise into
 150 fF at ss} 2510 -210 0 0 0.18 0.18 {}
 T {200 ps fall into
 150 fF at ss} 2510 120 0 0 0.18 0.18 {}
-T {300 ps rise into
-100 fF at ss} 2730 -210 0 0 0.18 0.18 {}
+T {l = 0.15 halves the channel charge that
+turning off kicks into clkcb. On in
+power-down, so it adds no leakage} 2950 -210 0 0 0.18 0.18 {}
 T {200 ps fall into
-100 fF at ss} 2730 120 0 0 0.18 0.18 {}
+100 fF at ss} 2950 120 0 0 0.18 0.18 {}
+T {own pre-driver for clkcb. Fed from
+clkc, the inverter's channel charge
+lifted clkcb 100 mV over vdda. Wider
+brings the kick back, narrower
+lets clkcb lag clkc further} 2730 -210 0 0 0.18 0.18 {}
+T {sized with M31} 2730 120 0 0 0.18 0.18 {}
 T {minimum,
 light load} 290 120 0 0 0.18 0.18 {}
 T {minimum,
@@ -102,8 +109,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 2160 -60 0 1 {name=M25 L=0.15 W=3 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_01v8.sym} 2120 80 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -250 0 0 {name=M27 L=0.2 W=18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 80 0 0 {name=M28 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 -250 0 0 {name=M29 L=0.2 W=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 80 0 0 {name=M30 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -250 0 0 {name=M29 L=0.15 W=9 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -250 0 0 {name=M31 L=0.2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 80 0 0 {name=M30 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 80 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 0 -280 0 -340 {}
 N 0 110 0 200 {}
 N 0 -250 30 -250 {}
@@ -188,14 +197,15 @@ N 940 110 940 200 {}
 N 1060 80 1090 80 {}
 N 1090 80 1090 200 {}
 N 1060 110 1060 200 {}
-N 1020 -250 760 -250 {}
-N 760 -250 760 -90 {}
 N 760 -90 760 80 {}
 N 760 80 780 80 {}
-N 1020 -160 880 -160 {}
 N 880 -160 880 80 {}
 N 880 80 900 80 {}
 N 1020 -70 1000 -70 {}
+N 1020 -250 980 -250 {}
+N 1020 -160 980 -160 {}
+C {devices/lab_pin.sym} 980 -250 0 0 {name=l13 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 980 -160 0 0 {name=l14 sig_type=std_logic lab=en}
 N 1000 -70 1000 80 {}
 N 1000 80 1020 80 {}
 C {devices/lab_pin.sym} 720 -90 0 0 {name=l5 sig_type=std_logic lab=en}
@@ -319,11 +329,30 @@ N 2720 -250 2700 -250 {}
 N 2700 -250 2700 -90 {}
 N 2700 -90 2700 80 {}
 N 2700 80 2720 80 {}
-N 2540 -90 2700 -90 {}
+N 2540 -90 2600 -90 {}
+N 2680 -90 2700 -90 {}
+C {devices/lab_pin.sym} 2680 -90 0 0 {name=l15 sig_type=std_logic lab=pre}
+N 2440 -150 2440 -120 {}
+C {devices/lab_pin.sym} 2440 -150 0 0 {name=l16 sig_type=std_logic lab=pre}
+N 2980 -280 2980 -340 {}
+N 2980 110 2980 200 {}
+N 2980 -250 3010 -250 {}
+N 3010 -250 3010 -340 {}
+N 2980 80 3010 80 {}
+N 3010 80 3010 200 {}
+N 2980 -220 2980 -90 {}
+N 2980 -90 2980 50 {}
+N 2940 -250 2920 -250 {}
+N 2920 -250 2920 -90 {}
+N 2920 -90 2920 80 {}
+N 2920 80 2940 80 {}
+N 2760 -90 2920 -90 {}
+N 2940 -340 3060 -340 {}
+N 2940 200 3060 200 {}
 C {devices/opin.sym} 2600 -20 0 0 {name=p4 lab=clkc}
 N 2600 -90 2600 -20 {}
-C {devices/opin.sym} 2840 -90 0 0 {name=p5 lab=clkcb}
-N 2760 -90 2840 -90 {}
+C {devices/opin.sym} 3060 -90 0 0 {name=p5 lab=clkcb}
+N 2980 -90 3060 -90 {}
 N -160 -340 0 -340 {}
 N 0 -340 30 -340 {}
 N 30 -340 560 -340 {}

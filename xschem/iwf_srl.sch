@@ -14,6 +14,11 @@ T {2x for the series pair} -340 -200 0 0 0.18 0.18 {}
 T {2x for the series pair} 240 -200 0 0 0.18 0.18 {}
 T {2x for the series pair} -270 -110 0 0 0.18 0.18 {}
 T {2x for the series pair} 170 -110 0 0 0.18 0.18 {}
+T {about 13 fF on x1. With q low, M1 turning
+off lifted x1 190 mV over vdda} -410 340 0 0 0.18 0.18 {}
+T {the same for x2} 230 340 0 0 0.18 0.18 {}
+T {about 8 fF, the load th carries. A falling q
+pulled the bare qb 120 mV below vssa} -90 340 0 0 0.18 0.18 {}
 T {resets q in one stage} -350 65 0 0 0.18 0.18 {}
 T {sets the latch in one stage} 210 65 0 0 0.18 0.18 {}
 T {holds q low} -120 65 0 0 0.18 0.18 {}
@@ -130,6 +135,48 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} -320 290 0 0 {name=M9
+L=1
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 20 290 0 0 {name=M11
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 320 290 0 1 {name=M10
+L=1
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 N -300 -340 -300 -280 {}
 N -300 -220 -300 -190 {lab=x1}
 N -300 -250 -270 -250 {}
@@ -206,3 +253,23 @@ C {ipin.sym} -440 -100 0 0 {name=p4 lab=r}
 N -440 -100 -400 -100 {}
 C {opin.sym} 40 -240 0 0 {name=p5 lab=q}
 C {opin.sym} -40 -240 0 1 {name=p6 lab=qb}
+C {lab_pin.sym} -300 -212 0 0 {name=l1 lab=x1}
+C {lab_pin.sym} 300 -212 0 1 {name=l2 lab=x2}
+N -380 290 -340 290 {}
+C {lab_pin.sym} -380 290 0 0 {name=l3 lab=x1}
+N -300 260 -300 290 {}
+N -300 290 -300 320 {}
+N -300 290 -260 290 {}
+C {lab_pin.sym} -260 290 0 1 {name=l4 lab=vssa}
+N -40 290 0 290 {}
+C {lab_pin.sym} -40 290 0 0 {name=l5 lab=qb}
+N 40 260 40 290 {}
+N 40 290 40 320 {}
+N 40 290 80 290 {}
+C {lab_pin.sym} 80 290 0 1 {name=l6 lab=vdda}
+N 380 290 340 290 {}
+C {lab_pin.sym} 380 290 0 1 {name=l7 lab=x2}
+N 300 260 300 290 {}
+N 300 290 300 320 {}
+N 300 290 260 290 {}
+C {lab_pin.sym} 260 290 0 0 {name=l8 lab=vssa}

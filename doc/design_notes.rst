@@ -587,6 +587,12 @@ Unequal coupling of inp and inn onto the tail
    ``signoff run signoff/iwf_bank.toml`` on the same drawing passes DRC and LVS, and its delay at
    1 mV is 5.56 ns at ss_1v62_0C.
 
+clkcb lifted by clkc's rising edge
+   clkc and clkcb ran on adjacent metal 2 tracks across the whole bank, and in the steady bench on
+   the extracted bank clkc's rising edge lifted clkcb, still high, to 113 mV over vdda at ss. A
+   shield track to vssa between the two keeps every node within 76 mV of the rails at every corner
+   (steady bench, extracted bank), and the bank grows by one track pitch.
+
 Model
 -----
 

@@ -215,7 +215,7 @@ set y_kick [expr {$y_rown - 0.35}]
 set wn_max [expr {max($st2_w, $ln_w, $tail_w, $kick_w)}]
 set y_b0 [expr {$y_rown + $wn_max + 0.85}]
 set i 0
-foreach net {x shield0 out_lo out_hi shield1 clkc clkcb} {
+foreach net {x shield0 out_lo out_hi shield1 clkc shield2 clkcb} {
     set y_b($net) [expr {$y_b0 + $i * $pitch}]
     incr i
 }
@@ -501,7 +501,8 @@ rect nwell [expr {$x0 - 0.3}] $y_well [expr {$x1 + 0.3}] [expr {$y_t3 + 0.5}]
 ntap $y_t3 $x0 $x1
 
 # shields and clocks across the bank
-foreach y [list $y_qb(shield0) $y_qb(shield1) $y_b(shield0) $y_b(shield1) $y_b(clkc) $y_b(clkcb)] {
+# a shield between the clocks keeps clkc's rising edge off clkcb while clkcb is still high
+foreach y [list $y_qb(shield0) $y_qb(shield1) $y_b(shield0) $y_b(shield1) $y_b(shield2) $y_b(clkc) $y_b(clkcb)] {
     hwire metal2 $y $x0 $x1
 }
 foreach r $rails { hwire metal4 $rail_y($r) $x0 $x1 0.4 }
@@ -509,8 +510,8 @@ foreach r $rails { hwire metal4 $rail_y($r) $x0 $x1 0.4 }
 # shields to vssa at both ends
 foreach xs [list [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]] {
     vwire metal1 $xs $rail_y(shield_lo) $y_t1 0.4
-    vwire metal1 $xs $y_t1 $y_b(shield1) 0.4
-    foreach y [list $y_qb(shield0) $y_qb(shield1) $y_b(shield0) $y_b(shield1)] {
+    vwire metal1 $xs $y_t1 $y_b(shield2) 0.4
+    foreach y [list $y_qb(shield0) $y_qb(shield1) $y_b(shield0) $y_b(shield1) $y_b(shield2)] {
         via1 $xs $y
     }
     foreach r {shield_lo shield_hi} {

@@ -119,6 +119,7 @@ doc-figures:
 	$(PYTHON) scripts/plot_datasheet.py spectra $(SPEC) build/stim doc/spectrum_tt.png --corner tt_1v80_27C
 	$(PYTHON) scripts/plot_model.py $(SPEC)/model/tt_1v80_27C doc/model_spectrum_tt.png \
 		doc/model_linearity_tt.png
+	$(PYTHON) scripts/steady_trips.py $(SPEC) "The run is $(RUN)." > doc/steady_trips.rst
 	$(PYTHON) scripts/ci_time.py "Sign-off run time" "$(RUN)" build/signoff/iwf/spec build/signoff/iwf_bank/spec \
 		> doc/ci_time.rst
 

@@ -163,8 +163,8 @@ mismatch: build
 	if [ -s $(MISMATCH_OUT)/mismatch.rst ]; then cp $(MISMATCH_OUT)/mismatch.rst doc/mismatch.rst; fi; \
 	exit $$status
 
-# outside CI: the input common mode swept at the three sign-off corners, two runs at a time;
-# each step takes about 27 us of simulation, some five minutes
+# outside CI: the input common mode swept at the three sign-off corners, two runs at a time.
+# Each step simulates about 27 us, five to eight CPU minutes, so the sweep takes over two hours.
 CM_SWEEP_CONFIG := crossings/iwf_cm_sweep.toml
 CM_SWEEP_OUT ?= build/cm_sweep
 CM_SWEEP_CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_70C

@@ -10,9 +10,9 @@ that side in a transient of its own, up to two more.
 
 The four ramps run together, one step of each in turn (thresholds -3, +2, -2 and +3 LSB), so that
 the input moves by 4 to 6 LSB at every clock. No scrambled level is put between the steps, unlike
-in the model bench, which keeps the three runs near 250 CPU seconds. The figure is a difference of
-two trip points taken the same way, and the nominal trip points can be held against the model
-bench's at the same corner.
+in the model bench, which halves the simulated time to about 20 us a corner. The figure is a
+difference of two trip points taken the same way, and the nominal trip points can be held against
+the model bench's at the same corner.
 
 With the argument "sweep" the bench measures all seven comparators as the model bench does, at
 the common mode vdd/2 + $SIGNOFF_INPUT_CM, for the sweep outside CI.

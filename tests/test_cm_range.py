@@ -65,8 +65,9 @@ def test_range_around_the_middle(tmp_path, sweep):
     code, text, _ = sweep()
     assert code == 0
     assert range_row(text, "tt_1v80_27C") == ["0 mV to +100 mV", "0.900 to 1.000"]
-    assert "from vdda/2 -100 mV to vdda/2 +150 mV in 50 mV steps" in text
-    assert "beyond" in text and "more than 0.546875 LSB" in text
+    assert "from vdda/2 - 100 mV to vdda/2 + 150 mV in 50 mV steps" in text
+    assert "fine ramps of 1/32 LSB over 9/16 LSB" in text and "more than 35/64 LSB" in text
+    assert "     - above" in text and "     - below" in text
 
 
 def test_both_signs_and_the_sweep_ends(tmp_path, sweep):
@@ -122,3 +123,10 @@ def test_steps_with_different_ramps_fail(tmp_path, sweep):
     code, _, error = sweep()
     assert code == 1
     assert "different ramps" in error
+
+
+def test_side_of_a_trip_point_beyond_its_ramp_must_be_given(tmp_path, sweep):
+    write_step(tmp_path / "out", "tt_1v80_27C", 0.0, figures(trips(float("inf"))).replace("beyond7 = 1", "beyond7 = 0"))
+    code, _, error = sweep()
+    assert code == 1
+    assert "comparator 7" in error

@@ -30,16 +30,17 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - wake and wake_code rows at every corner, release 1 ns before and 1 ns after a falling clk
        edge; ladder_cm and ladder_settle rows of the steady bench, read before every decision from
        200 ns after en.
-     - met: ready after 349.7 ns at worst, no wrong code, and 8.2 mV of tap common-mode error at
-       ff
+     - met: ready after 349.7 ns at worst, no wrong code, and 9.46 mV of tap common-mode error at
+       ff in steady conversion
    * - 2
      - Kickback of seven comparators on each signal pin through 1 kOhm droops the differential
        input by 0.1 V while the first stage integrates, so codes 0 and 7 go missing and SNDR falls.
      - serious
-     - 2 pF of cap_mim_m3_1 from each input to vssa inside iwf_adc.
-     - convert, missing_codes and dnl rows at every corner; gain_error_pct of the offset bench.
-     - met: no wrong or missing code at any corner; the kickback leaves a gain error of 2.8% at
-       tt (trip points of comparators 1 and 7 over 6.17 LSB)
+     - 2.5 pF of cap_mim_m3_1 from each input to vssa inside iwf_adc, and kick cancellation in
+       every comparator (row 22).
+     - convert, missing_codes and dnl rows at every corner; trip_points, gain_error and kickback
+       rows in steady conversion.
+     - met: no wrong or missing code at any corner, and a gain error of 1.04% at worst (ff)
    * - 3
      - pd high from power-up leaves every SR latch symmetric, the operating point converges to the
        NOR switching point, and the latches draw microamps at ff.
@@ -111,8 +112,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Tail A xa D tail C xb B tail over tail B xb C tail D xa A tail, which maps xa onto xb.
      - bank_xab_match and bank_out_match rows (extracted, under 2%); the mean of os1 to os7 at ss
        on the extracted bank; convert and wake_code rows at every corner.
-     - met: 0.42% on xa and xb and 0.002% on outp and outn in the worst slice, a mean offset of
-       -0.5 mV at ss, and no wrong code
+     - met: 0.42% on xa and xb and 0.006% on outp and outn in the worst slice, and no wrong code
    * - 12
      - The worst offset sigma of 13.2 mV on 30 samples is one standard error from the limit, so a
        new draw of the extracted bank passes 15 mV with about 14% probability.
@@ -120,9 +120,9 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - A larger input area and a smaller share from the second stage and latch, aiming at 10 mV on
        30 samples of the extracted bank; a 100-sample run at ss outside CI.
      - offset rows on the extracted bank; `make offset-ss100` (doc/offset_ss100.rst).
-     - open as a budget: 12.9 mV worst (comparator 7 at ss), under the 15 mV limit and over the
-       10 mV aim, after three sizings recorded in doc/design_notes.rst; 8.2 to 11.7 mV over 100
-       samples at ss with no failed sample
+     - open as a budget: 11.2 mV worst (comparator 7 at ss), under the 15 mV limit and over the
+       10 mV aim, after the sizings recorded in doc/design_notes.rst; the 100-sample record
+       (doc/offset_ss100.rst) belongs to the comparator before the split tails and was not rerun
    * - 13
      - The wake bench releases pd 1 ns before a falling clk edge, the synchroniser's best phase,
        and reads 301.5 ns. Released 1 ns after one, ready comes 48 ns later.
@@ -148,7 +148,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - The steady bench carries the real bank with its clock driver and latches, on its extracted
        netlist, and reads the taps before every decision from 200 ns after en (row 19).
      - ladder_cm and ladder_settle rows at every corner.
-     - met: 8.2 mV and 0.0006 LSB at worst
+     - met: 9.46 mV and 0.0016 LSB at worst
    * - 16
      - The pd bench reads -0.35 nA at tt, so either a current flows back into vdda or the reading
        is not resolved.
@@ -174,7 +174,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        that this costs. The variants are in doc/design_notes.rst.
      - soa_over and soa_under rows of the steady bench at every corner (every node of the bank,
        the latches and the clock driver, from en on).
-     - STATUS18
+     - met: 75.6 mV over vdda (op2, ff) and 74.5 mV under vssa (xclkdrv.s, ss) at worst, after the latch and clock-driver fixes and a shield between clkc and clkcb
    * - 19
      - The tap common mode was read during its rise, and in steady conversion it settles at 13.3
        mV at ff against 10 mV, from the reference pairs' kick at every clkc edge.
@@ -182,7 +182,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Tap capacitors of 1.6 pF (28 x 28 um), with the wake rows rerun.
      - ladder_cm and ladder_settle rows of the steady bench, read before every decision from 200
        ns to 1.95 us after en, at every corner; wake and wake_code rows.
-     - STATUS19
+     - met: 9.46 mV at ff and 0.0016 LSB at ss at worst; ready after 349.7 ns at ss with no wrong code
    * - 20
      - The offset search starts from an operating point that conversion never reaches. In
        conversion comparators 1 and 7 trip about twice as far out, a gain error of about 5%, and
@@ -193,7 +193,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        points from fine ramps in the same state. The offset rows keep the specification's search.
      - trip_points and gain_error rows of the ramp bench at every corner; model_code_differences
        row at tt; offset means beside the trip points in doc/steady_trips.rst.
-     - STATUS20
+     - met: every trip point within 1/32 LSB and a gain error of 1.04% at worst (ff); 2 of 128 codes differ from the model at tt, on the steepest part of the sine
    * - 21
      - A 50 mV shift of the input common mode moves the outer trip points by up to 0.69 LSB, and
        the datasheet gives no range.
@@ -201,7 +201,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Split tails, so that each tail carries a signal pair and a reference pair of opposite
        sides. The datasheet states the common-mode range from a recorded sweep.
      - cm_shift row of the cm bench at every corner; `make cm-sweep` (doc/cm_range.rst).
-     - STATUS21
+     - open: 0.281 LSB at ss against 0.25 (0.188 at tt, 0.156 at ff), in signoff/pending after the attempts in doc/design_notes.rst
    * - 22
      - Kickback (16.0 mV at ff against LSB/16), energy (484 fJ against 250 fJ) and overshoot
        budgets were not measured.
@@ -209,11 +209,11 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Two kick-cancellation units a pin in every comparator, input plates of 2.5 pF a pin, and a
        latch supply switch of 0.42/0.3 um.
      - kickback row at every corner and energy row at tt (steady bench).
-     - STATUS22
+     - kickback met: 0.056 LSB at ff at worst; energy open: 558 fJ at tt, in signoff/pending after the attempts in doc/design_notes.rst
    * - 23
      - The extracted inn-to-tail capacitance was 0.647 fF against 0.335 fF for inp in every slice.
      - moderate
      - The gate tracks run refp, inn, inp, refn from the lower input row up, so that inp and inn
        lie symmetrically between the rows.
      - bank_tail_match row (extracted).
-     - STATUS23
+     - met: 1.19% in the worst slice (comparator 7)

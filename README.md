@@ -16,7 +16,7 @@ input common mode at mid-supply.
                v
 inp --+--> iwf_bank --op, on--> 7 x iwf_srl --th1..th7--> iwf_dec --d2..d0--> iwf_seq --> code2..code0, ready
 inn --+    7 x iwf_cmp
-   2 pF each   ^ clkc, clkcb
+ 2.5 pF each   ^ clkc, clkcb
    to vssa     |
 clk -------> iwf_clkdrv --en--> ladder switch
 pd  -------> iwf_clkdrv, iwf_seq
@@ -42,7 +42,8 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 The datasheet (doc/datasheet.md) gives every figure as min, typical and max over the corners,
 with its source and run. The figures below come from the sign-off run of `.ci/run` (`make test`,
 which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
-5e7612b on 2026-12-25. Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
+8f89eba on 2026-12-25. signoff/iwf_bank.toml ends in SIGNOFF PASS and signoff/iwf.toml in SIGNOFF
+OPEN, with the two rows of signoff/pending below open.
 The run took 19 minutes of wall time on 8 cores and 99 CPU minutes (doc/ci_time.rst).
 In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between
@@ -55,19 +56,20 @@ where a row covers all three.
 |---|---|---|---|---|
 | convert_tt, wrong codes on the code-centre staircase | 0 | 0 | tt | extracted bank |
 | convert, the same at every corner | 0 | 0 | all three | extracted bank |
-| sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.98 dB | tt | extracted bank |
-| power, whole IP at 20 MS/s | at most 150 uW | 129.0 uW (vdda 125.6, vccd 3.4) | tt | extracted bank |
-| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.98 dB | tt | extracted bank |
-| dnl, codes 1 to 6, 256-step ramp | at most 0.5 LSB | 0.020 LSB | tt (worst) | extracted bank |
+| sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.59 dB | tt | extracted bank |
+| power, whole IP at 20 MS/s | at most 150 uW | 141.4 uW (vdda 138.0, vccd 3.4) | tt | extracted bank |
+| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.53 dB | tt | extracted bank |
+| dnl, codes 1 to 6, 256-step ramp in steady conversion | at most 0.5 LSB | 0.026 LSB | tt (worst) | extracted bank |
 | missing_codes | 0 | 0 | all three | extracted bank |
-| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 8.4 to 12.9 mV (worst: comparator 7 at ss) | all three | extracted bank |
-| delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 3.38 ns (comparator 4) | ss | extracted bank |
+| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 7.4 to 11.2 mV (worst: comparator 7 at ss) | all three | extracted bank |
+| delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 5.68 ns | ss | extracted bank |
 | wake, release to ready, worse of the two release phases | at most 500 ns | 349.7 ns | ss (worst) | extracted bank |
 | wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three | extracted bank |
-| ipd, vdda in power-down with clk running | at most 250 nA | 3.9 nA | ff (worst) | extracted bank |
-| ipd_50 (stretch) | at most 50 nA | 3.9 nA | ff (worst) | extracted bank |
+| ipd, vdda in power-down with clk running | at most 250 nA | 21.1 nA | ss (worst) | extracted bank |
+| ipd_50 (stretch) | at most 50 nA | 21.1 nA | ss (worst) | extracted bank |
 | model_sndr (stretch), the sndr row's 128-point record | none | 19.59 dB | tt | model |
-| model_sndr_error_db (goal), model against transistors | at most 1 dB | 0.39 dB | tt | model and extracted bank |
+| model_sndr_error_db (goal), model against transistors | at most 1 dB | 0.00 dB | tt | model and extracted bank |
+| model_code_differences (stretch, own row), codes of that record that differ | at most 2 | 2 | tt | model and extracted bank |
 | model_sndr_2048 (stretch), 498.046875 kHz, 2048 points, bin 51 | none | 19.71 to 19.79 dB | all three | model |
 | model_dnl, 4096-step ramp (own row) | at most 0.5 LSB | 0.019 LSB | ss (worst) | model |
 | model_inl, end-point line, same ramp (own row) | at most 0.5 LSB | 0.012 LSB | ff (worst) | model |
@@ -77,13 +79,21 @@ where a row covers all three.
 | flow_setup_fast / flow_hold_fast, 5% derate | at least 0 ns | 11.99 / 0.28 ns | ff, 1.95 V, -40 C Liberty | routed netlist |
 | flow_violations, routing and antenna | 0 | 0 | | routed layout |
 | logic_leakage (stretch), sequencer | none | 0.23 nW | tt Liberty | routed netlist |
-| ladder_cm, tap common mode at the last decision within 200 ns of en (own row) | at most 10 mV | 8.2 mV | ff (worst) | extracted bank |
-| ladder_settle, tap difference at the same decision (own row) | at most 0.0625 LSB | 0.0006 LSB | ss (worst) | extracted bank |
+| ladder_cm, tap common mode before every decision from 200 ns to 1.95 us after en (own row) | at most 10 mV | 9.46 mV | ff (worst) | extracted bank |
+| ladder_settle, tap difference over the same decisions (own row) | at most 0.0625 LSB | 0.0016 LSB | ss (worst) | extracted bank |
+| soa_over, highest node of the bank, latches and clock driver over vdda, from en on (own row) | at most 100 mV | 75.6 mV (op2) | ff (worst) | extracted bank |
+| soa_under, lowest node under vssa (own row) | at most 100 mV | 74.5 mV (xclkdrv.s) | ss (worst) | extracted bank |
+| kickback, differential on the pins behind 1 kOhm at the decision instant (own row) | at most 0.0625 LSB | 0.056 LSB (6.9 mV) | ff (worst) | extracted bank |
+| energy, bank per comparison (own row) | at most 250 fJ | 558 fJ, open | tt | extracted bank |
+| trip_points, every trip point less its threshold, ramp in steady conversion (own row) | at most 0.1 LSB | 0.031 LSB (1/32 LSB steps) | tt and ff (worst) | extracted bank |
+| gain_error, span of trip points 1 and 7 against 6 LSB (own row) | at most 3.3% | 1.04% | ff (worst) | extracted bank |
+| cm_shift, outer trip points for the input common mode 25 mV either side (own row) | at most 0.25 LSB | 0.281 LSB, open (0.188 at tt, 0.156 at ff) | ss (worst) | extracted bank |
 | cmp_noise, comparator input-referred noise, estimate from .noise (own row) | at most 0.05 LSB | 0.0097 LSB (0.98 mV) | ss (worst) | extracted bank |
 | tap_noise_ratio, tap noise from .noise against kT/C (own row) | 0.9 to 1.1 | 0.966 to 0.986 | all three | schematic ladder |
 | bank_xab_match, extracted C(xa) against C(xb), worst slice (own row) | at most 2% | 0.42% | extraction | extracted bank |
-| bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.002% | extraction | extracted bank |
-| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 3.38 ns (comparator 4) | ss | extracted bank |
+| bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.006% | extraction | extracted bank |
+| bank_tail_match, extracted inp and inn coupling onto the tails, worst slice (own row) | at most 10% | 1.19% | extraction | extracted bank |
+| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 5.56 ns | ss | extracted bank |
 | iwf_bank DRC and LVS | 0 errors, match | 0 errors, match | | layout |
 
 The four planted faults are caught in the same run. logic_bench reads 2 failures with the
@@ -92,34 +102,27 @@ wrong codes with the sixth latch's inputs swapped, model_dnl reads 1 LSB at ever
 and t18 traded in the bank's port list (LVS still matches, because the ports keep their names),
 and LVS of the bank fails with two taps crossed in the drawn bank.
 
-The offset of every comparator, as mean and sigma of the 30 samples at each corner, is below.
-The means are the trip points less their ideal thresholds. Their spread from comparator 1 to 7 is
-the gain error that the kickback on the signal pins leaves: the trip points of comparators 1 and 7
-lie 6.17 LSB apart on average at tt (2.8% gain error, 2.4% at ss and 3.1% at ff).
+The offset of every comparator, as mean and sigma of the 30 samples at each corner, is in the
+datasheet. The offset search starts each step from the precharged operating point, as the
+specification sets it, while the ramp, model and cm benches read the trip points in steady
+conversion, at least 1.5 us after en with the input crossing the full scale at every clock. There
+every trip point lies within 1/32 LSB of its threshold and the gain error is 1.04% at worst
+(doc/steady_trips.rst sets the offset means beside them). The delay bench also prints
+tcq_100uv_ns, the delay at 0.1 mV, which is 6.77 ns at ss. The wake figure is the later of two
+copies, released 1 ns before a falling clk edge and 1 ns after one. The power-down bench resolves
+about 1 nA, because the clock's displacement current leaves an integration error of that size at
+its 0.5 ns step (doc/design_notes.rst, Benches).
 
-| Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
-|---|---|---|---|---|---|---|---|
-| tt, mean / sigma (mV) | -10.7 / 9.51 | -5.1 / 10.18 | -3.2 / 8.98 | 0.3 / 8.72 | 3.5 / 10.97 | 4.3 / 9.57 | 8.2 / 12.30 |
-| ss, mean / sigma (mV) | -8.5 / 9.54 | -4.0 / 9.95 | -2.6 / 8.86 | 0.4 / 8.44 | 2.5 / 10.66 | 2.9 / 9.81 | 5.9 / 12.93 |
-| ff, mean / sigma (mV) | -12.5 / 9.84 | -6.1 / 10.03 | -3.7 / 9.55 | 0.2 / 8.75 | 4.5 / 11.37 | 5.6 / 9.54 | 10.5 / 11.73 |
-
-Every sigma meets the specification's 15 mV, but five of the seven exceed the architecture's aim
-of 10 mV on the extracted bank. Three sizings were tried (doc/design_notes.rst, Comparator). The
-one with the smallest offset, 10.4 mV worst on the extracted bank, drew 146.3 uW and left the tap
-common mode 11.2 mV off at ff, so the present sizing trades offset for power and tap kickback. A
-100-sample run at ss (doc/offset_ss100.rst, extracted bank) reads 8.2 to 11.7 mV with no failed
-sample. The delay bench also prints
-tcq_100uv_ns, the delay at 0.1 mV, which is 4.13 ns at ss. The wake figure is the later of two
-copies, released 1 ns before a falling clk edge (301.7 ns at ss) and 1 ns after one (349.7 ns).
-The power-down bench resolves about 1 nA, because the clock's displacement current leaves an
-integration error of that size at its 0.5 ns step (doc/design_notes.rst, Benches).
+Two of the project's own rows stay open, each after the attempts recorded in doc/design_notes.rst
+(Comparator), and are listed in signoff/pending: the bank's energy per comparison (558 fJ at tt
+against 250 fJ) and the shift of the outer trip points for 25 mV of input common mode at ss
+(0.281 LSB against 0.25 LSB).
 
 At the eight crossings of the specification's ranges (doc/crossings.rst, `make crossings` on
-commit 935ada5, extracted bank) every row of codes, wake, pd, ladder and delay met its limit. The
-delay bench searches each side of a trip point with its own history, which put the two trip points
-0.19 mV apart at ff, 1.98 V, 70 C with high passives, and the delay there is 1.68 ns. The ramp
-under mismatch (doc/mismatch.rst, `make mismatch` on commit fb32e49, 8 samples at ss) reads a
-worst DNL of 0.29 LSB and no missing code.
+commit 06ae635, extracted bank) every row of codes, wake, pd, steady and delay met its limit except
+the energy, which the sign-off reads at tt only and which is open there too. The ramp under
+mismatch (doc/mismatch.rst, `make mismatch` on commit 8f89eba, 8 samples at ss) reads a worst DNL
+of 0.31 LSB and no missing code.
 
 The real-number model (rtl/iwf_adc_model.sv) runs in Icarus. On each rising clk edge comparator k
 compares inp - inn with its trip point (k - 4) vdda/16 + offset_k, its decision reaches the
@@ -157,9 +160,9 @@ common centroid (A = inp, B = inn, C = refp, D = refn), and its compensation uni
 
 The gate tracks run between the rows across the whole slice, with inp and inn in the middle, so
 that both pins see the same tail strips and straps. The two kick-cancellation units of each pin
-are one two-finger device on that pin's lane beside the second stage. The bank is 217.4 um by
-34.15 um (7424 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error and
-matches its schematic (spice/iwf_bank.spice over iwf_cmp) in netgen, in the same sign-off run.
+are one two-finger device on that pin's lane beside the second stage. A vssa shield runs between
+clkc and clkcb across the bank. The bank is 217.4 um by 38.75 um (8424 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error and
+matches its schematic (spice/iwf_bank.spice over spice/iwf_cmp.spice) in netgen, in the same sign-off run.
 
 ![The drawn bank](doc/iwf_bank.png)
 
@@ -167,22 +170,15 @@ The picture is drawn by scripts/plot_layout.py (`make layout-figure`) from the b
 
 ## Open budgets
 
-signoff/pending holds no row. These of the architecture's design budgets are still open. None of
-them is a limit of the specification, and every row above meets its limit.
+signoff/pending holds two of the project's own rows, the energy per comparison and the common-mode
+shift at ss (above). These of the architecture's design budgets are also open. None of them is a
+limit of the specification.
 
 | Budget | Target | Reached |
 |---|---|---|
-| Comparator offset sigma, extracted bank | 10 mV | 12.9 mV (comparator 7 at ss, sign-off run) |
-| Whole IP, active | 110 uW | 129.0 uW at tt (sign-off run) |
-| Kickback on the signal pins | LSB/16 | not measured for the present sizing; 2.8% gain error at tt in the offset bench |
-| Comparator energy | 250 fJ | not measured for the present sizing; 489 fJ for the 0.84/3 um sizing (scratch deck, schematic) |
-| Clock driver edges and power | 200 ps, 20 uW | 324 ps rise at ss, 23 uW at tt (scratch deck, schematic, before the bank was drawn) |
-
-The tap common-mode budget of 10 mV applies 200 ns after en and is met there (ladder_cm). In
-steady conversion the common mode keeps drifting for some hundred nanoseconds more and reached
-12.7 mV 676 ns after release at ff (a longer copy of the model bench's wake-up run, extracted bank,
-doc/design_notes.rst, Model). No code is wrong in the codes and wake benches, which convert long
-after release, but the drift was not followed to its end.
+| Comparator offset sigma, extracted bank | 10 mV | 11.2 mV (comparator 7 at ss, sign-off run) |
+| Whole IP, active | 110 uW | 141.4 uW at tt (sign-off run) |
+| Clock driver edges and power | 200 ps, 20 uW | 208 ps rise of clkcb into 100 fF at ss (scratch deck of the driver, schematic); power not measured apart |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
 fixes are in doc/design_notes.rst. The review of the plan, with the
@@ -217,7 +213,7 @@ Four targets run outside CI and write their records into doc/, failures too:
 
 | Command | Record |
 |---|---|
-| `make crossings` | codes, wake, pd, ladder and delay at the eight crossings of crossings/iwf_crossings.toml, in doc/crossings.rst |
+| `make crossings` | codes, wake, pd, steady and delay at the eight crossings of crossings/iwf_crossings.toml, in doc/crossings.rst |
 | `make mismatch` | the ramp with 8 fixed-seed mismatch samples at ss, in doc/mismatch.rst |
 | `make offset-ss100 RUN="..."` | the offset search with 100 samples at ss, in doc/offset_ss100.rst |
 | `make cm-sweep` | the trip points of all seven comparators in steady conversion with the input common mode from vdda/2 - 300 mV to vdda/2 + 300 mV at tt, ss and ff, and the range that keeps them within 0.5 LSB, in doc/cm_range.rst |
@@ -227,7 +223,7 @@ Four targets run outside CI and write their records into doc/, failures too:
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols (iwf_ladder is typed out by scripts/gen_ladder_sch.py) |
-| spice | upper levels: iwf_bank, iwf_dec, iwf_adc, iwf_top |
+| spice | the comparator iwf_cmp and the upper levels: iwf_bank, iwf_dec, iwf_adc (with the input capacitors iwf_cin and the wire estimates), iwf_top |
 | layout | the bank's Magic layout script |
 | rtl | the sequencer iwf_seq and its synthesis script |
 | tb | the sequencer's testbenches in Icarus: the self-checking bench around the model, and the reset test |

@@ -16,15 +16,18 @@ differential full scale is half the supply peak to peak, and 1 LSB is vdda/16 (1
                v
 inp --+--> iwf_bank --op, on--> 7 x iwf_srl --th1..th7--> iwf_dec --d2..d0--> iwf_seq --> code2..code0, ready
 inn --+    7 x iwf_cmp
-   2 pF each   ^ clkc, clkcb
+ 2.5 pF each   ^ clkc, clkcb
    to vssa     |
 clk -------> iwf_clkdrv --en--> ladder switch
 pd  -------> iwf_clkdrv, iwf_seq
 ```
 
 Comparator k (1 to 7) compares inp - inn with the tap pair t(12+k) - t(20-k), so it trips at
-(k - 4) LSB. One nfet_01v8_lvt pair of each comparator takes the signal and the other the tap
-pair, which keeps every gate between 12/32 and 20/32 of vdda. An SR latch holds each decision
+(k - 4) LSB. Its first stage has two tails, each carrying one signal input and one tap of the
+opposite side (inp with refp, inn with refn), which keeps every gate between 12/32 and 20/32 of
+vdda and makes a shift of the input common mode move both first-stage nodes alike. Small
+capacitor units from the first-stage nodes to the tails hold those nodes within 0.1 V of vdda as
+the tails fall, and two units a pin on clkc give back the charge that the input channels draw. An SR latch holds each decision
 through the precharge, a three-level multiplexer decoder turns the thermometer code into d2..d0,
 and the wake-up sequencer iwf_seq registers the code and raises ready. The analog macro iwf_adc
 is supplied from vdda, and the IP iwf_top adds iwf_seq on sky130_fd_sc_hd cells, supplied from
@@ -74,32 +77,39 @@ wire loads. The runs are listed below the table.
 | LSB | vdda/16 | 101.25 | 112.5 | 123.75 | mV | design | |
 | Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted bank | A |
 | Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted bank | A |
-| DNL, largest of codes 1 to 6 | 256-step ramp, LSB from the mean width of codes 1 to 6 | 0.015 (ss) | 0.020 | 0.020 (ff) | LSB | extracted bank | A |
+| DNL, largest of codes 1 to 6 | 256-step ramp in steady conversion, LSB from the mean width of codes 1 to 6 | 0 (ss) | 0.026 | 0.026 (tt) | LSB | extracted bank | A |
 | DNL of the model, largest of codes 1 to 6 | 4096-step ramp | 0.010 (tt) | 0.010 | 0.019 (ss) | LSB | model | A |
 | INL of the model, largest of codes 1 to 6 | the same ramp, end-point line | 0.005 (tt) | 0.005 | 0.012 (ff) | LSB | model | A |
-| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, mean of 30 samples | 2.37 (ss) | 2.80 | 3.09 (ff) | % | extracted bank | A |
-| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 11.73 (ff) | 12.30 | 12.93 (ss) | mV | extracted bank | A |
+| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, ramp in steady conversion | 0.00 (ss) | 0.52 | 1.04 (ff) | % | extracted bank | A |
+| Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (ss) | 0.031 | 0.031 (ff) | LSB | extracted bank | A |
+| Trip-point shift for 25 mV of input common mode | comparators 1, 2, 6 and 7, fine ramps in steady conversion | 0.156 (ff) | 0.188 | 0.281 (ss) | LSB | extracted bank | A |
+| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.25 (ff) | 10.39 | 11.20 (ss) | mV | extracted bank | A |
 | Input-referred noise sigma, worst comparator | estimate from .noise, comparator 7 | 0.98 (ss) | 1.06 | 1.17 (ff) | mV | extracted bank | N |
 | Input-referred noise sigma, worst comparator | the same in LSB | 0.0094 (tt) | 0.0094 | 0.0097 (ss) | LSB | extracted bank | N |
 | Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 58.4 (ss) | 64.9 | 73.9 (ff) | uV rms | schematic | N |
-| SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.98 | | dB | extracted bank | A |
-| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.98 | | dB | extracted bank | A |
+| SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.59 | | dB | extracted bank | A |
+| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.53 | | dB | extracted bank | A |
 | SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | 19.59 | | dB | model | A |
 | SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | 19.71 (ss) | 19.77 | 19.79 (ff) | dB | model | A |
-| Model SNDR less transistor SNDR | 128 points, at most 1 dB | | -0.39 | | dB | model | A |
-| Active power, whole IP | 20 MS/s, full-scale sine | | 129.0 | | uW | extracted bank | A |
-| of which vdda and vccd | 20 MS/s | | 125.6 and 3.4 | | uW | extracted bank | A |
+| Model SNDR less transistor SNDR | 128 points, at most 1 dB | | 0.00 | | dB | model | A |
+| Codes of that record where the model differs | 128 points | | 2 | | | model | A |
+| Active power, whole IP | 20 MS/s, full-scale sine | | 141.4 | | uW | extracted bank | A |
+| of which vdda and vccd | 20 MS/s | | 138.0 and 3.4 | | uW | extracted bank | A |
 | Active power, whole IP | 40 MS/s, full-scale sine | | 219.8 | | uW | extracted bank | A |
 | Ladder string current | en high | 16.1 (ss) | 20.0 | 25.1 (ff) | uA | extracted bank | A |
-| vdda current in power-down | clk running at 20 MHz, entered from conversion | 1.26 (tt) | 1.26 | 3.92 (ff) | nA | extracted bank | A |
+| vdda current in power-down | clk running at 20 MHz, entered from conversion | 4.97 (ff) | 6.18 | 21.09 (ss) | nA | extracted bank | A |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
-| Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 3.38 | | ns | extracted bank | A |
-| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 4.13 | | ns | extracted bank | A |
+| Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.68 | | ns | extracted bank | A |
+| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.77 | | ns | extracted bank | A |
 | Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.37 (ff) | 349.47 | 349.75 (ss) | ns | extracted bank | A |
 | Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.37 (ff) | 301.48 | 301.75 (ss) | ns | extracted bank | A |
 | Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted bank | A |
-| Tap common-mode error | last decision within 200 ns of en, worst tap pair | 1.47 (ss) | 3.13 | 8.17 (ff) | mV | extracted bank | A |
-| Tap difference error | the same decision, worst tap pair | 0.00007 (ff) | 0.00013 | 0.00059 (ss) | LSB | extracted bank | A |
+| Tap common-mode error | before every decision from 200 ns to 1.95 us after en, worst tap pair | 4.99 (ss) | 6.94 | 9.46 (ff) | mV | extracted bank | A |
+| Tap difference error | the same decisions, worst tap pair | 0.00010 (ff) | 0.00012 | 0.0016 (ss) | LSB | extracted bank | A |
+| Highest node over vdda | every node of the bank, the latches and the clock driver, from en on | 69.6 (ss) | 74.8 | 75.6 (ff) | mV | extracted bank | A |
+| Lowest node under vssa | the same | 58.1 (ff) | 60.1 | 74.5 (ss) | mV | extracted bank | A |
+| Differential kickback on the pins | behind 1 kOhm, at the decision instant, from 1.5 us after en | 0.034 (ss) | 0.046 | 0.056 (ff) | LSB | extracted bank | A |
+| Bank energy per comparison | whole periods from 1.5 us after en | 416 (ss) | 558 | 744 (ff) | fJ | extracted bank | A |
 | Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 2.01 (ff) | 2.63 | 3.96 (ss) | ns | extracted bank | A |
 | Model parameter twake, pd falling to settled taps | nominal block simulation | 56.4 (ff) | 69.6 | 98.9 (ss) | ns | extracted bank | A |
 | Sequencer bench failures | self-checking bench around the model | | 0 | | | RTL | A |
@@ -107,26 +117,26 @@ wire loads. The runs are listed below the table.
 | Setup slack of iwf_seq | slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty, 5% derate | 11.81 (slow) | | 11.99 (fast) | ns | flow | A |
 | Hold slack of iwf_seq | the same | 0.28 (fast) | | 0.84 (slow) | ns | flow | A |
 | Routing and antenna violations of iwf_seq | routed by the stock flow | | 0 | | | flow | A |
-| Bank area | 217.4 um by 34.15 um | | 7424 | | um2 | layout | L |
-| Extracted xa against xb, worst slice | | | 0.45 | | % | extraction | L |
-| Extracted outp against outn, worst slice | | | 0.007 | | % | extraction | L |
-| Extracted inp against inn coupling onto the tails, worst slice | | | 1.19 | | % | extraction | L |
+| Bank area | 217.4 um by 38.75 um | | 8424 | | um2 | layout | A |
+| Extracted xa against xb, worst slice | | | 0.42 | | % | extraction | A |
+| Extracted outp against outn, worst slice | | | 0.006 | | % | extraction | A |
+| Extracted inp against inn coupling onto the tails, worst slice | | | 1.19 | | % | extraction | A |
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 5e7612b, whose figures the README lists |
+| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 8f89eba, whose figures the README lists |
 | N | the noise bench of run A |
-| L | `signoff run signoff/iwf_bank.toml` and `signoff sim signoff/iwf.toml bank_caps` on commit 4906970, the bank redrawn for the comparator with split tails |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
-are the trip points less their ideal thresholds (k - 4) LSB, and their spread from comparator 1 to
-7 is the gain error above.
+are the trip points less their ideal thresholds (k - 4) LSB, found by the specification's search
+from the precharged operating point. In steady conversion the trip points lie within 1/32 LSB of
+their thresholds, and doc/steady_trips.rst sets both side by side.
 
 | Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
 |---|---|---|---|---|---|---|---|
-| tt, mean / sigma (mV) | -10.7 / 9.51 | -5.1 / 10.18 | -3.2 / 8.98 | 0.3 / 8.72 | 3.5 / 10.97 | 4.3 / 9.57 | 8.2 / 12.30 |
-| ss, mean / sigma (mV) | -8.5 / 9.54 | -4.0 / 9.95 | -2.6 / 8.86 | 0.4 / 8.44 | 2.5 / 10.66 | 2.9 / 9.81 | 5.9 / 12.93 |
-| ff, mean / sigma (mV) | -12.5 / 9.84 | -6.1 / 10.03 | -3.7 / 9.55 | 0.2 / 8.75 | 4.5 / 11.37 | 5.6 / 9.54 | 10.5 / 11.73 |
+| tt, mean / sigma (mV) | 7.9 / 7.53 | 7.9 / 9.65 | 1.7 / 9.83 | 1.8 / 8.74 | -1.5 / 9.26 | -5.7 / 8.91 | -6.3 / 10.39 |
+| ss, mean / sigma (mV) | 6.3 / 7.75 | 6.7 / 9.91 | 0.7 / 9.45 | 1.7 / 8.51 | -1.2 / 9.09 | -5.4 / 8.68 | -5.7 / 11.20 |
+| ff, mean / sigma (mV) | 9.3 / 7.39 | 8.8 / 9.31 | 2.5 / 9.61 | 2.0 / 8.43 | -1.7 / 9.30 | -6.1 / 8.67 | -7.1 / 10.25 |
 
 The power-down bench resolves about 1 nA, because the clock's displacement current leaves an
 integration error of that size at its 0.5 ns step, so the tt and ss figures mean only that the
@@ -135,7 +145,7 @@ current is a few nanoamps at most.
 ![Code transfer of the ramp bench at tt, ss and ff](transfer.png)
 
 The code transfer is drawn from the ramp bench's decisions against the source voltage at each
-decision, beside the ideal staircase. The outer codes are wider than 1 LSB by the gain error.
+decision, beside the ideal staircase.
 
 ![Offset of every comparator over 30 samples at three corners](offset.png)
 
@@ -207,9 +217,10 @@ through power-down.
 ## Integration notes
 
 - The input common mode must be vdda/2, with each pin within vdda/2 +- vdda/8 at full scale.
-- Every figure was simulated with 1 kOhm in series with each pin. Each pin carries 2 pF of
-  cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven comparators at the
-  gain error above. A higher source impedance raises the kickback and was not characterised.
+- Every figure was simulated with 1 kOhm in series with each pin. Each pin carries 2.5 pF of
+  cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven comparators under
+  LSB/16 at the decision instant. A higher source impedance raises the kickback and was not
+  characterised.
 - pd must be high while vccd ramps, because pd is the only reset of the sequencer's flops. code
   and ready are then 0 until pd is released.
 - Codes are valid only while ready is high. The sequencer registers a code on every falling edge
@@ -225,7 +236,7 @@ through power-down.
 The comparator bank iwf_bank is drawn by a Magic script from the kit's device generators at fixed
 coordinates. Its seven comparators are slices of one pitch between dummy lanes. Each comparator's
 input units are placed in common centroid in two rows, which its compensation units close, and
-each slice is mirror-symmetric about its axis. The bank is 217.4 um by 34.15 um (7424 um2). It
+each slice is mirror-symmetric about its axis. The bank is 217.4 um by 38.75 um (8424 um2). It
 passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in
 netgen, and every converter row above simulates its extracted netlist.
 The ladder, latches, decoder, clock driver and sequencer are not drawn yet, so the area of the
@@ -249,13 +260,11 @@ power-down, which the wake rows cover at every corner.
 
 The following were not measured or not met:
 
-- Outside CI, every row of codes, wake, pd, ladder and delay met its limit at all eight crossings
-  of the specification's ranges (`make crossings` on commit 935ada5, extracted bank). The slowest
-  delay there is 3.41 ns at 1 mV, at ss, 1.62 V, 70 C.
-- In steady conversion after a wake-up the tap common mode keeps drifting after the 200 ns at
-  which ladder_cm is read, and reached 12.7 mV 676 ns after release at ff (nominal, extracted
-  bank). It does not move a code in any bench, but its end value was not followed.
-- The kickback on the signal pins and the energy per comparison were not measured for the present
-  sizing.
-- Five of the seven offset sigmas exceed the architecture's aim of 10 mV on the extracted bank,
-  though all meet the specification's 15 mV.
+- Outside CI, every row of codes, wake, pd, steady and delay met its limit at all eight crossings
+  of the specification's ranges except the energy (`make crossings` on commit 06ae635, extracted
+  bank).
+- The bank's energy per comparison is 558 fJ at tt against the budget of 250 fJ, and the outer
+  trip points move 0.281 LSB at ss for 25 mV of input common mode against 0.25 LSB. Both rows
+  stay open after the attempts recorded in the design notes (Comparator).
+- Comparator 7's offset sigma (10.3 to 11.2 mV) exceeds the architecture's aim of 10 mV on the
+  extracted bank, though every sigma meets the specification's 15 mV.

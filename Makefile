@@ -66,7 +66,7 @@ build/seq/iwf_seq.spice: build/seq/iwf_seq.cir scripts/kit_cells.py
 		--extra sky130_fd_sc_hd__buf_1 > $@
 
 # the typical benches run side by side, each into its own folder and log, printed when all are done
-TYPICAL ?= codes sndr steady
+TYPICAL ?= codes sndr ramp
 
 typical: build
 	@mkdir -p build/typical

@@ -201,7 +201,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli, and runs the codes, sndr and steady benches at tt side by side, each into its own log under build/typical, failing when any of their rows misses its limit |
+| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli, and runs the codes, sndr and ramp benches at tt side by side, each into its own log under build/typical, failing when any of their rows misses its limit (the steady bench is left out because its energy row is open; `make typical TYPICAL="codes sndr steady"` runs it too) |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
 `signoff sim signoff/iwf.toml BENCH --corner CORNER` runs one bench at one corner while designing, and

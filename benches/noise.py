@@ -112,8 +112,10 @@ def noise_deck(includes, vdd, points):
             *[f"alter vxa{k} dc = {voltages[stage['xa']]!r}" for k in COMPARATORS],
             *[f"alter vxb{k} dc = {voltages[stage['xb']]!r}" for k in COMPARATORS],
             "op",
-            f"let tail = v({stage['tail']})",
-            f"echo \"optail {comparator} $&tail\"",
+            f"let tailp = v({stage['tailp']})",
+            f"echo \"optailp {comparator} $&tailp\"",
+            f"let tailn = v({stage['tailn']})",
+            f"echo \"optailn {comparator} $&tailn\"",
             f"noise v(sa{comparator}, sb{comparator}) vdm {COMPARATOR_SWEEP}",
             "setplot previous",
             f"wrdata noise_cmp_{comparator}.txt inoise_spectrum",
@@ -151,13 +153,14 @@ def main():
         points = integration_points(run_dir, vdd, extracted)
 
         log = run_ngspice(noise_deck(includes, vdd, points), run_dir, "noise")
-        tails = noise.parse_echoes(log, "optail", COMPARATORS)
+        tails = {name: noise.parse_echoes(log, f"op{name}", COMPARATORS) for name in ("tailp", "tailn")}
         sigmas = {}
         for comparator, point in points.items():
-            held = point["voltages"][point["stage"]["tail"]]
-            if abs(tails[comparator] - held) > TAIL_TOLERANCE:
-                raise MeasurementError(f"comparator {comparator}: the tail sits at {tails[comparator]:.4f} V "
-                                       f"in the noise analysis and at {held:.4f} V in the transient")
+            for name, found in tails.items():
+                held = point["voltages"][point["stage"][name]]
+                if abs(found[comparator] - held) > TAIL_TOLERANCE:
+                    raise MeasurementError(f"comparator {comparator}: {name} sits at {found[comparator]:.4f} V "
+                                           f"in the noise analysis and at {held:.4f} V in the transient")
             frequency, density = spectrum(run_dir, f"noise_cmp_{comparator}.txt", "inoise_spectrum")
             sigmas[comparator] = noise.window_sigma(frequency, density, point["window"], f"comparator {comparator}")
 

@@ -8,13 +8,13 @@ from .wave import MeasurementError, crossings, sample
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 LATCH_START = 0.1
-ECHO_LINE = re.compile(r"^(optail|tapcap)\s")
+ECHO_LINE = re.compile(r"^(optailp|optailn|optail|tapcap)\s")
 
 
 def first_stage_nodes(comparator, extracted):
-    """xa, xb and the tail of one comparator: Magic flattens the bank and joins names with "_"."""
+    """xa, xb and the two tails of one comparator: Magic flattens the bank and joins names with "_"."""
     separator = "_" if extracted else "."
-    return {name: f"xbank.x{comparator}{separator}{name}" for name in ("xa", "xb", "tail")}
+    return {name: f"xbank.x{comparator}{separator}{name}" for name in ("xa", "xb", "tailp", "tailn")}
 
 
 def integration_window(record, vdd, outputs, clock="clkc"):

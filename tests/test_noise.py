@@ -89,10 +89,10 @@ def test_window_without_a_clock_edge_fails():
 
 def test_node_names_of_the_drawn_and_the_schematic_bank():
     assert noise.first_stage_nodes(3, True)["xa"] == "xbank.x3_xa"
-    assert noise.first_stage_nodes(3, False)["tail"] == "xbank.x3.tail"
+    assert noise.first_stage_nodes(3, False)["tailn"] == "xbank.x3.tailn"
 
 
-LOG = "Circuit: noise\noptail 1 0.0238\nNo. of Data Rows : 1\noptail 2 2.2e-02\ntapcap 13 9.8E-13\n"
+LOG = "Circuit: noise\noptail 1 0.0238\nNo. of Data Rows : 1\noptail 2 2.2e-02\ntapcap 13 9.8E-13\noptailn 1 0.5\n"
 
 
 def test_echoed_values_are_read():

@@ -44,7 +44,10 @@ with its source and run. The figures below come from the sign-off run of `.ci/ru
 which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
 8f89eba on 2026-12-25. signoff/iwf_bank.toml ends in SIGNOFF PASS and signoff/iwf.toml in SIGNOFF
 OPEN, with the two rows of signoff/pending below open.
-The run took 19 minutes of wall time on 8 cores and 99 CPU minutes (doc/ci_time.rst).
+That run failed: the noise bench still read the comparator's single tail (fixed since, and its
+rows at tt and ff are in signoff/pending), and it took 84 minutes of wall time and 309 CPU minutes
+on 8 cores while two other simulation jobs shared the machine, over the 150 CPU minutes that CI
+must keep (doc/ci_time.rst). The offset, model, cm and delay benches carry most of it.
 In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between
 the blocks. The model rows come from the real-number model with its parameters from nominal block

@@ -31,7 +31,7 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 |---|---|---|
 | vdda, vssa | supply | analog macro, 1.62 to 1.98 V |
 | vccd, vssd | supply | sequencer |
-| inp, inn | input | differential input, common mode vdda/2, full scale +-vdda/4 |
+| inp, inn | input | differential input, common mode vdda/2 (vdda/2 - 25 mV to vdda/2 + 50 mV keeps every trip point within 0.5 LSB, doc/cm_range.rst), full scale +-vdda/4 |
 | clk | input | conversion clock, 20 MHz; rising edge decides, falling edge registers |
 | pd | input | power-down, active high; clears code and ready asynchronously |
 | code2..code0 | output | registered code, MSB first, valid while ready is high |

@@ -54,7 +54,7 @@ vccd.
 | Temperature | 0 | 27 | 70 | C |
 | clk frequency | | 20 | 40 | MHz |
 | clk duty cycle | | 50 | | % |
-| Input common mode | | vdda/2 | | V |
+| Input common mode, every trip point within 0.5 LSB | vdda/2 - 0.025 | vdda/2 | vdda/2 + 0.050 | V |
 | Differential input, inp - inn | -vdda/4 | | +vdda/4 | V |
 | Source impedance, each pin | | 1 | | kOhm |
 
@@ -216,7 +216,9 @@ through power-down.
 
 ## Integration notes
 
-- The input common mode must be vdda/2, with each pin within vdda/2 +- vdda/8 at full scale.
+- The input common mode must lie between vdda/2 - 25 mV and vdda/2 + 50 mV, the range over which
+  every trip point stays within 0.5 LSB at tt, ss and ff (doc/cm_range.rst, `make cm-sweep` in
+  25 mV steps from -75 to +75 mV, extracted bank). ss sets both edges.
 - Every figure was simulated with 1 kOhm in series with each pin. Each pin carries 2.5 pF of
   cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven comparators under
   LSB/16 at the decision instant. A higher source impedance raises the kickback and was not

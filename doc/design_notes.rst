@@ -480,6 +480,16 @@ No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
    1.68 ns at 1 mV and 1.82 ns at 0.1 mV. At ss_1v62_0C the gap is one search step (62.5 uV) and
    the figures are unchanged (3.38 ns and 4.13 ns). The bench takes 454 s at ss, 78 s more.
 
+Noise bench still reading the single tail
+   After the tails were split, the noise bench asked for xbank.x1_tail, which no longer exists,
+   and the sign-off run of 8f89eba lost cmp_noise and tap_noise_ratio at every corner. The bench
+   now checks both tails against the transient. Its check then fails at tt and ff (a tail 10 to
+   14 mV apart against 10 mV, signoff sim noise on the extracted bank), because the compensation
+   units carry the displacement current of xa and xb into the tails while they fall, and the held
+   operating point of the .noise run has none. It passes at ss (0.0075 LSB). The operating point
+   must carry that current before the rows can be read at tt and ff, so both rows are in
+   signoff/pending.
+
 No noise analysis with KLU
    A .noise of the ladder in a scratch deck with ``.option klu`` stopped with "Noise simulation is
    not (yet) supported with 'option KLU'" and wrote no spectrum. The noise bench's deck sets

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
 """Trip points of the outer comparators against the input common mode, in steady conversion.
 
-Each common mode (vdd/2, then 25 mV above and below it) gets its own transient of iwf_adc with
-1.5 us of full-scale conversion at that common mode from release, then fine ramps of 1/32 LSB
-for comparators 1, 2, 6 and 7. The nominal run brackets each comparator over 0.5 LSB either side
-of its ideal threshold, and the shifted runs bracket it over 0.375 LSB either side of its nominal
-trip point, wherever that lies. A comparator that trips beyond its ramp gets the next window on
-that side in a transient of its own, up to two more.
-
-The four ramps run together, one step of each in turn (thresholds -3, +2, -2 and +3 LSB), so that
-the input moves by 4 to 6 LSB at every clock. No scrambled level is put between the steps, unlike
-in the model bench, which halves the simulated time to about 20 us a corner. The figure is a
-difference of two trip points taken the same way, and the nominal trip points can be held against
-the model bench's at the same corner.
+The figure is a difference of two trip points taken the same way. Every common mode gets its own
+transient with 1.5 us of conversion at that common mode before its ramps, and the four ramps run
+together, a step of each in turn, so that the input moves by 4 to 6 LSB at every clock with no
+scrambled level between the steps. The shifted windows are centred on the nominal trip points.
 
 With the argument "sweep" the bench measures all seven comparators as the model bench does, at
 the common mode vdd/2 + $SIGNOFF_INPUT_CM, for the sweep outside CI.
@@ -32,6 +24,7 @@ PERIOD = 50e-9
 SHIFT = 0.025
 OUTER = [1, 6, 2, 7]
 SHIFTS = {"high": SHIFT, "low": -SHIFT}
+NOMINAL_SPAN = 0.25
 SHIFTED_SPAN = 0.375
 EXTENSIONS = 2
 
@@ -46,10 +39,22 @@ def log(message):
     print(f"cm: {message}", file=sys.stderr)
 
 
+def windows_at(includes, run_dir, vdd, offsets, common_mode):
+    """Fine ramps at one common mode, as trip.bracket wants them.
+
+    A further window holds only the comparators beyond the first, which no longer move the input
+    across the scale between steps, so it puts a scrambled level before each step.
+    """
+    def windows(window, ramps):
+        fillers = 0 if len(ramps) == len(OUTER) else 1
+        return trip.measure(includes, run_dir, window, vdd, PERIOD, ramps, offsets, fillers=fillers,
+                            together=True, common_mode=common_mode, beyond=True)
+    return windows
+
+
 def shifts(vdd, run_dir, includes):
-    offsets = stimuli.fine_offsets()
-    nominal = trip.measure(includes, run_dir, "cm_nominal", vdd, PERIOD,
-                           [(k, k - 4) for k in OUTER], offsets, fillers=0, together=True)
+    nominal = trip.bracket(windows_at(includes, run_dir, vdd, stimuli.fine_offsets(NOMINAL_SPAN), 0.0),
+                           [(k, k - 4) for k in OUTER], 2 * NOMINAL_SPAN, EXTENSIONS, name="cm_nominal")
     figures = {}
     for k in sorted(OUTER):
         figures[f"trip{k}_lsb"] = nominal[k][0]
@@ -58,16 +63,9 @@ def shifts(vdd, run_dir, includes):
     worst = 0.0
     offsets = stimuli.fine_offsets(SHIFTED_SPAN)
     for name, common_mode in SHIFTS.items():
-
-        # a further window holds only the comparators beyond the first, which no longer move the
-        # input across the scale between steps, so it puts a scrambled level before each step
-        def windows(window, ramps):
-            fillers = 0 if len(ramps) == len(OUTER) else 1
-            return trip.measure(includes, run_dir, window, vdd, PERIOD, ramps, offsets, fillers=fillers,
-                                together=True, common_mode=common_mode, beyond=True)
-
         centres = [(k, k - 4 + nominal[k][0]) for k in OUTER]
-        found = trip.bracket(windows, centres, 2 * SHIFTED_SPAN, EXTENSIONS, name=f"cm_{name}")
+        found = trip.bracket(windows_at(includes, run_dir, vdd, offsets, common_mode), centres, 2 * SHIFTED_SPAN,
+                             EXTENSIONS, name=f"cm_{name}")
         for k in sorted(OUTER):
             shift = found[k][0] - nominal[k][0]
             figures[f"shift{k}_{name}_lsb"] = shift

@@ -24,6 +24,7 @@ SECOND_FIRST_STEP = 0.001
 SECOND_STEPS = 5
 PRESET = 0.015
 STOP = 61e-9
+STEP = 50e-12
 SECOND_EDGE_AFTER = 40e-9
 OVERDRIVES = {"1mv": 1e-3, "100uv": 1e-4}
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 1n 200p 200p 24.8n 50n)"
@@ -51,7 +52,7 @@ def test_runs(comparator, threshold, vcm, sign, overdrives):
             f"let vn = {vcm!r} - ({threshold!r} + x + {sign * overdrive!r}) / 2",
             *preset_input(sign)(comparator),
             "set tripx = $&x",
-            f"tran 20p {STOP!r}",
+            f"tran {STEP!r} {STOP!r}",
             f"wrdata tcq_{comparator}_{SIDES[sign]}_{label}.txt xdut.clkc xdut.th{comparator}",
             f"echo \"trip {comparator} {sign} {label} $tripx\"",
             "destroy all",
@@ -68,16 +69,17 @@ def main():
     try:
         vdd, run_dir, includes = bench_setting(args.fixture + [BANK, "spice/iwf_dec.spice", "spice/iwf_adc.spice"])
         lsb = vdd / 16
-        saves = " ".join(f"xdut.op{k} xdut.on{k} xdut.th{k}" for k in range(1, 8))
-        control = [f"save xdut.clkc {saves}"]
+        saved = ["xdut.clkc"] + [f"xdut.{node}{k}" for k in range(1, 8) for node in ("op", "on", "th")]
+        early = (vdd, SECOND_EDGE_AFTER, saved)
+        control = ["save " + " ".join(saved)]
         for comparator in range(1, 8):
             threshold = (comparator - 4) * lsb
             control += sar_loop(comparator, threshold, vdd / 2, FIRST_STEP, STEPS, STOP, preset_input(+1),
-                                print_step=50e-12)
+                                print_step=STEP, early=early)
             control += test_runs(comparator, threshold, vdd / 2, +1, args.overdrives)
             control += ["setplot const", "let rising = x"]
             control += sar_loop(comparator, threshold, vdd / 2, SECOND_FIRST_STEP, SECOND_STEPS, STOP,
-                                preset_input(-1), print_step=50e-12, tag="sardown", start="rising")
+                                preset_input(-1), print_step=STEP, tag="sardown", start="rising", early=early)
             control += test_runs(comparator, threshold, vdd / 2, -1, args.overdrives)
         deck = search_deck("delay: clock to latch output near every trip point", includes, vdd, CLOCK, control)
         log = run_ngspice(deck, run_dir, "delay")
@@ -87,8 +89,9 @@ def main():
         delays = {label: [] for label in args.overdrives}
         history_gap = []
         for comparator in range(1, 8):
-            rising = trip_offset(rows[comparator], FIRST_STEP, vdd, STOP)
-            falling = trip_offset(falling_rows[comparator], SECOND_FIRST_STEP, vdd, STOP, start=rising)
+            rising = trip_offset(rows[comparator], FIRST_STEP, vdd, STOP, early=True)
+            falling = trip_offset(falling_rows[comparator], SECOND_FIRST_STEP, vdd, STOP, start=rising,
+                                   early=True)
             history_gap.append(abs(falling - rising))
             for sign in SIDES:
                 for label in args.overdrives:

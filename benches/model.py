@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Real-number model of iwf_adc, with its parameters from nominal block simulations at the corner.
 
-The comparators' trip points come from fine ramps in steady conversion, in one transient of
-iwf_adc: full-scale scrambled conversion from release until 1.5 us after en, then a ramp of 1/32 LSB
-steps over 0.5 LSB either side of each ideal threshold, every step after one scrambled full-scale
-level. The seven ramps run together, a step of each in a scrambled order of thresholds. A
-comparator that trips beyond its ramp gets the next window on that side in a transient of its own.
+The seven fine ramps run together, a step of each in turn in a scrambled order of thresholds, so
+that the input moves by 2 to 5 LSB at every clock as in conversion and needs no full-scale level
+between the steps. A comparator that trips beyond its ramp gets the next window on that side in a
+transient of its own, with a scrambled level before each step where it ramps alone.
 
 The wake-up run steps the input between the centres of codes 3 and 4 at every clock, so that every
 bit of the code changes at every edge and the taps carry the kickback of normal operation. The
@@ -39,6 +38,7 @@ from meas.wave import MeasurementError, crossings, read_wrdata  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
 RAMP_ORDER = [1, 5, 3, 7, 2, 4, 6]
+RAMP_SPAN = 0.375
 EXTENSIONS = 3
 COMPARED_CORNER = "tt_1v80_27C"
 SNDR_VECTORS = ["clk", "d2", "d1", "d0"]
@@ -171,13 +171,14 @@ def trip_offsets(vdd, run_dir, includes):
     transient of its own, so that a trip point far from its threshold is still measured and shows
     in DNL.
     """
-    offsets = stimuli.fine_offsets()
+    offsets = stimuli.fine_offsets(RAMP_SPAN)
 
     def windows(name, ramps):
-        return trip.measure(includes, run_dir, name, vdd, PERIOD, ramps, offsets, fillers=1, together=True,
+        fillers = 0 if len(ramps) > 1 else 1
+        return trip.measure(includes, run_dir, name, vdd, PERIOD, ramps, offsets, fillers=fillers, together=True,
                             beyond=True)
 
-    found = trip.bracket(windows, [(k, k - 4) for k in RAMP_ORDER], 2 * stimuli.FINE_SPAN, EXTENSIONS)
+    found = trip.bracket(windows, [(k, k - 4) for k in RAMP_ORDER], 2 * RAMP_SPAN, EXTENSIONS)
     for k, (value, scatter) in sorted(found.items()):
         print(f"model: comparator {k} trips at {value:+.5f} LSB, scatter {scatter:.4f} LSB", file=sys.stderr)
     return {k: value * adc.lsb(vdd) for k, (value, _) in found.items()}

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
 
-One ngspice process a sample, on the front end of the macro (no decoder, which no decision reads).
-Each step starts from the precharged operating point and reads one decision 6 ns after clk rises.
-A decision 1 mV from the trip point takes about 3.4 ns at ss on the extracted bank and every further
-decade of overdrive about 0.75 ns more, so a last step that lands within a few microvolts of the
-trip point is run again and read 20 ns after the edge, still before clkc falls. Steps are kept at 20 ps, because a
-100 ps largest step once left a comparator with both outputs low for 10 ns where a 10 ps run decided
-in 4 ns. Six steps from 32 mV cover 7 sigma of a 9 mV offset and end within 1 mV of the trip point.
+Each step starts from the precharged operating point and ends as soon as one output of the
+comparator passes 90% of vdd, at the latest 20 ns after the clock edge, before clkc falls. At ss on
+the extracted bank most steps end 6 to 7.5 ns after the edge, and a step that lands within
+microvolts of a trip point still has the time to decide. Steps are kept at 20 ps, because a
+100 ps largest step once left a comparator with both outputs low for 10 ns where a 10 ps run
+decided in 4 ns. Six steps from 32 mV cover 7 sigma of a 9 mV offset and end within 1 mV of the
+trip point.
 """
 import os
 import sys
@@ -20,8 +20,7 @@ from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.032
 STEPS = 6
-STOP = 6.3e-9
-RETRY_STOP = 20e-9
+STOP = 20e-9
 PRINT_STEP = 20e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
 
@@ -33,15 +32,16 @@ def dc_input(_comparator):
 def search_offsets(vdd, run_dir, includes, first_step=FIRST_STEP, steps=STEPS):
     """Trip point less ideal threshold of comparators 1 to 7, in V, from one ngspice process."""
     lsb = vdd / 16
-    control = ["save " + " ".join(f"op{k} on{k}" for k in range(1, 8))]
+    saved = [f"{side}{k}" for k in range(1, 8) for side in ("op", "on")]
+    control = ["save " + " ".join(saved)]
     for comparator in range(1, 8):
         control += sar_loop(comparator, (comparator - 4) * lsb, vdd / 2, first_step, steps, STOP, dc_input,
-                            PRINT_STEP, prefix="", retry=(vdd, RETRY_STOP))
+                            PRINT_STEP, prefix="", early=(vdd, 0.0, saved))
     deck = search_deck("offset: successive-approximation search of every comparator", includes, vdd,
                        CLOCK, control, FRONT)
     log = run_ngspice(deck, run_dir, "offset")
     rows = parse_sar(log, range(1, 8), steps)
-    return {k: trip_offset(rows[k], first_step, vdd, STOP, RETRY_STOP) for k in range(1, 8)}
+    return {k: trip_offset(rows[k], first_step, vdd, STOP, early=True) for k in range(1, 8)}
 
 
 def main():

@@ -82,16 +82,16 @@ def parse_sar(text, comparators, steps, tag="sar"):
     return result
 
 
-def trip_offset(rows, first_step, vdd, stop, retry_stop=None, start=0.0):
+def trip_offset(rows, first_step, vdd, stop, start=0.0, early=False):
     """Trip point less the ideal threshold, from checked step lines (x, vop, von, tend).
 
-    A step may end at retry_stop where the search runs undecided steps again. A search may start
-    from an earlier search's result.
+    A step ends at stop, or with early set at its decision, which must then come no later than
+    stop. A search may start from an earlier search's result.
     """
-    ends = [stop] + ([retry_stop] if retry_stop is not None else [])
     x, step = start, first_step
     for index, (shown, vop, von, tend) in enumerate(rows):
-        if all(abs(tend - end) > STOP_TOLERANCE for end in ends):
+        ended = tend <= stop + STOP_TOLERANCE if early else abs(tend - stop) <= STOP_TOLERANCE
+        if not ended or tend <= 0:
             raise MeasurementError(f"step {index}: the run ended at {tend:.4g} s, not {stop:.4g} s")
         if abs(shown - x) > 1e-9:
             raise MeasurementError(f"step {index}: input {shown:.6g} V, the search expected {x:.6g} V")
@@ -103,12 +103,13 @@ def trip_offset(rows, first_step, vdd, stop, retry_stop=None, start=0.0):
 
 
 def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, print_step=100e-12, prefix="xdut.",
-             retry=None, tag="sar", start="0"):
+             tag="sar", start="0", early=None):
     """Control-language lines of one search. stimulus(x) gives the lines that set the input.
 
-    With retry = (vdd, stop) a step whose outputs are not at opposite rails at the first stop is run
-    again to the later stop, since a step that lands within microvolts of the trip point can take
-    several nanoseconds more to decide.
+    With early = (vdd, after, saved) every step ends as soon as an output of the comparator passes
+    90% of vdd later than after, and no later than stop. ngspice's breakpoints persist from run to
+    run until deleted, and its delete all drops the save list as well, so the saved vectors are
+    named again once the search is over.
 
     ngspice takes the print step as its largest time step, so it is kept well above the 10 ps
     that edges need; the step control still resolves every edge and the regeneration.
@@ -118,13 +119,13 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
         f"let x = {start}",
         f"let step = {first_step!r}",
         "let n = 0",
+        *stop_lines(comparator, prefix, early),
         f"repeat {steps}",
         f"  let vp = {vcm!r} + ({threshold!r} + x) / 2",
         f"  let vn = {vcm!r} - ({threshold!r} + x) / 2",
         *[f"  {line}" for line in stimulus(comparator)],
         f"  tran {print_step!r} {stop!r}",
         *read_outputs(comparator, prefix),
-        *retry_lines(comparator, prefix, print_step, retry),
         f"  echo \"{tag} {comparator} $&n $&x $&vop $&von $&tend\"",
         "  set won = 0",
         "  if vop gt von",
@@ -141,8 +142,9 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
         "  destroy all",
         "end",
     ]
+    if early is not None:
+        lines += ["delete all", "save " + " ".join(early[2])]
     return lines
-
 
 
 def read_outputs(comparator, prefix):
@@ -154,18 +156,12 @@ def read_outputs(comparator, prefix):
     ]
 
 
-def retry_lines(comparator, prefix, print_step, retry):
-    if retry is None:
+def stop_lines(comparator, prefix, early):
+    if early is None:
         return []
-    vdd, stop = retry
-    high, low = 0.9 * vdd, 0.1 * vdd
-    return [
-        f"  let decided = ((vop gt {high!r}) and (von lt {low!r})) or ((von gt {high!r}) and (vop lt {low!r}))",
-        "  if decided eq 0",
-        f"    tran {print_step!r} {stop!r}",
-        *["  " + line for line in read_outputs(comparator, prefix)],
-        "  end",
-    ]
+    vdd, after, _ = early
+    when = f"when time > {after!r} " if after > 0 else ""
+    return [f"stop {when}when v({prefix}{side}{comparator}) > {0.9 * vdd!r}" for side in ("op", "on")]
 
 # each circuit: its lines, and the instance path of its clock driver
 ADC = ([

@@ -168,22 +168,25 @@ def test_drawn_bank_replaces_the_hand_written_one(monkeypatch, tmp_path):
 
 
 
-def test_a_step_run_again_may_end_at_the_later_stop():
+def test_a_step_may_end_at_its_decision():
     rows = emulate(1e-3, 0.032, 6)
-    rows[5][3] = 20e-9
-    assert search.trip_offset(rows, 0.032, VDD, STOP, 20e-9) == pytest.approx(1e-3, abs=1e-3)
+    rows[5][3] = 6e-9
+    assert search.trip_offset(rows, 0.032, VDD, STOP, early=True) == pytest.approx(1e-3, abs=1e-3)
     with pytest.raises(MeasurementError, match="ended"):
         search.trip_offset(rows, 0.032, VDD, STOP)
-    rows[5][3] = 15e-9
+    rows[5][3] = STOP + 1e-9
     with pytest.raises(MeasurementError, match="ended"):
-        search.trip_offset(rows, 0.032, VDD, STOP, 20e-9)
+        search.trip_offset(rows, 0.032, VDD, STOP, early=True)
 
 
-def test_retry_runs_only_an_undecided_step_again():
-    lines = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 6.3e-9, lambda _k: [], prefix="", retry=(1.8, 20e-9))
-    assert sum(line.strip().startswith("tran ") for line in lines) == 2
-    decided = next(line for line in lines if "let decided" in line)
-    assert "1.62" in decided and "0.18" in decided
-    assert "tran 1e-10 2e-08" in " ".join(lines)
-    assert sum(line.strip().startswith("tran ") for line in search.sar_loop(3, 0.0, 0.9, 0.032, 6, 6.3e-9,
-                                                                            lambda _k: [])) == 1
+def test_steps_stop_at_the_decision_and_the_saves_come_back():
+    lines = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 20e-9, lambda _k: [], prefix="", early=(1.8, 0.0, ["op3", "on3"]))
+    stops = [line for line in lines if line.startswith("stop ")]
+    assert stops == ["stop when v(op3) > 1.62", "stop when v(on3) > 1.62"]
+    assert lines.index(stops[-1]) < lines.index("repeat 6")
+    assert lines[-2:] == ["delete all", "save op3 on3"]
+    assert sum(line.strip().startswith("tran ") for line in lines) == 1
+    later = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 61e-9, lambda _k: [], early=(1.8, 40e-9, ["xdut.op3"]))
+    assert "stop when time > 4e-08 when v(xdut.on3) > 1.62" in later
+    plain = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 6.3e-9, lambda _k: [])
+    assert not any(line.startswith(("stop", "delete")) for line in plain)

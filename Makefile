@@ -6,7 +6,7 @@ HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-LEAVES := iwf_ladder iwf_srl iwf_mux2 iwf_clkdrv
+LEAVES := iwf_cmp iwf_ladder iwf_srl iwf_mux2 iwf_clkdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
@@ -40,9 +40,9 @@ build/layout/iwf_bank.gds: layout/iwf_bank.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@
 
-build/layout/iwf_bank.spice: spice/iwf_cmp.spice spice/iwf_bank.spice
+build/layout/iwf_bank.spice: build/xschem/iwf_cmp.spice spice/iwf_bank.spice
 	@mkdir -p build/layout
-	cat spice/iwf_cmp.spice spice/iwf_bank.spice > $@
+	cat build/xschem/iwf_cmp.spice spice/iwf_bank.spice > $@
 
 stim: build/stim/codes.inc
 

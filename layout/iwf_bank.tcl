@@ -1,7 +1,7 @@
 # iwf_bank: seven iwf_cmp slices in one row, drawn with the kit's device generators
 # run from the project root: magic -dnull -noconsole -rcfile sky130A.magicrc layout/iwf_bank.tcl
 
-# device sizes in um, as in spice/iwf_cmp.spice; w is one finger's width
+# device sizes in um, as in xschem/iwf_cmp.sch; w is one finger's width
 set in_w 0.6     ;# input unit, two to each input device
 set in_l 3.0
 set comp_w 0.6   ;# compensation unit, gate on xa or xb, source and drain on one tail

@@ -165,7 +165,7 @@ The gate tracks run between the rows across the whole slice, with inp and inn in
 that both pins see the same tail strips and straps. The two kick-cancellation units of each pin
 are one two-finger device on that pin's lane beside the second stage. A vssa shield runs between
 clkc and clkcb across the bank. The bank is 217.4 um by 38.75 um (8424 um2). It passes the kit's KLayout DRC deck and Magic's full rules with no error and
-matches its schematic (spice/iwf_bank.spice over spice/iwf_cmp.spice) in netgen, in the same sign-off run.
+matches its schematic (spice/iwf_bank.spice over xschem/iwf_cmp.sch) in netgen, in the same sign-off run.
 
 ![The drawn bank](doc/iwf_bank.png)
 
@@ -226,7 +226,7 @@ Four targets run outside CI and write their records into doc/, failures too:
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols (iwf_ladder is typed out by scripts/gen_ladder_sch.py) |
-| spice | the comparator iwf_cmp and the upper levels: iwf_bank, iwf_dec, iwf_adc (with the input capacitors iwf_cin and the wire estimates), iwf_top |
+| spice | the upper levels: iwf_bank, iwf_dec, iwf_adc (with the input capacitors iwf_cin and the wire estimates), iwf_top |
 | layout | the bank's Magic layout script |
 | rtl | the sequencer iwf_seq and its synthesis script |
 | tb | the sequencer's testbenches in Icarus: the self-checking bench around the model, and the reset test |

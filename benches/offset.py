@@ -4,7 +4,7 @@
 Each step starts from the precharged operating point and ends as soon as one output of the
 comparator passes 90% of vdd, at the latest 20 ns after the clock edge, before clkc falls. At ss on
 the extracted bank most steps end 6 to 7.5 ns after the edge, and a step that lands within
-microvolts of a trip point still has the time to decide. Steps are kept at 20 ps, because a
+microvolts of a trip point still has the time to decide. The largest time step is 40 ps, because a
 100 ps largest step once left a comparator with both outputs low for 10 ns where a 10 ps run
 decided in 4 ns. Six steps from 32 mV cover 7 sigma of a 9 mV offset and end within 1 mV of the
 trip point.
@@ -21,7 +21,7 @@ from meas.wave import MeasurementError  # noqa: E402
 FIRST_STEP = 0.032
 STEPS = 6
 STOP = 20e-9
-PRINT_STEP = 20e-12
+PRINT_STEP = 40e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
 
 

@@ -8,6 +8,11 @@ and the node voltages at T/2. A .noise of the bank at that operating point, with
 by sources whose currents are sensed, gives the input-referred density S(f) of the first stage,
 and sigma^2 = integral of S(f) sinc^2(f T) df, which is S / (2 T) for a white S.
 
+While xa and xb fall, the compensation units between them and the tails draw current out of the
+tails, which a held operating point lacks; the tails would sit about 10 mV high at tt and ff. A
+current source from each tail to ground is therefore stepped until the tail sits at its voltage in
+the transient, and a gap over 10 mV still fails.
+
 The taps' noise comes from a .noise of the ladder alone with en high, integrated over the whole
 band, and is compared with kT/C of the tap's capacitance, read from an AC analysis at 100 GHz.
 """
@@ -22,6 +27,7 @@ from meas.wave import MeasurementError, read_wrdata  # noqa: E402
 
 COMPARATORS = range(1, 8)
 TAPS = range(13, 20)
+TAILS = ("tailp", "tailn")
 STOP = 5e-9
 PRINT_STEP = 50e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
@@ -29,6 +35,8 @@ COMPARATOR_SWEEP = "dec 20 1k 100G"
 TAP_SWEEP = "dec 20 1 1T"
 CAPACITANCE_FREQUENCY = 100e9
 TAIL_TOLERANCE = 0.01
+INJECTION_PROBE = 1e-6
+CHORD_STEPS = 4
 
 
 def tap_nodes():
@@ -92,6 +100,8 @@ def noise_deck(includes, vdd, points):
             f"vxb{comparator} {stage['xb']} 0 dc {vdd!r}",
             f"hsa{comparator} sa{comparator} 0 vxa{comparator} 1",
             f"hsb{comparator} sb{comparator} 0 vxb{comparator} 1",
+            f"ijp{comparator} {stage['tailp']} 0 dc 0",
+            f"ijn{comparator} {stage['tailn']} 0 dc 0",
         ]
     lines += [
         "vvddl vddl 0 dc {vdd} ac 1",
@@ -111,14 +121,13 @@ def noise_deck(includes, vdd, points):
             *[f"alter vt{tap} dc = {voltages[f't{tap}']!r}" for tap in TAPS],
             *[f"alter vxa{k} dc = {voltages[stage['xa']]!r}" for k in COMPARATORS],
             *[f"alter vxb{k} dc = {voltages[stage['xb']]!r}" for k in COMPARATORS],
-            "op",
-            f"let tailp = v({stage['tailp']})",
-            f"echo \"optailp {comparator} $&tailp\"",
-            f"let tailn = v({stage['tailn']})",
-            f"echo \"optailn {comparator} $&tailn\"",
+            *noise.tail_injection_lines(comparator, stage, {name: voltages[stage[name]] for name in TAILS},
+                                        INJECTION_PROBE, CHORD_STEPS),
             f"noise v(sa{comparator}, sb{comparator}) vdm {COMPARATOR_SWEEP}",
             "setplot previous",
             f"wrdata noise_cmp_{comparator}.txt inoise_spectrum",
+            f"alter ijp{comparator} dc = 0",
+            f"alter ijn{comparator} dc = 0",
         ]
     for tap in TAPS:
         lines += [
@@ -153,14 +162,18 @@ def main():
         points = integration_points(run_dir, vdd, extracted)
 
         log = run_ngspice(noise_deck(includes, vdd, points), run_dir, "noise")
-        tails = {name: noise.parse_echoes(log, f"op{name}", COMPARATORS) for name in ("tailp", "tailn")}
+        found, injections, transient = {}, {}, {}
+        for name, side in zip(TAILS, ("p", "n")):
+            held = noise.parse_echoes(log, f"op{name}", COMPARATORS)
+            drawn = noise.parse_echoes(log, f"inj{side}", COMPARATORS)
+            for comparator, point in points.items():
+                found[comparator, name] = held[comparator]
+                injections[comparator, name] = drawn[comparator]
+                transient[comparator, name] = point["voltages"][point["stage"][name]]
+        gap, injection = noise.held_tails(found, transient, injections, TAIL_TOLERANCE)
+
         sigmas = {}
         for comparator, point in points.items():
-            for name, found in tails.items():
-                held = point["voltages"][point["stage"][name]]
-                if abs(found[comparator] - held) > TAIL_TOLERANCE:
-                    raise MeasurementError(f"comparator {comparator}: {name} sits at {found[comparator]:.4f} V "
-                                           f"in the noise analysis and at {held:.4f} V in the transient")
             frequency, density = spectrum(run_dir, f"noise_cmp_{comparator}.txt", "inoise_spectrum")
             sigmas[comparator] = noise.window_sigma(frequency, density, point["window"], f"comparator {comparator}")
 
@@ -176,6 +189,8 @@ def main():
 
     windows = {comparator: point["window"] for comparator, point in points.items()}
     figures = noise.comparator_figures(sigmas, windows, lsb)
+    figures["cmp_tail_gap_mv"] = gap * 1e3
+    figures["cmp_tail_injection_ua"] = injection * 1e6
     figures.update(noise.tap_figures(measured, expected, capacitances))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

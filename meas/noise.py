@@ -8,7 +8,7 @@ from .wave import MeasurementError, crossings, sample
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 LATCH_START = 0.1
-ECHO_LINE = re.compile(r"^(optailp|optailn|optail|tapcap)\s")
+ECHO_LINE = re.compile(r"^(optailp|optailn|optail|injp|injn|tapcap)\s")
 
 
 def first_stage_nodes(comparator, extracted):
@@ -42,6 +42,76 @@ def integration_window(record, vdd, outputs, clock="clkc"):
 def operating_point(record, nodes, at):
     """Node voltages at one instant of a transient record."""
     return {name: float(sample(record["time"], record[name], at)[0]) for name in nodes}
+
+
+def tail_injection_lines(comparator, tails, targets, probe, steps):
+    """Control lines that bring both tails of the held operating point to their transient voltages.
+
+    A current source from each tail to ground (ijp and ijn with the comparator's number) stands in
+    for the current that leaves the tails while xa and xb fall. Each source takes chord steps with
+    the slope of one probe, and each side gets its own, since xa and xb are held and the tails then
+    meet only through ideal sources. Values pass between the operating points as variables.
+    """
+    lines = []
+    for side in ("p", "n"):
+        lines.append(f"alter ij{side}{comparator} dc = 0")
+    lines.append("op")
+    for side, name in (("p", "tailp"), ("n", "tailn")):
+        lines += [f"let start_{side} = v({tails[name]})", f"set start_{side} = $&start_{side}"]
+        lines.append(f"alter ij{side}{comparator} dc = {probe!r}")
+    lines.append("op")
+    for side, name in (("p", "tailp"), ("n", "tailn")):
+        lines += [
+            f"let slope_{side} = (v({tails[name]}) - ($start_{side})) / {probe!r}",
+            f"set slope_{side} = $&slope_{side}",
+            f"let next_{side} = {probe!r} + ({targets[name]!r} - v({tails[name]})) / ($slope_{side})",
+            f"set inj_{side} = $&next_{side}",
+        ]
+    lines.append(f"repeat {steps}")
+    for side in ("p", "n"):
+        lines.append(f"  alter ij{side}{comparator} dc = $inj_{side}")
+    lines.append("  op")
+    for side, name in (("p", "tailp"), ("n", "tailn")):
+        lines += [
+            f"  let next_{side} = ($inj_{side}) + ({targets[name]!r} - v({tails[name]})) / ($slope_{side})",
+            f"  set inj_{side} = $&next_{side}",
+        ]
+    lines.append("end")
+    for side in ("p", "n"):
+        lines.append(f"alter ij{side}{comparator} dc = $inj_{side}")
+    lines.append("op")
+    for side, name in (("p", "tailp"), ("n", "tailn")):
+        lines += [
+            f"let {name} = v({tails[name]})",
+            f"echo \"op{name} {comparator} $&{name}\"",
+            f"echo \"inj{side} {comparator} $inj_{side}\"",
+        ]
+    return lines
+
+
+def held_tails(found, transient, injections, tolerance):
+    """Largest gap between the held tails and the transient's, and the largest injection.
+
+    Every argument maps (comparator, tail name) to a value.
+    xa and xb fall while the first stage integrates, so the units between them and the tails can
+    only draw current out of the tails. A gap over tolerance, or a current pushed into a tail,
+    fails.
+    """
+    gap, drawn = 0.0, 0.0
+    for key, voltage in transient.items():
+        comparator, name = key
+        if key not in found or key not in injections:
+            raise MeasurementError(f"comparator {comparator}: no held {name} or no injection into it")
+        if abs(found[key] - voltage) > tolerance:
+            raise MeasurementError(f"comparator {comparator}: {name} sits at {found[key]:.4f} V at the held "
+                                   f"operating point and at {voltage:.4f} V in the transient")
+        if injections[key] < 0:
+            raise MeasurementError(f"comparator {comparator}: the held operating point needs "
+                                   f"{-injections[key] * 1e6:.3f} uA pushed into {name}, which falling xa and xb "
+                                   "cannot give")
+        gap = max(gap, abs(found[key] - voltage))
+        drawn = max(drawn, injections[key])
+    return gap, drawn
 
 
 def checked_spectrum(frequency, density, name):

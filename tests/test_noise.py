@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -150,3 +153,59 @@ def test_tap_furthest_from_kt_over_c_is_taken_in_either_order(order):
 def test_a_ratio_above_one_counts_as_far_as_one_below():
     figures = noise.tap_figures({13: 1.2, 14: 0.9}, {13: 1.0, 14: 1.0}, {13: 1e-12, 14: 1e-12})
     assert figures["tap_furthest"] == 13
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_tail_injection_brings_both_tails_to_their_targets(tmp_path):
+    # tailp: 30 uA into 1 kOhm, so 20 mV needs 10 uA drawn; tailn: 40 uA into 1 kOhm and
+    # 0.01 A/V^2 times v^2, so 25 mV needs 40 - 25 - 6.25 = 8.75 uA drawn
+    tails = {"tailp": "tp", "tailn": "tn"}
+    targets = {"tailp": 0.020, "tailn": 0.025}
+    deck = "\n".join([
+        "two tails",
+        "i1 0 tp dc 30u",
+        "r1 tp 0 1k",
+        "i2 0 tn dc 40u",
+        "r2 tn 0 1k",
+        "b2 tn 0 i = 0.01 * v(tn) * v(tn)",
+        "ijp3 tp 0 dc 0",
+        "ijn3 tn 0 dc 0",
+        ".control",
+        *noise.tail_injection_lines(3, tails, targets, 1e-6, 4),
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "tails.sp").write_text(deck + "\n")
+    result = subprocess.run(["ngspice", "-b", "tails.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert noise.parse_echoes(log, "optailp", [3])[3] == pytest.approx(0.020, abs=1e-6)
+    assert noise.parse_echoes(log, "optailn", [3])[3] == pytest.approx(0.025, abs=1e-6)
+    assert noise.parse_echoes(log, "injp", [3])[3] == pytest.approx(10e-6, rel=1e-3)
+    assert noise.parse_echoes(log, "injn", [3])[3] == pytest.approx(8.75e-6, rel=1e-3)
+
+
+TRANSIENT = {(7, "tailp"): 0.0302, (7, "tailn"): -0.0012}
+
+
+def test_held_tails_give_the_gap_and_the_largest_injection():
+    found = {(7, "tailp"): 0.0303, (7, "tailn"): -0.0014}
+    gap, injection = noise.held_tails(found, TRANSIENT, {(7, "tailp"): 9e-6, (7, "tailn"): 11e-6}, 0.01)
+    assert gap == pytest.approx(0.0002)
+    assert injection == pytest.approx(11e-6)
+
+
+def test_tail_far_from_the_transient_fails():
+    found = {(7, "tailp"): 0.0302, (7, "tailn"): 0.0091}
+    with pytest.raises(MeasurementError, match="tailn sits at 0.0091 V"):
+        noise.held_tails(found, TRANSIENT, {(7, "tailp"): 9e-6, (7, "tailn"): 0.0}, 0.01)
+
+
+def test_current_pushed_into_a_tail_fails():
+    with pytest.raises(MeasurementError, match="pushed into tailp"):
+        noise.held_tails(dict(TRANSIENT), TRANSIENT, {(7, "tailp"): -2e-6, (7, "tailn"): 9e-6}, 0.01)
+
+
+def test_missing_injection_fails():
+    with pytest.raises(MeasurementError, match="no injection"):
+        noise.held_tails(dict(TRANSIENT), TRANSIENT, {(7, "tailp"): 9e-6}, 0.01)

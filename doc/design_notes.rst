@@ -483,12 +483,21 @@ No decision at 0.1 mV at ff, 1.98 V, 70 C with high passives
 Noise bench still reading the single tail
    After the tails were split, the noise bench asked for xbank.x1_tail, which no longer exists,
    and the sign-off run of 8f89eba lost cmp_noise and tap_noise_ratio at every corner. The bench
-   now checks both tails against the transient. Its check then fails at tt and ff (a tail 10 to
-   14 mV apart against 10 mV, signoff sim noise on the extracted bank), because the compensation
-   units carry the displacement current of xa and xb into the tails while they fall, and the held
-   operating point of the .noise run has none. It passes at ss (0.0075 LSB). The operating point
-   must carry that current before the rows can be read at tt and ff, so both rows are in
-   signoff/pending.
+   now checks both tails against the transient, as the next entry describes.
+
+Held tails up to 14.8 mV above the transient
+   With both tails checked, the noise bench failed at tt and ff (signoff sim noise on the
+   extracted bank), with tails 8.5 to 10.3 mV (tt) and 12.7 to 14.8 mV (ff) above the transient
+   against its 10 mV check, and passed at ss (5.1 to 6.6 mV). While xa and xb fall, the
+   compensation units between them and the tails draw current out of the tails, so the tail
+   switches carry less than the input devices do, and a held operating point has no such current.
+   The noise deck now draws a current from each tail, found by chord steps on the operating point,
+   until the tail sits at its transient voltage (3.5 to 11.7 uA over the corners, about the
+   units' gate capacitance times the fall rate of xa and xb), and keeps the 10 mV check. The
+   remaining gap is under 0.1 uV. Without the currents every comparator's sigma is 0.9% to 1.1%
+   higher, so the gap hardly moved the estimate. cmp_noise reads 0.0073 LSB at tt, 0.0074 LSB at
+   ss and ff, and tap_noise_ratio 0.962 to 0.976 (signoff sim noise at each corner on commit
+   07ff359, extracted bank; Noise estimate, Results).
 
 No noise analysis with KLU
    A .noise of the ladder in a scratch deck with ``.option klu`` stopped with "Noise simulation is

@@ -9,7 +9,7 @@ by sources whose currents are sensed, gives the input-referred density S(f) of t
 and sigma^2 = integral of S(f) sinc^2(f T) df, which is S / (2 T) for a white S.
 
 While xa and xb fall, the compensation units between them and the tails draw current out of the
-tails, which a held operating point lacks; the tails would sit about 10 mV high at tt and ff. A
+tails, which a held operating point lacks, so its tails would sit up to 15 mV high at ff. A
 current source from each tail to ground is therefore stepped until the tail sits at its voltage in
 the transient, and a gap over 10 mV still fails.
 

@@ -32,13 +32,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save clk pda pdb vvddaa#branch vvddab#branch
+save pda pdb vvddaa#branch vvddab#branch
 + xa.th1 xa.th2 xa.th3 xa.th4 xa.th5 xa.th6 xa.th7
 + xa.thb1 xa.thb2 xa.thb3 xa.thb4 xa.thb5 xa.thb6 xa.thb7 d2a d1a d0a
 + xb.th1 xb.th2 xb.th3 xb.th4 xb.th5 xb.th6 xb.th7
 + xb.thb1 xb.thb2 xb.thb3 xb.thb4 xb.thb5 xb.thb6 xb.thb7 d2b d1b d0b
 run
-wrdata wave.txt clk pda pdb vvddaa#branch vvddab#branch
+wrdata wave.txt pda pdb vvddaa#branch vvddab#branch
 + xa.th1 xa.th2 xa.th3 xa.th4 xa.th5 xa.th6 xa.th7
 + xa.thb1 xa.thb2 xa.thb3 xa.thb4 xa.thb5 xa.thb6 xa.thb7 d2a d1a d0a
 + xb.th1 xb.th2 xb.th3 xb.th4 xb.th5 xb.th6 xb.th7

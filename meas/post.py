@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import adc
-from .wave import MeasurementError, crossings, read_wrdata, sample
+from .wave import MeasurementError, crossings, read_wrdata, sample, window_average
 
 CODE_BITS = ["clk", "srcp", "srcn", "code2", "code1", "code0", "ready"]
 DECISION_BITS = ["clk", "srcp", "srcn", "d2", "d1", "d0"]
@@ -132,29 +132,56 @@ def held_nodes(copy):
     return [f"x{copy}.{node}" for node in LATCH_NODES] + [f"d{bit}{copy}" for bit in (2, 1, 0)]
 
 
-def power_down(record, vdd, timing):
-    """Mean vdda current of both copies over whole periods, at least 2 us into power-down.
+# a current that still falls across the window is not read: the second half may lie at most this
+# fraction of the reading below the first, the reading counted as at least the bench's resolution
+FALL_FRACTION = 0.25
+RESOLUTION = 1e-9
 
-    A latch or decoder node between 10% and 90% of vdd anywhere in the window fails the bench.
+
+def settled_current(record, current, begin, end):
+    """Mean of a supply current over whole periods, and its fall from the window's first half to its second."""
+    middle = (begin + end) / 2
+    mean = -window_average(record["time"], record[current], begin, end)
+    first = -window_average(record["time"], record[current], begin, middle)
+    second = -window_average(record["time"], record[current], middle, end)
+    return mean, first - second
+
+
+def power_down(record, vdd, timing):
+    """Mean vdda current of both copies over whole periods, once the taps have discharged.
+
+    The window must begin timing["settle"] or more after pd rises in each copy. A current that still
+    falls across the window, or a latch or decoder node between 10% and 90% of vdd anywhere in it,
+    fails the bench.
     """
     begin, end = timing["window"]
     time = record["time"]
     inside = (time >= begin) & (time <= end)
-    figures = {}
+    figures, falls = {}, {}
     for copy in ("a", "b"):
+        rises = crossings(time, record[f"pd{copy}"], vdd / 2, +1)
+        if len(rises) != 1:
+            raise MeasurementError(f"pd{copy} rises {len(rises)} times, once expected")
+        if begin - rises[0] < timing["settle"]:
+            raise MeasurementError(f"copy {copy}: the window begins {(begin - rises[0]) * 1e6:.3f} us after pd "
+                                   f"rises, {timing['settle'] * 1e6:.3f} us needed")
         for node in held_nodes(copy):
             values = record[node][inside]
             middle = (values > 0.1 * vdd) & (values < 0.9 * vdd)
             if np.any(middle):
                 raise MeasurementError(f"{node} sits at {values[middle][0]:.3f} V in power-down")
-        current = adc.average_power(record, f"vvdda{copy}#branch", 1.0, begin, end)
+        current, fall = settled_current(record, f"vvdda{copy}#branch", begin, end)
+        if fall > FALL_FRACTION * max(current, RESOLUTION):
+            raise MeasurementError(f"copy {copy}: the current still falls by {fall * 1e9:.3f} nA across the window "
+                                   f"and reads {current * 1e9:.3f} nA")
         figures[f"ipd_{copy}_na"] = current * 1e9
-    figures = {"ipd_na": max(figures.values()), **figures}
+        falls[f"ipd_fall_{copy}_na"] = fall * 1e9
+    figures = {"ipd_na": max(figures.values()), **figures, **falls}
     return figures
 
 
 BENCHES = {
-    "pd": (power_down, ["clk", "pda", "pdb", "vvddaa#branch", "vvddab#branch"]
+    "pd": (power_down, ["pda", "pdb", "vvddaa#branch", "vvddab#branch"]
            + held_nodes("a") + held_nodes("b")),
     "codes": (codes, CODE_BITS),
     "ramp": (ramp, DECISION_BITS + [ENABLE]),

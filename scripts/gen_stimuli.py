@@ -192,12 +192,17 @@ def wake_bench(period=50e-9, after_ready=8):
                    "count": after_ready, "stop": stop}
 
 
-def pd_bench(period=50e-9, wait=2e-6, periods=10):
+# once the power-down switch opens, the tap capacitors discharge through the two halves of the string
+# with a time constant of about 0.34 us at ss, so the window starts 10.6 of them after pd rises
+PD_SETTLE = 3.6e-6
+
+
+def pd_bench(period=50e-9, settle=PD_SETTLE, periods=10):
     """Two copies enter power-down from conversion, one with clk high and one with clk low."""
     release, first = converting(period)
     high = FIRST_RISE + (first + 1) * period + 5e-9
     low = high + period / 2
-    begin = FIRST_RISE + (first + 1) * period + wait
+    begin = low + settle
     begin = FIRST_RISE + period * (int((begin - FIRST_RISE) / period) + 1)
     end = begin + periods * period
     lines = [clock(period)]
@@ -207,7 +212,7 @@ def pd_bench(period=50e-9, wait=2e-6, periods=10):
     for node, sign in (("srcp", 1), ("srcn", -1)):
         lines.append(f"v{node} {node} 0 dc {level(0.5, sign)}")
     timing = {"period": period, "release": release, "enter_high": high, "enter_low": low,
-              "start": begin, "stop": end + period / 5}
+              "settle": settle, "start": begin, "stop": end + period / 5}
     timing["window"] = [begin, end]
     return lines, timing
 

@@ -8,11 +8,17 @@ VDD = 1.8
 PERIOD = 50e-9
 
 
-def pd_record(current_a, current_b, middle_node=None):
+PD_RISE = 0.5e-6
+
+
+def pd_record(current_a, current_b, middle_node=None, rise=PD_RISE):
+    """Both copies' vdda currents (constants or functions of time) with pd rising at rise."""
     time = np.linspace(0, 3e-6, 3001)
     record = {"time": time}
     for copy, current in (("a", current_a), ("b", current_b)):
-        record[f"vvdda{copy}#branch"] = np.full(time.size, -current)
+        values = current(time) if callable(current) else np.full(time.size, current)
+        record[f"vvdda{copy}#branch"] = -values
+        record[f"pd{copy}"] = np.where(time < rise, 0.0, VDD)
         for node in post.held_nodes(copy):
             record[node] = np.zeros(time.size)
     if middle_node:
@@ -20,7 +26,7 @@ def pd_record(current_a, current_b, middle_node=None):
     return record
 
 
-TIMING = {"window": [2e-6, 2.5e-6]}
+TIMING = {"window": [2e-6, 2.5e-6], "settle": 1.4e-6}
 
 
 @pytest.mark.parametrize("a, b", [(80e-9, 30e-9), (30e-9, 80e-9)])
@@ -28,11 +34,56 @@ def test_power_down_takes_the_worse_copy(a, b):
     figures = post.power_down(pd_record(a, b), VDD, TIMING)
     assert figures["ipd_na"] == pytest.approx(80.0)
     assert figures["ipd_a_na"] == pytest.approx(a * 1e9)
+    assert figures["ipd_fall_a_na"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_power_down_fails_on_a_metastable_node():
     record = pd_record(10e-9, 10e-9, middle_node="xb.th4")
     with pytest.raises(MeasurementError, match="th4"):
+        post.power_down(record, VDD, TIMING)
+
+
+def falling(start, slope):
+    return lambda time: start - slope * (time - 2e-6)
+
+
+def test_fall_across_the_window_is_the_difference_of_its_halves():
+    # 0.4 nA/us over a 0.5 us window: the halves' means lie 0.1 nA apart, within a quarter of 1 nA
+    record = pd_record(falling(0.5e-9, 0.4e-3), 0.3e-9)
+    figures = post.power_down(record, VDD, TIMING)
+    assert figures["ipd_fall_a_na"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["ipd_a_na"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["ipd_na"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_a_quarter_of_the_reading_is_the_largest_fall_allowed():
+    # 20 nA falling by 4.8 nA between the halves passes, by 5.2 nA fails
+    post.power_down(pd_record(falling(24.8e-9, 19.2e-3), 0.0), VDD, TIMING)
+    with pytest.raises(MeasurementError, match="copy a: the current still falls by 5.200 nA"):
+        post.power_down(pd_record(falling(25.2e-9, 20.8e-3), 0.0), VDD, TIMING)
+
+
+def test_tap_discharge_in_the_window_fails():
+    # the finding's tail: 0.34 us, 34 nA at the window's start
+    record = pd_record(0.0, lambda time: 1e-9 + 33e-9 * np.exp(-(time - 2e-6) / 0.34e-6))
+    with pytest.raises(MeasurementError, match="copy b: the current still falls"):
+        post.power_down(record, VDD, TIMING)
+
+
+def test_a_rising_current_is_read():
+    figures = post.power_down(pd_record(falling(0.2e-9, -2e-3), 0.0), VDD, TIMING)
+    assert figures["ipd_fall_a_na"] == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_window_too_soon_after_pd_rises_fails():
+    with pytest.raises(MeasurementError, match="1.300 us after pd rises, 1.400 us needed"):
+        post.power_down(pd_record(1e-9, 1e-9, rise=0.7e-6), VDD, TIMING)
+
+
+def test_pd_that_never_rises_fails():
+    record = pd_record(1e-9, 1e-9)
+    record["pdb"] = np.zeros(record["time"].size)
+    with pytest.raises(MeasurementError, match="pdb rises 0 times"):
         post.power_down(record, VDD, TIMING)
 
 
@@ -86,3 +137,4 @@ def test_wake_without_ready_fails():
         post.wake_copy(wake_copy(RELEASE, 5e-6), VDD, WAKE)
     with pytest.raises(MeasurementError, match="copy b"):
         post.wake(wake_record(wake_copy(RELEASE, READY), wake_copy(RELEASE, 5e-6)), VDD, WAKE)
+

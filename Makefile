@@ -11,12 +11,12 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
+.PHONY: all build netlists seq stim layout blocks typical test pytest signoff pending clean doc-figures layout-figure
 .PHONY: crossings mismatch offset-ss100 flow cm-sweep
 
 all: build typical
 
-build: netlists seq stim layout
+build: netlists seq stim layout blocks
 
 netlists: $(NETLISTS)
 
@@ -48,6 +48,13 @@ stim: build/stim/codes.inc
 
 build/stim/codes.inc: scripts/gen_stimuli.py
 	$(PYTHON) scripts/gen_stimuli.py build/stim
+
+# the IP with each analog block's vdda on a net of its own, for the power by block in the sndr bench
+blocks: build/blocks/iwf_top_blocks.spice
+
+build/blocks/iwf_top_blocks.spice: spice/iwf_adc.spice spice/iwf_top.spice scripts/block_supplies.py
+	@mkdir -p build/blocks
+	$(PYTHON) scripts/block_supplies.py spice/iwf_adc.spice spice/iwf_top.spice > $@
 
 seq: build/seq/iwf_seq.spice
 

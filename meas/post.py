@@ -67,11 +67,15 @@ def ramp(record, vdd, timing):
     return figures
 
 
+def power_window(falls, timing):
+    """Whole periods around the record's conversions."""
+    begin = falls[0] - timing["period"] / 2
+    return begin, begin + timing["count"] * timing["period"]
+
+
 def sndr(record, vdd, timing):
     falls, _, codes = conversions(record, vdd, timing)
-    period = timing["period"]
-    begin = falls[0] - period / 2
-    end = begin + timing["count"] * period
+    begin, end = power_window(falls, timing)
     analog = adc.average_power(record, "vvdda#branch", vdd, begin, end) * 1e6
     logic = adc.average_power(record, "vvccd#branch", vdd, begin, end) * 1e6
     return {
@@ -80,6 +84,34 @@ def sndr(record, vdd, timing):
         "power_vdda_uw": analog,
         "power_vccd_uw": logic,
     }
+
+
+# the analog blocks' ammeters of the sndr bench, in the groups of scripts/block_supplies.py
+BLOCK_SUPPLIES = ["ladder", "bank", "latches", "clock"]
+SHARE_TOLERANCE = 1e-3
+
+
+def block_shares(record, vdd, begin, end, figures):
+    """Power of each block group, the sequencer being vccd, and what reaches no group.
+
+    The shares must add up to power_uw within SHARE_TOLERANCE of it, or vdda current that reaches
+    no group's ammeter fails the bench.
+    """
+    shares = {f"power_{block}_uw": adc.average_power(record, f"v{block}#branch", vdd, begin, end) * 1e6
+              for block in BLOCK_SUPPLIES}
+    shares["power_sequencer_uw"] = figures["power_vccd_uw"]
+    left = figures["power_uw"] - sum(shares.values())
+    if abs(left) > SHARE_TOLERANCE * figures["power_uw"]:
+        raise MeasurementError(f"the block shares add up to {sum(shares.values()):.3f} uW, "
+                               f"{left:+.3f} uW from the total of {figures['power_uw']:.3f} uW")
+    return {**shares, "power_unassigned_uw": left}
+
+
+def sndr_by_block(record, vdd, timing):
+    figures = sndr(record, vdd, timing)
+    falls, _, _ = conversions(record, vdd, timing)
+    begin, end = power_window(falls, timing)
+    return {**figures, **block_shares(record, vdd, begin, end, figures)}
 
 
 def wake_copy(record, vdd, timing):
@@ -185,7 +217,8 @@ BENCHES = {
            + held_nodes("a") + held_nodes("b")),
     "codes": (codes, CODE_BITS),
     "ramp": (ramp, DECISION_BITS + [ENABLE]),
-    "sndr": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
+    "sndr": (sndr_by_block, CODE_BITS + ["vvdda#branch", "vvccd#branch"]
+             + [f"v{block}#branch" for block in BLOCK_SUPPLIES]),
     "sndr40": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
     "wake": (wake, ["clk", "srcp", "srcn"] + [f"{name}{copy}" for copy in WAKE_COPIES for name in WAKE_BITS]),
 }

@@ -108,6 +108,8 @@ def write_sndr_run(folder, codes):
                "code2": (held >> 2 & 1) * VDD, "code1": (held >> 1 & 1) * VDD, "code0": (held & 1) * VDD,
                "ready": np.full(time.size, VDD), "vvdda#branch": np.full(time.size, -50e-6),
                "vvccd#branch": np.full(time.size, -2e-6)}
+    for block, current in (("ladder", 20e-6), ("bank", 20e-6), ("latches", 2e-6), ("clock", 8e-6)):
+        columns[f"v{block}#branch"] = np.full(time.size, -current)
     rows = np.column_stack(list(columns.values()))
     text = " " + " ".join(columns) + "\n" + "\n".join(" ".join(f"{v:.7e}" for v in row) for row in rows)
     (folder / "wave.txt").write_text(text + "\n")

@@ -138,3 +138,50 @@ def test_wake_without_ready_fails():
     with pytest.raises(MeasurementError, match="copy b"):
         post.wake(wake_record(wake_copy(RELEASE, READY), wake_copy(RELEASE, 5e-6)), VDD, WAKE)
 
+
+SHARES = {"ladder": 40e-6, "bank": 25e-6, "latches": 4e-6, "clock": 8e-6}
+
+
+def supply_record(shares, unassigned=0.0):
+    """Each ammeter's constant current, and vvdda carrying their sum and anything else."""
+    time = np.linspace(0, 1e-6, 101)
+    record = {"time": time}
+    for block, current in shares.items():
+        record[f"v{block}#branch"] = np.full(time.size, -current)
+    record["vvdda#branch"] = np.full(time.size, -(sum(shares.values()) + unassigned))
+    record["vvccd#branch"] = np.full(time.size, -2e-6)
+    return record
+
+
+def totals(record):
+    analog = post.adc.average_power(record, "vvdda#branch", VDD, 0, 1e-6) * 1e6
+    logic = post.adc.average_power(record, "vvccd#branch", VDD, 0, 1e-6) * 1e6
+    return {"power_uw": analog + logic, "power_vdda_uw": analog, "power_vccd_uw": logic}
+
+
+def test_block_shares_of_a_known_record():
+    record = supply_record(SHARES)
+    figures = post.block_shares(record, VDD, 0, 1e-6, totals(record))
+    assert figures["power_ladder_uw"] == pytest.approx(72.0)
+    assert figures["power_clock_uw"] == pytest.approx(14.4)
+    assert figures["power_sequencer_uw"] == pytest.approx(3.6)
+    assert figures["power_unassigned_uw"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vdda_current_outside_the_groups_fails():
+    # 0.5 uA of 79 uA on vdda reaches no ammeter, 0.6% of the total
+    record = supply_record(SHARES, unassigned=0.5e-6)
+    with pytest.raises(MeasurementError, match=r"\+0.900 uW from the total"):
+        post.block_shares(record, VDD, 0, 1e-6, totals(record))
+
+
+def test_missing_ammeter_fails():
+    record = supply_record({block: current for block, current in SHARES.items() if block != "bank"})
+    with pytest.raises(KeyError):
+        post.block_shares(record, VDD, 0, 1e-6, totals(record))
+
+
+def test_shares_within_a_thousandth_of_the_total_pass():
+    record = supply_record(SHARES, unassigned=0.05e-6)
+    figures = post.block_shares(record, VDD, 0, 1e-6, totals(record))
+    assert figures["power_unassigned_uw"] == pytest.approx(0.09)

@@ -411,6 +411,41 @@ A negative power-down current at tt
    resolution is therefore about 1 nA. The finer step would cost three times the run time for a
    figure that is 250 times under its limit, so the step stays.
 
+Power-down current read on the taps' discharge
+   The pd bench read 21.1 nA at ss in the sign-off run of 8f89eba, over its window of 2.02 to
+   2.52 us after pd rose, where the vdda current still fell from 34 to 10 nA. Once the power-down
+   switch opens, the tap capacitors (1.6 pF on t13 to t19 and on mid) discharge through the two
+   halves of the string, and those of the upper half charge to vdda through it. In copies of the pd
+   deck run to 7 us (the decks of signoff sim pd on commit 1000213), t16 and vdda - t17 decay with
+   time constants of 0.330 and 0.336 us at ss, as the current does (0.337 us), and of 0.265 us at tt
+   and 0.207 us at ff. With the tap capacitors cut to 2 x 2 um in a scratch copy of the ladder, the
+   old window read 0.6 nA at ss. The window now starts 3.6 us after the later copy's pd rises,
+   10.6 time constants at ss, and runs ten periods. The bench fails when the window begins less than
+   3.6 us after either copy's pd rises, or when the mean current of the window's second half lies
+   below its first half's by more than 25% of the reading, counted as at least 1 nA (the resolution
+   of the previous entry). A tail of 0.2 to 0.34 us leaves 0.9 to 1.4 times that fall in the
+   reading. A slower drift of about 0.2 nA/us remains at tt and ff from 4 us on, while the
+   comparators' tails and latch supplies, which float in power-down, still move by a few millivolts
+   a microsecond. ipd now reads 0.41 nA at tt, 0.03 nA at ss and 3.39 nA at ff, with falls of 0.09,
+   0.20 and 0.08 nA (signoff sim pd at each corner on commit b82cb52). The record grows from 3.32 to
+   4.92 us, and the bench no longer saves clk, which it never read. Run side by side with the old
+   deck at each corner, it took 127, 122 and 185 CPU seconds at tt, ss and ff against 87, 100 and
+   117 s, 130 s more over the three.
+
+Block powers through .probe
+   ngspice 45 places the 0 V sources of .probe only at the terminals of instances on the deck's top
+   level. In a scratch deck of two nested subcircuits, a .probe of x1.x2, or one written inside the
+   subcircuit, was ignored with the warning "Could not find the instance line", and a terminal had
+   to be given by its number (i(x1,1)), since its port name was refused. The IP's blocks sit two
+   levels down, so the sndr bench takes iwf_top_blocks instead of iwf_top, which
+   scripts/block_supplies.py writes from iwf_adc and iwf_top with each analog block's vdda pin on a
+   net of its own, and supplies each net from vdda through its own ammeter. An instance of any other
+   cell keeps the plain vdda, so a block added later makes the shares fall short of the total, which
+   fails the bench beyond 0.1%. At tt the shares add up to the total within 1e-8 uW, and SNDR and
+   power equal those of iwf_top (19.593 dB and 141.43 uW, signoff sim sndr at tt_1v80_27C on commit
+   c789d2c against commit 1000213). Run side by side, the deck took 387 CPU seconds with the
+   ammeters and 386 s without.
+
 Ladder taps loaded by gates of the wrong size
    The ladder bench loaded each tap with seven nfet_01v8_lvt gates of 2/0.5 um, which the
    comparator no longer has, and their gates did not switch. It now carries the real bank with

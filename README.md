@@ -181,7 +181,7 @@ limit of the specification.
 |---|---|---|
 | Comparator offset sigma, extracted bank | 10 mV | 11.2 mV (comparator 7 at ss, sign-off run) |
 | Whole IP, active | 110 uW | 141.4 uW at tt (sign-off run) |
-| Clock driver edges and power | 200 ps, 20 uW | 208 ps rise of clkcb into 100 fF at ss (scratch deck of the driver, schematic); power not measured apart |
+| Clock driver edges and power | 200 ps, 20 uW | 208 ps rise of clkcb into 100 fF at ss (scratch deck of the driver, schematic); 23.4 uW at tt in the sndr bench (signoff sim on commit c789d2c) |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
 fixes are in doc/design_notes.rst. The review of the plan, with the
@@ -204,7 +204,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli, and runs the codes, sndr and ramp benches at tt side by side, each into its own log under build/typical, failing when any of their rows misses its limit (the steady bench is left out because its energy row is open; `make typical TYPICAL="codes sndr steady"` runs it too) |
+| `make` | netlists the leaf schematics, draws the bank, synthesises the sequencer and writes its SPICE netlist with Yosys, writes the stimuli and the IP with each analog block on its own supply net for the sndr bench, and runs the codes, sndr and ramp benches at tt side by side, each into its own log under build/typical, failing when any of their rows misses its limit (the steady bench is left out because its energy row is open; `make typical TYPICAL="codes sndr steady"` runs it too) |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
 `signoff sim signoff/iwf.toml BENCH --corner CORNER` runs one bench at one corner while designing, and

@@ -84,9 +84,9 @@ wire loads. The runs are listed below the table.
 | Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (ss) | 0.031 | 0.031 (ff) | LSB | extracted bank | A |
 | Trip-point shift for 25 mV of input common mode | comparators 1, 2, 6 and 7, fine ramps in steady conversion | 0.156 (ff) | 0.188 | 0.281 (ss) | LSB | extracted bank | A |
 | Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.25 (ff) | 10.39 | 11.20 (ss) | mV | extracted bank | A |
-| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 7 | 0.98 (ss) | 1.06 | 1.17 (ff) | mV | extracted bank | N |
-| Input-referred noise sigma, worst comparator | the same in LSB | 0.0094 (tt) | 0.0094 | 0.0097 (ss) | LSB | extracted bank | N |
-| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 58.4 (ss) | 64.9 | 73.9 (ff) | uV rms | schematic | N |
+| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 1 | 0.75 (ss) | 0.82 | 0.92 (ff) | mV | extracted bank | N |
+| Input-referred noise sigma, worst comparator | the same in LSB | 0.0073 (tt) | 0.0073 | 0.0074 (ss) | LSB | extracted bank | N |
+| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 46.0 (ss) | 51.1 | 58.1 (ff) | uV rms | schematic | N |
 | SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.59 | | dB | extracted bank | A |
 | SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.53 | | dB | extracted bank | A |
 | SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | 19.59 | | dB | model | A |
@@ -95,9 +95,14 @@ wire loads. The runs are listed below the table.
 | Codes of that record where the model differs | 128 points | | 2 | | | model | A |
 | Active power, whole IP | 20 MS/s, full-scale sine | | 141.4 | | uW | extracted bank | A |
 | of which vdda and vccd | 20 MS/s | | 138.0 and 3.4 | | uW | extracted bank | A |
+| of which the ladder | 20 MS/s, full-scale sine | | 36.0 | | uW | extracted bank | B |
+| of which the comparator bank | the same | | 77.2 | | uW | extracted bank | B |
+| of which the latches and the decoder | the same | | 1.5 | | uW | extracted bank | B |
+| of which the clock driver | the same | | 23.4 | | uW | extracted bank | B |
+| of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted bank | B |
 | Active power, whole IP | 40 MS/s, full-scale sine | | 219.8 | | uW | extracted bank | A |
 | Ladder string current | en high | 16.1 (ss) | 20.0 | 25.1 (ff) | uA | extracted bank | A |
-| vdda current in power-down | clk running at 20 MHz, entered from conversion | 4.97 (ff) | 6.18 | 21.09 (ss) | nA | extracted bank | A |
+| vdda current in power-down | clk running at 20 MHz, entered from conversion, 3.6 us after pd rises | 0.03 (ss) | 0.41 | 3.39 (ff) | nA | extracted bank | P |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
 | Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.68 | | ns | extracted bank | A |
 | Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.77 | | ns | extracted bank | A |
@@ -125,7 +130,9 @@ wire loads. The runs are listed below the table.
 | Run | What was run |
 |---|---|
 | A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 8f89eba, whose figures the README lists |
-| N | the noise bench of run A |
+| N | `signoff sim signoff/iwf.toml noise` at each corner on commit 07ff359 |
+| B | `signoff sim signoff/iwf.toml sndr --corner tt_1v80_27C` on commit c789d2c, with each analog block's vdda through its own ammeter; its SNDR and total equal run A's |
+| P | `signoff sim signoff/iwf.toml pd` at each corner on commit b82cb52 |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, found by the specification's search
@@ -138,9 +145,13 @@ their thresholds, and doc/steady_trips.rst sets both side by side.
 | ss, mean / sigma (mV) | 6.3 / 7.75 | 6.7 / 9.91 | 0.7 / 9.45 | 1.7 / 8.51 | -1.2 / 9.09 | -5.4 / 8.68 | -5.7 / 11.20 |
 | ff, mean / sigma (mV) | 9.3 / 7.39 | 8.8 / 9.31 | 2.5 / 9.61 | 2.0 / 8.43 | -1.7 / 9.30 | -6.1 / 8.67 | -7.1 / 10.25 |
 
+The shares of run B add up to its total within 0.1%, which the bench checks. Each is the power
+drawn at a block's own vdda pin, so the clock driver's share includes the charging of the bank's
+clock gates, and the ladder's share the charge that the comparators draw from the taps.
+
 The power-down bench resolves about 1 nA, because the clock's displacement current leaves an
 integration error of that size at its 0.5 ns step, so the tt and ss figures mean only that the
-current is a few nanoamps at most.
+current is below about 1 nA there.
 
 ![Code transfer of the ramp bench at tt, ss and ff](transfer.png)
 
@@ -174,7 +185,7 @@ Both clk edges are used, so the duty cycle sets the time that the comparators ha
 
 | Event | What happens |
 |---|---|
-| clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.1 to 2.3 ns (T of the noise estimate) and regenerate |
+| clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.8 to 3.9 ns (T of the noise estimate) and regenerate |
 | 3.38 ns later | every latch output has settled, at ss and 1 mV from its trip point (4.13 ns at 0.1 mV) |
 | clk falls | the comparators precharge, the SR latches hold, and iwf_seq registers d2..d0 into code2..code0 |
 
@@ -211,7 +222,9 @@ precharge with its tail and latch supply off. en is low, so the ladder switch is
 half of the string rests at vssa and the upper half at vdda, and no string current flows. code2..
 code0 and ready are held at 0. clk may keep running, and the figure in the table was taken with it
 running at 20 MHz. The power-down current was measured after the macro had converted, with pd
-rising once while clk was high and once while it was low. The SR latches keep their last decision
+rising once while clk was high and once while it was low, and read 3.6 us after pd rose. Until
+then the tap capacitors discharge through the two halves of the string, with a time constant of
+0.34 us at ss, and the vdda current falls from microamps. The SR latches keep their last decision
 through power-down.
 
 ## Integration notes

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import adc
-from .wave import MeasurementError, crossings, read_wrdata, sample
+from .wave import MeasurementError, crossings, read_wrdata, sample, window_average
 
 CODE_BITS = ["clk", "srcp", "srcn", "code2", "code1", "code0", "ready"]
 DECISION_BITS = ["clk", "srcp", "srcn", "d2", "d1", "d0"]
@@ -67,11 +67,15 @@ def ramp(record, vdd, timing):
     return figures
 
 
+def power_window(falls, timing):
+    """Whole periods around the record's conversions."""
+    begin = falls[0] - timing["period"] / 2
+    return begin, begin + timing["count"] * timing["period"]
+
+
 def sndr(record, vdd, timing):
     falls, _, codes = conversions(record, vdd, timing)
-    period = timing["period"]
-    begin = falls[0] - period / 2
-    end = begin + timing["count"] * period
+    begin, end = power_window(falls, timing)
     analog = adc.average_power(record, "vvdda#branch", vdd, begin, end) * 1e6
     logic = adc.average_power(record, "vvccd#branch", vdd, begin, end) * 1e6
     return {
@@ -80,6 +84,34 @@ def sndr(record, vdd, timing):
         "power_vdda_uw": analog,
         "power_vccd_uw": logic,
     }
+
+
+# the analog blocks' ammeters of the sndr bench, in the groups of scripts/block_supplies.py
+BLOCK_SUPPLIES = ["ladder", "bank", "latches", "clock"]
+SHARE_TOLERANCE = 1e-3
+
+
+def block_shares(record, vdd, begin, end, figures):
+    """Power of each block group, the sequencer being vccd, and what reaches no group.
+
+    The shares must add up to power_uw within SHARE_TOLERANCE of it, or vdda current that reaches
+    no group's ammeter fails the bench.
+    """
+    shares = {f"power_{block}_uw": adc.average_power(record, f"v{block}#branch", vdd, begin, end) * 1e6
+              for block in BLOCK_SUPPLIES}
+    shares["power_sequencer_uw"] = figures["power_vccd_uw"]
+    left = figures["power_uw"] - sum(shares.values())
+    if abs(left) > SHARE_TOLERANCE * figures["power_uw"]:
+        raise MeasurementError(f"the block shares add up to {sum(shares.values()):.3f} uW, "
+                               f"{left:+.3f} uW from the total of {figures['power_uw']:.3f} uW")
+    return {**shares, "power_unassigned_uw": left}
+
+
+def sndr_by_block(record, vdd, timing):
+    figures = sndr(record, vdd, timing)
+    falls, _, _ = conversions(record, vdd, timing)
+    begin, end = power_window(falls, timing)
+    return {**figures, **block_shares(record, vdd, begin, end, figures)}
 
 
 def wake_copy(record, vdd, timing):
@@ -132,33 +164,61 @@ def held_nodes(copy):
     return [f"x{copy}.{node}" for node in LATCH_NODES] + [f"d{bit}{copy}" for bit in (2, 1, 0)]
 
 
-def power_down(record, vdd, timing):
-    """Mean vdda current of both copies over whole periods, at least 2 us into power-down.
+# a current that still falls across the window is not read: the second half may lie at most this
+# fraction of the reading below the first, the reading counted as at least the bench's resolution
+FALL_FRACTION = 0.25
+RESOLUTION = 1e-9
 
-    A latch or decoder node between 10% and 90% of vdd anywhere in the window fails the bench.
+
+def settled_current(record, current, begin, end):
+    """Mean of a supply current over whole periods, and its fall from the window's first half to its second."""
+    middle = (begin + end) / 2
+    mean = -window_average(record["time"], record[current], begin, end)
+    first = -window_average(record["time"], record[current], begin, middle)
+    second = -window_average(record["time"], record[current], middle, end)
+    return mean, first - second
+
+
+def power_down(record, vdd, timing):
+    """Mean vdda current of both copies over whole periods, once the taps have discharged.
+
+    The window must begin timing["settle"] or more after pd rises in each copy. A current that still
+    falls across the window, or a latch or decoder node between 10% and 90% of vdd anywhere in it,
+    fails the bench.
     """
     begin, end = timing["window"]
     time = record["time"]
     inside = (time >= begin) & (time <= end)
-    figures = {}
+    figures, falls = {}, {}
     for copy in ("a", "b"):
+        rises = crossings(time, record[f"pd{copy}"], vdd / 2, +1)
+        if len(rises) != 1:
+            raise MeasurementError(f"pd{copy} rises {len(rises)} times, once expected")
+        if begin - rises[0] < timing["settle"]:
+            raise MeasurementError(f"copy {copy}: the window begins {(begin - rises[0]) * 1e6:.3f} us after pd "
+                                   f"rises, {timing['settle'] * 1e6:.3f} us needed")
         for node in held_nodes(copy):
             values = record[node][inside]
             middle = (values > 0.1 * vdd) & (values < 0.9 * vdd)
             if np.any(middle):
                 raise MeasurementError(f"{node} sits at {values[middle][0]:.3f} V in power-down")
-        current = adc.average_power(record, f"vvdda{copy}#branch", 1.0, begin, end)
+        current, fall = settled_current(record, f"vvdda{copy}#branch", begin, end)
+        if fall > FALL_FRACTION * max(current, RESOLUTION):
+            raise MeasurementError(f"copy {copy}: the current still falls by {fall * 1e9:.3f} nA across the window "
+                                   f"and reads {current * 1e9:.3f} nA")
         figures[f"ipd_{copy}_na"] = current * 1e9
-    figures = {"ipd_na": max(figures.values()), **figures}
+        falls[f"ipd_fall_{copy}_na"] = fall * 1e9
+    figures = {"ipd_na": max(figures.values()), **figures, **falls}
     return figures
 
 
 BENCHES = {
-    "pd": (power_down, ["clk", "pda", "pdb", "vvddaa#branch", "vvddab#branch"]
+    "pd": (power_down, ["pda", "pdb", "vvddaa#branch", "vvddab#branch"]
            + held_nodes("a") + held_nodes("b")),
     "codes": (codes, CODE_BITS),
     "ramp": (ramp, DECISION_BITS + [ENABLE]),
-    "sndr": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
+    "sndr": (sndr_by_block, CODE_BITS + ["vvdda#branch", "vvccd#branch"]
+             + [f"v{block}#branch" for block in BLOCK_SUPPLIES]),
     "sndr40": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
     "wake": (wake, ["clk", "srcp", "srcn"] + [f"{name}{copy}" for copy in WAKE_COPIES for name in WAKE_BITS]),
 }

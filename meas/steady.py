@@ -207,12 +207,10 @@ def tap_errors(record, reads, vdd):
     reads = np.asarray(reads, dtype=float)
     if len(reads) < REFERENCE_DECISIONS:
         raise MeasurementError(f"{len(reads)} decisions, at least {REFERENCE_DECISIONS} needed")
-    time = record["time"]
-    taps = {k: sample(time, vector(record, f"t{k}"), reads) for k in range(13, 20)}
+    taps = tap_values(record, reads)
     lsb = vdd / 16
     common, difference = None, None
-    for high, low in TAP_PAIRS:
-        error = np.abs((taps[high] + taps[low]) / 2 - vdd / 2)
+    for (high, low), error in common_mode_errors(record, reads, vdd).items():
         index = int(np.argmax(error))
         if common is None or error[index] > common[0]:
             common = (float(error[index]), (high, low), float(reads[index]))
@@ -224,6 +222,16 @@ def tap_errors(record, reads, vdd):
         if difference is None or error[index] > difference[0]:
             difference = (float(error[index]), (high, low), float(reads[index]))
     return common, difference
+
+
+def tap_values(record, reads):
+    return {k: sample(record["time"], vector(record, f"t{k}"), reads) for k in range(13, 20)}
+
+
+def common_mode_errors(record, reads, vdd):
+    """|common mode less vdd/2| of every tap pair at the reads, in V, keyed by the pair."""
+    taps = tap_values(record, np.asarray(reads, dtype=float))
+    return {(high, low): np.abs((taps[high] + taps[low]) / 2 - vdd / 2) for high, low in TAP_PAIRS}
 
 
 def pin_error(record):

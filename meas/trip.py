@@ -60,18 +60,29 @@ def ramp_deck(title, includes, period, release, plan, raw, common_mode=0.0):
     """iwf_adc in its rig converting the levels of gen_stimuli.fine_ramps about vdd/2 + common_mode."""
     start, levels, steps, stop = plan
     comparators = {comparator for _, comparator, _ in steps}
+    inputs = stimuli.staircase("trip", period, start, levels, 1, common_mode)
+    return adc_deck(title, includes, stimuli.clock(period), stimuli.power_down(release), inputs,
+                    saved_vectors(comparators), stop, raw)
+
+
+def adc_deck(title, includes, clock, power_down, inputs, saved, stop, raw, source="1k", outside=()):
+    """iwf_adc in its rig into a binary rawfile, from the sources of clk_src, pd_src, srcp and srcn.
+
+    source is the resistance in series with each pin, and outside holds further elements on the pins.
+    """
     lines = [title]
     lines += [f".include {os.path.abspath(path)}" for path in includes]
     lines += [
         "vvdda vdda 0 {vdd}",
         "vvbuf vbuf 0 {vdd}",
-        stimuli.clock(period),
-        stimuli.power_down(release),
+        clock,
+        power_down,
         "xbufclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_1",
         "xbufpd pd_src 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_1",
-        *stimuli.staircase("trip", period, start, levels, 1, common_mode),
-        "rsrcp srcp inp 1k",
-        "rsrcn srcn inn 1k",
+        *inputs,
+        f"rsrcp srcp inp {source}",
+        f"rsrcn srcn inn {source}",
+        *outside,
         "xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc",
         "xload2 d2 0 0 vbuf vbuf load2 sky130_fd_sc_hd__buf_1",
         "xload1 d1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1",
@@ -79,7 +90,7 @@ def ramp_deck(title, includes, period, release, plan, raw, common_mode=0.0):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "save " + " ".join(saved_vectors(comparators)),
+        "save " + " ".join(saved),
         f"tran 0.5n {stop!r}",
         f"write {raw}",
         ".endc",

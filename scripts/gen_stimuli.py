@@ -37,17 +37,60 @@ def level(lsb_count, sign, common_mode=0.0):
 
 def staircase(name, period, start, levels, per_level, common_mode=0.0):
     """Differential steps (in LSB) changing just after falling edges, about vdd/2 + common_mode (V)."""
+    return steps([start + index * per_level * period for index in range(len(levels))], levels, common_mode)
+
+
+def steps(times, levels, common_mode=0.0):
+    """Differential levels in LSB, each from its time on, about vdd/2 + common_mode (V).
+
+    The first level holds from 0, whatever its time.
+    """
+    if len(times) != len(levels) or not levels:
+        raise ValueError("one time for every level, and at least one level")
+    if any(later <= earlier for earlier, later in zip(times[1:], times[2:])):
+        raise ValueError("the steps' times must rise")
     lines = []
     for node, sign in (("srcp", 1), ("srcn", -1)):
         points = [f"0 {level(levels[0], sign, common_mode)}"]
-        for index, value in enumerate(levels):
-            begin = start + index * per_level * period
-            if index:
-                points.append(f"{ns(begin)} {level(levels[index - 1], sign, common_mode)}")
-                points.append(f"{ns(begin + STEP_EDGE)} {level(value, sign, common_mode)}")
+        for index in range(1, len(levels)):
+            points.append(f"{ns(times[index])} {level(levels[index - 1], sign, common_mode)}")
+            points.append(f"{ns(times[index] + STEP_EDGE)} {level(levels[index], sign, common_mode)}")
         body = "\n+ ".join(points)
         lines.append(f"v{node} {node} 0 pwl(\n+ {body})")
     return lines
+
+
+def held_clock(period, held, high, hold, stop):
+    """clk_src as clock() draws it, up to stop, with one phase held for hold.
+
+    The held phase starts at the edge at time held, a rising edge when high, else a falling one,
+    and every edge after it comes hold less half a period later than in clock(). Returns the
+    source and the start of every edge as (time, rising).
+    """
+    if hold < period / 2:
+        raise ValueError("a held phase is at least half a period long")
+    shift = hold - period / 2
+    edges, index, found = [], 0, False
+    while True:
+        for offset, rising in ((0.0, True), (period / 2, False)):
+            time = FIRST_RISE + index * period + offset
+            if abs(time - held) < 1e-12:
+                if rising != high:
+                    raise ValueError(f"the edge at {ns(held)} is not a {'rising' if high else 'falling'} one")
+                found = True
+            elif found:
+                time += shift
+            if time > stop:
+                if not found:
+                    raise ValueError(f"no clock edge at {ns(held)} before {ns(stop)}")
+                points = ["0 0"]
+                for start, rise in edges:
+                    before, after = ("0", "{vdd}") if rise else ("{vdd}", "0")
+                    points += [f"{ns(start)} {before}", f"{ns(start + EDGE)} {after}"]
+                body = "\n+ ".join(points)
+                return f"vclk clk_src 0 pwl(\n+ {body})", edges
+            edges.append((time, rising))
+        index += 1
 
 
 # steady conversion: the input visits every code centre in a scrambled order, so that it moves

@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .DELETE_ON_ERROR:
 
 .PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
-.PHONY: crossings mismatch offset-ss100 flow cm-sweep
+.PHONY: crossings mismatch offset-ss100 flow cm-sweep clock-stops
 
 all: build typical
 
@@ -195,4 +195,23 @@ cm-sweep: build
 	$(PYTHON) scripts/cm_range.py $(CM_SWEEP_CONFIG) $(CM_SWEEP_OUT) "make cm-sweep" \
 		$(CM_SWEEP_CORNERS:%=--corner %) > $(CM_SWEEP_OUT)/cm_range.rst || status=1; \
 	if [ -s $(CM_SWEEP_OUT)/cm_range.rst ]; then cp $(CM_SWEEP_OUT)/cm_range.rst doc/cm_range.rst; fi; \
+	exit $$status
+
+# outside CI: clk held high, and in a second run low, for 1.5 us with pd low, at the sign-off corners.
+# Each run simulates about 4.2 us, under a CPU minute at ff.
+CLOCK_STOPS_CONFIG := crossings/iwf_clock_stops.toml
+CLOCK_STOPS_OUT ?= build/clock_stops
+CLOCK_STOPS_CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_70C
+CLOCK_STOPS_JOBS ?= 2
+
+clock-stops: build
+	@mkdir -p $(dir $(CLOCK_STOPS_OUT))
+	@stamp="$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | wc -l) $$(date -u +%Y-%m-%d)"; \
+	status=0; \
+	signoff sim $(CLOCK_STOPS_CONFIG) stop_high stop_low --corner $(subst $(space),$(comma),$(CLOCK_STOPS_CORNERS)) \
+		-j $(CLOCK_STOPS_JOBS) --out $(CLOCK_STOPS_OUT) > $(CLOCK_STOPS_OUT).log 2>&1 || status=1; \
+	echo $$stamp > $(CLOCK_STOPS_OUT)/run_stamp; \
+	$(PYTHON) scripts/clock_stops.py $(CLOCK_STOPS_OUT) "make clock-stops" \
+		$(CLOCK_STOPS_CORNERS:%=--corner %) > $(CLOCK_STOPS_OUT)/clock_stops.rst || status=1; \
+	if [ -s $(CLOCK_STOPS_OUT)/clock_stops.rst ]; then cp $(CLOCK_STOPS_OUT)/clock_stops.rst doc/clock_stops.rst; fi; \
 	exit $$status

@@ -29,17 +29,35 @@ def ready_at(record, vdd, times):
     return np.interp(times, record["time"], record["ready"]) > vdd / 2
 
 
-def staircase_errors(record, vdd, timing):
+def staircase_conversions(record, vdd, timing):
+    """Registered codes of the staircase, their ideal codes, and whether ready stood high."""
     falls, decisions, codes = conversions(record, vdd, timing)
     expected = adc.expected_codes(record, vdd, decisions)
-    wrong = codes != expected
-    not_ready = ~ready_at(record, vdd, falls + timing["period"] / 4)
-    return int(np.count_nonzero(wrong | not_ready)), codes
+    ready = ready_at(record, vdd, falls + timing["period"] / 4)
+    return codes, expected, ready
+
+
+def staircase_errors(record, vdd, timing):
+    codes, expected, ready = staircase_conversions(record, vdd, timing)
+    return int(np.count_nonzero((codes != expected) | ~ready)), codes
 
 
 def codes(record, vdd, timing):
     errors, _ = staircase_errors(record, vdd, timing)
     return {"code_errors": errors}
+
+
+def codes_listed(record, vdd, timing):
+    """code_errors, and the clock of the staircase (from 1), code and ideal code of each error."""
+    codes, expected, ready = staircase_conversions(record, vdd, timing)
+    figures = {"code_errors": int(np.count_nonzero((codes != expected) | ~ready)), "conversions": len(codes)}
+    wrong = np.nonzero((codes != expected) | ~ready)[0]
+    for number, index in enumerate(wrong, 1):
+        figures[f"wrong{number}_clock"] = int(index) + 1
+        figures[f"wrong{number}_code"] = int(codes[index])
+        figures[f"wrong{number}_expected"] = int(expected[index])
+        figures[f"wrong{number}_ready"] = int(ready[index])
+    return figures
 
 
 def steady_from(record, vdd, timing, decisions):
@@ -163,6 +181,8 @@ BENCHES = {
     "wake": (wake, ["clk", "srcp", "srcn"] + [f"{name}{copy}" for copy in WAKE_COPIES for name in WAKE_BITS]),
 }
 
+LISTED = {"codes": codes_listed}
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -171,8 +191,10 @@ def environment(name):
     return value
 
 
-def run(bench, run_dir, vdd, stim_dir):
+def run(bench, run_dir, vdd, stim_dir, listed=False):
     function, vectors = BENCHES[bench]
+    if listed:
+        function = LISTED[bench]
     with open(os.path.join(stim_dir, f"{bench}.json")) as handle:
         timing = json.load(handle)
     record = read_wrdata(os.path.join(run_dir, "wave.txt"), vectors)
@@ -183,9 +205,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a whole-IP deck")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--stim", default="build/stim")
+    parser.add_argument("--list", action="store_true", help="print every wrong code as well")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.bench, environment("SIGNOFF_DIR"), float(environment("SIGNOFF_VDD")), args.stim)
+        if args.list and args.bench not in LISTED:
+            raise MeasurementError(f"the {args.bench} bench has no listing")
+        figures = run(args.bench, environment("SIGNOFF_DIR"), float(environment("SIGNOFF_VDD")), args.stim,
+                      args.list)
     except (MeasurementError, OSError, ValueError, KeyError) as error:
         print(f"post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -86,3 +86,47 @@ def test_wake_without_ready_fails():
         post.wake_copy(wake_copy(RELEASE, 5e-6), VDD, WAKE)
     with pytest.raises(MeasurementError, match="copy b"):
         post.wake(wake_record(wake_copy(RELEASE, READY), wake_copy(RELEASE, 5e-6)), VDD, WAKE)
+
+
+def staircase_record(levels, wrong=(), ready_from=0.0):
+    """One level a period, changing 1 ns after each falling edge, its ideal code registered on that edge."""
+    time = np.arange(0, (len(levels) + 2) * PERIOD, 0.1e-9)
+    phase = ((time - 10e-9) / PERIOD) % 1.0
+    clk = np.where((time >= 10e-9) & (phase < 0.5), VDD, 0.0)
+    index = np.clip(((time - 36e-9) // PERIOD).astype(int), -1, len(levels) - 1)
+    level = np.where(index >= 0, np.array(levels)[np.maximum(index, 0)], levels[0])
+    lsb = VDD / 16
+    record = {"time": time, "clk": clk, "srcp": VDD / 2 + level * lsb / 2, "srcn": VDD / 2 - level * lsb / 2,
+              "ready": np.where(time >= ready_from, VDD, 0.0)}
+    # the code decided at rise n is registered at the falling edge after it
+    decided = np.floor(np.array(levels)) + 4
+    decided[list(wrong)] -= 1
+    registered = ((time - 35e-9) // PERIOD).astype(int) - 1
+    code = np.where(registered >= 0, decided[np.clip(registered, 0, len(levels) - 1)], 0).astype(int)
+    for bit, weight in (("code2", 4), ("code1", 2), ("code0", 1)):
+        record[bit] = np.where(code & weight, VDD, 0.0)
+    return record
+
+
+STAIRCASE = {"start": 36e-9 + PERIOD, "count": 6, "period": PERIOD}
+LEVELS = [-3.5, -3.5, -2.5, -2.5, -1.5, -1.5, -0.5, -0.5]
+
+
+def test_codes_listed_names_each_wrong_clock():
+    figures = post.codes_listed(staircase_record(LEVELS, wrong=(2, 4)), VDD, STAIRCASE)
+    assert figures["code_errors"] == 2 and figures["conversions"] == 6
+    assert (figures["wrong1_clock"], figures["wrong1_code"], figures["wrong1_expected"]) == (2, 0, 1)
+    assert (figures["wrong2_clock"], figures["wrong2_code"], figures["wrong2_expected"]) == (4, 1, 2)
+    assert "wrong3_clock" not in figures
+    assert post.codes(staircase_record(LEVELS, wrong=(2, 4)), VDD, STAIRCASE) == {"code_errors": 2}
+
+
+def test_codes_listed_counts_a_code_without_ready():
+    figures = post.codes_listed(staircase_record(LEVELS, ready_from=0.2e-6), VDD, STAIRCASE)
+    assert figures["code_errors"] >= 1
+    assert figures["wrong1_ready"] == 0 and figures["wrong1_code"] == figures["wrong1_expected"]
+
+
+def test_codes_listed_with_too_few_conversions_fails():
+    with pytest.raises(MeasurementError, match="conversions"):
+        post.codes_listed(staircase_record(LEVELS[:5]), VDD, STAIRCASE)

@@ -6,9 +6,10 @@ vvbuf vbuf 0 {vdd}
 xbufclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_1
 xbufpd pd_src 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_1
 
-* 1 kOhm source impedance on each pin
-rsrcp srcp inp 1k
-rsrcn srcn inn 1k
+* source impedance on each pin, 1 kOhm unless a sweep sets rsrc
+.param rsrc=1k
+rsrcp srcp inp {rsrc}
+rsrcn srcn inn {rsrc}
 
 xdut vdda 0 inp inn clk pd d2 d1 d0 iwf_adc
 

@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 .DELETE_ON_ERROR:
 
 .PHONY: all build netlists seq stim layout typical test pytest signoff pending clean doc-figures layout-figure
-.PHONY: crossings mismatch offset-ss100 flow cm-sweep clock-stops
+.PHONY: crossings mismatch offset-ss100 flow cm-sweep clock-stops source-impedance
 
 all: build typical
 
@@ -214,4 +214,30 @@ clock-stops: build
 	$(PYTHON) scripts/clock_stops.py $(CLOCK_STOPS_OUT) "make clock-stops" \
 		$(CLOCK_STOPS_CORNERS:%=--corner %) > $(CLOCK_STOPS_OUT)/clock_stops.rst || status=1; \
 	if [ -s $(CLOCK_STOPS_OUT)/clock_stops.rst ]; then cp $(CLOCK_STOPS_OUT)/clock_stops.rst doc/clock_stops.rst; fi; \
+	exit $$status
+
+# outside CI: the codes bench behind each source resistance, the pins' capacitance, and the kick
+# behind a slow source with an outside capacitor on each pin, at the sign-off corners
+SOURCE_CONFIG := crossings/iwf_source.toml
+SOURCE_OUT ?= build/source_impedance
+SOURCE_CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_70C
+SOURCE_STEPS ?= 1k,2k,5k,10k
+SENSOR_SOURCES ?= 1k,10k
+SENSOR_CAPACITORS ?= 0,22p,100p
+SOURCE_JOBS ?= 2
+
+source-impedance: build
+	@mkdir -p $(SOURCE_OUT)
+	@stamp="$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | wc -l) $$(date -u +%Y-%m-%d)"; \
+	status=0; corners=$(subst $(space),$(comma),$(SOURCE_CORNERS)); \
+	signoff sim $(SOURCE_CONFIG) source_codes --corner $$corners --at rsrc=$(SOURCE_STEPS) -j $(SOURCE_JOBS) \
+		--out $(SOURCE_OUT)/codes > $(SOURCE_OUT)/codes.log 2>&1 || status=1; \
+	signoff sim $(SOURCE_CONFIG) pin_cap --corner $$corners -j $(SOURCE_JOBS) \
+		--out $(SOURCE_OUT)/pin_cap > $(SOURCE_OUT)/pin_cap.log 2>&1 || status=1; \
+	signoff sim $(SOURCE_CONFIG) sensor_kick --corner $$corners --at rsrc=$(SENSOR_SOURCES) \
+		--at cext=$(SENSOR_CAPACITORS) -j $(SOURCE_JOBS) --out $(SOURCE_OUT)/sensor > $(SOURCE_OUT)/sensor.log 2>&1 || status=1; \
+	echo $$stamp > $(SOURCE_OUT)/run_stamp; \
+	$(PYTHON) scripts/source_impedance.py $(SOURCE_OUT) "make source-impedance" \
+		$(SOURCE_CORNERS:%=--corner %) > $(SOURCE_OUT)/source_impedance.rst || status=1; \
+	if [ -s $(SOURCE_OUT)/source_impedance.rst ]; then cp $(SOURCE_OUT)/source_impedance.rst doc/source_impedance.rst; fi; \
 	exit $$status

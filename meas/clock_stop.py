@@ -7,7 +7,6 @@ from .wave import MeasurementError, crossings, logic_level, sample
 
 COMPARATORS = range(1, 8)
 WATCHED = 7
-CODE_AHEAD = 1e-9
 
 
 def held_phase(record, clock, vdd, longest_period):
@@ -58,16 +57,6 @@ def comparator_decisions(record, reads, ends, vdd, comparator=WATCHED):
     return np.array(found, dtype=int)
 
 
-def codes_at(record, ends, vdd):
-    """d2..d0 just before each evaluation ends."""
-    time = record["time"]
-    codes = np.zeros(len(ends), dtype=int)
-    for bit in ("d2", "d1", "d0"):
-        codes = 2 * codes + logic_level(sample(time, steady.vector(record, bit), np.asarray(ends) - CODE_AHEAD),
-                                        vdd, bit)
-    return codes
-
-
 def measure(record, vdd, period, high, hold, before=10, after=10, steady_after=1.5e-6):
     """Figures of one held phase: taps, comparator 7 and the code after it, taps and lt before it.
 
@@ -108,7 +97,7 @@ def measure(record, vdd, period, high, hold, before=10, after=10, steady_after=1
 
     ends = steady.evaluation_ends(record, "clkc", vdd, behind)
     decided = comparator_decisions(record, behind, ends, vdd)
-    codes = codes_at(record, ends, vdd)
+    codes = steady.codes_at(record, ends, vdd)
     expected = adc.ideal_code(levels * lsb, vdd)
     figures["wrong_codes"] = int(np.count_nonzero(codes != expected))
     figures["cmp7_wrong"] = int(np.count_nonzero(decided != (levels > WATCHED - 4)))

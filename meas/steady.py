@@ -4,9 +4,10 @@ import re
 import numpy as np
 
 from .caps import subckt_lines
-from .wave import MeasurementError, crossings, sample, vector_name
+from .wave import MeasurementError, crossings, logic_level, sample, vector_name
 
 READ_AHEAD = 0.1e-9
+CODE_AHEAD = 1e-9
 TAP_PAIRS = ((13, 19), (14, 18), (15, 17), (16, 16))
 REFERENCE_DECISIONS = 10
 QUOTED = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
@@ -234,6 +235,15 @@ def common_mode_errors(record, reads, vdd):
     return {(high, low): np.abs((taps[high] + taps[low]) / 2 - vdd / 2) for high, low in TAP_PAIRS}
 
 
+def codes_at(record, ends, vdd):
+    """d2..d0 just before each evaluation ends."""
+    time = record["time"]
+    codes = np.zeros(len(ends), dtype=int)
+    for bit in ("d2", "d1", "d0"):
+        codes = 2 * codes + logic_level(sample(time, vector(record, bit), np.asarray(ends) - CODE_AHEAD), vdd, bit)
+    return codes
+
+
 def pin_error(record):
     """Differential error of the pins against the sources behind their resistors."""
     return (vector(record, "inp") - vector(record, "inn")) - (vector(record, "srcp") - vector(record, "srcn"))
@@ -310,3 +320,29 @@ def check_period(reads, period, tolerance=1e-9):
         index = wrong[0]
         raise MeasurementError(f"decisions {steps[index] * 1e9:.3f} ns apart at {reads[index] * 1e6:.4f} us, "
                                f"one period of {period * 1e9:.3f} ns expected")
+
+
+def held_input_kick(record, vdd, period, decisions, steady_after, code):
+    """Pin error at the decision instants and just before the decisions, and the codes that are not code.
+
+    The first `decisions` decisions from steady_after after en are read, with the input held.
+    The errors are in LSB.
+    """
+    time = record["time"]
+    enables = crossings(time, vector(record, "en"), vdd / 2, +1)
+    if len(enables) != 1:
+        raise MeasurementError(f"en rises {len(enables)} times, once expected")
+    reads = decision_reads(record, "clkc", vdd, enables[0] + steady_after)[:decisions]
+    if len(reads) < decisions:
+        raise MeasurementError(f"{len(reads)} decisions from {steady_after * 1e6:.1f} us after en, {decisions} needed")
+    check_period(reads, period)
+    ends = evaluation_ends(record, "clkc", vdd, reads)
+    kick, _ = kick_at(record, decision_instants(record, reads, ends, vdd))
+    before = float(np.max(np.abs(sample(time, pin_error(record), reads))))
+    lsb = vdd / 16
+    return {
+        "kick_lsb": kick / lsb,
+        "kick_mv": kick * 1e3,
+        "kick_before_lsb": before / lsb,
+        "wrong_codes": int(np.count_nonzero(codes_at(record, ends, vdd) != code)),
+    }

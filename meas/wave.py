@@ -1,5 +1,6 @@
 """Waveform files written by ngspice's wrdata, and edge and level helpers."""
 import math
+import re
 
 import numpy as np
 
@@ -103,3 +104,15 @@ def finite(value, name):
     if value is None or not math.isfinite(value):
         raise MeasurementError(f"{name} is not a finite number")
     return value
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+SPICE_VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)$")
+
+
+def spice_value(text, name="value"):
+    """A number with an optional SPICE scale suffix (10k, 100p, 2.2meg)."""
+    match = SPICE_VALUE.match(text.strip().lower())
+    if not match:
+        raise MeasurementError(f"{name} = {text!r} is not a SPICE value")
+    return float(match.group(1)) * SCALES[match.group(2)]

@@ -316,3 +316,39 @@ def test_energy_known_answer_and_sign():
         steady.energy_per_comparison(record, "i(vvddb)", VDD, bounds, 7)
     with pytest.raises(MeasurementError):
         steady.energy_per_comparison(record, "i(vvddb)", VDD, bounds[:1], 7)
+
+
+def held_record(kick=0.007, residue=0.002, wrong=0, periods=16):
+    """Clock from 10 ns, en at 5 ns; residue on the pins, and kick besides from 1 to 3 ns after clkc rises.
+
+    Comparators decide 2 ns after clkc rises, and the decisions of periods 14 - wrong on read code 7.
+    """
+    time = np.arange(0, periods * PERIOD, 0.05e-9)
+    phase = (time - 10e-9) % PERIOD
+    clkc = np.where((time >= 10e-9) & (phase < PERIOD / 2), VDD, 0.0)
+    record = {"time": time, "clkc": clkc, "en": np.where(time > 5e-9, VDD, 0.0),
+              "srcp": np.full(time.size, 1.0), "srcn": np.full(time.size, 0.8)}
+    error = residue + kick * ((time >= 10e-9) & (phase > 1e-9) & (phase < 3e-9))
+    record["inp"], record["inn"] = record["srcp"] - error, record["srcn"].copy()
+    for k in range(1, 8):
+        record[f"op{k}"] = VDD * ((time >= 10e-9) & (phase > 2e-9) & (phase < PERIOD / 2))
+        record[f"on{k}"] = np.zeros(time.size)
+    index = np.floor((time - 10e-9) / PERIOD)
+    code = np.where(index >= 14 - wrong, 7, 6)
+    for bit, weight in (("d2", 4), ("d1", 2), ("d0", 1)):
+        record[bit] = np.where(code & weight, VDD, 0.0)
+    return record
+
+
+def test_held_input_kick_known_answer():
+    figures = steady.held_input_kick(held_record(wrong=3), VDD, PERIOD, 10, 0.2e-6, 6)
+    lsb = VDD / 16
+    assert figures["kick_mv"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["kick_lsb"] == pytest.approx(0.009 / lsb, rel=1e-3)
+    assert figures["kick_before_lsb"] == pytest.approx(0.002 / lsb, rel=1e-3)
+    assert figures["wrong_codes"] == 3
+
+
+def test_held_input_kick_needs_its_decisions():
+    with pytest.raises(MeasurementError, match="decisions"):
+        steady.held_input_kick(held_record(periods=12), VDD, PERIOD, 10, 0.2e-6, 6)

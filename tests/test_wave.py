@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from meas.wave import MeasurementError, crossings, logic_level, read_wrdata, sample, window_average
+from meas.wave import MeasurementError, crossings, logic_level, read_wrdata, sample, spice_value, window_average
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -53,3 +53,14 @@ def test_sample_outside_fails():
     time = np.linspace(0, 1, 5)
     with pytest.raises(MeasurementError):
         sample(time, time, 2.0)
+
+
+@pytest.mark.parametrize("text, value", [("10k", 1e4), ("100p", 1e-10), ("0.0", 0.0), ("2.2Meg", 2.2e6), ("1e3", 1e3)])
+def test_spice_values(text, value):
+    assert spice_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "10 k", "k10", "10x", "-1k"])
+def test_garbled_spice_value_fails(text):
+    with pytest.raises(MeasurementError):
+        spice_value(text, "rsrc")

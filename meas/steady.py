@@ -8,6 +8,8 @@ from .wave import MeasurementError, crossings, logic_level, sample, vector_name
 
 READ_AHEAD = 0.1e-9
 CODE_AHEAD = 1e-9
+# the kick cancellation on clkc moves the pins before clkc reaches vdd/2 at ss
+RESIDUE_AHEAD = 1e-9
 TAP_PAIRS = ((13, 19), (14, 18), (15, 17), (16, 16))
 REFERENCE_DECISIONS = 10
 QUOTED = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
@@ -323,7 +325,7 @@ def check_period(reads, period, tolerance=1e-9):
 
 
 def held_input_kick(record, vdd, period, decisions, steady_after, code):
-    """Pin error at the decision instants and just before the decisions, and the codes that are not code.
+    """Pin error at the decision instants and 1 ns before clkc rises, and the codes that are not code.
 
     The first `decisions` decisions from steady_after after en are read, with the input held.
     The errors are in LSB.
@@ -338,7 +340,7 @@ def held_input_kick(record, vdd, period, decisions, steady_after, code):
     check_period(reads, period)
     ends = evaluation_ends(record, "clkc", vdd, reads)
     kick, _ = kick_at(record, decision_instants(record, reads, ends, vdd))
-    before = float(np.max(np.abs(sample(time, pin_error(record), reads))))
+    before = float(np.max(np.abs(sample(time, pin_error(record), reads - RESIDUE_AHEAD))))
     lsb = vdd / 16
     return {
         "kick_lsb": kick / lsb,

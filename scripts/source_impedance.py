@@ -198,9 +198,9 @@ def render(codes, pins, kicks, command, tree, date):
         "iwf_adc converts a held input 0.06 LSB below comparator 7's threshold, behind rsrc on each "
         "pin and with an outside capacitor cext from each pin to ground (benches/sensor_kick.py, "
         "`--at rsrc=... --at cext=...`). The kick is the pins' differential error against the source at "
-        "the decision instant, the steady bench's measure, and the error before the decision is what "
-        "earlier kicks left, both the worst of the ten decisions from 1.5 us after en, in LSB. Every "
-        "code should be 6.")
+        "the decision instant, the steady bench's measure. The error before the decision, read 1 ns "
+        "before clkc rises, is what earlier kicks left. Both are the worst of the ten decisions from "
+        "1.5 us after en, in LSB. Every code should be 6.")
     out.append("")
     rows = []
     for corner, found in kicks.items():

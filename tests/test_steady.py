@@ -319,7 +319,7 @@ def test_energy_known_answer_and_sign():
 
 
 def held_record(kick=0.007, residue=0.002, wrong=0, periods=16):
-    """Clock from 10 ns, en at 5 ns; residue on the pins, and kick besides from 1 to 3 ns after clkc rises.
+    """Clock from 10 ns, en at 5 ns; residue on the pins, and kick besides from 0.5 ns before clkc rises to 3 ns after.
 
     Comparators decide 2 ns after clkc rises, and the decisions of periods 14 - wrong on read code 7.
     """
@@ -328,7 +328,7 @@ def held_record(kick=0.007, residue=0.002, wrong=0, periods=16):
     clkc = np.where((time >= 10e-9) & (phase < PERIOD / 2), VDD, 0.0)
     record = {"time": time, "clkc": clkc, "en": np.where(time > 5e-9, VDD, 0.0),
               "srcp": np.full(time.size, 1.0), "srcn": np.full(time.size, 0.8)}
-    error = residue + kick * ((time >= 10e-9) & (phase > 1e-9) & (phase < 3e-9))
+    error = residue + kick * ((time >= 10e-9) & ((phase > PERIOD - 0.5e-9) | ((phase > 1e-9) & (phase < 3e-9))))
     record["inp"], record["inn"] = record["srcp"] - error, record["srcn"].copy()
     for k in range(1, 8):
         record[f"op{k}"] = VDD * ((time >= 10e-9) & (phase > 2e-9) & (phase < PERIOD / 2))

@@ -226,6 +226,22 @@ Trip points that follow the input common mode
    shifts 0.281 LSB at ss, 0.188 at tt and 0.156 at ff, against 0.344 at ss before, so the row
    stays open at ss (signoff/pending).
 
+First decision wrong after clk held low
+   With pd low, clk held low for 1.5 us and then restarted (`make clock-stops` on commit 6d87896,
+   extracted bank), the first decision put comparator 7 high with the input 0.06 LSB below its
+   threshold at tt and ff, so the code read 7 for 6. Every later decision was right, and ss was
+   right throughout. While clkc is low the latch supply switch is off, and lt leaks away through
+   the latch pfets, from 0.36 to 0.14 V at ff and from 0.53 to 0.33 V at tt. The tails float too,
+   and rise further than a 25 ns precharge lets them: at ff comparator 7's tailp stood at 0.864 V
+   before the first decision against 0.813 V before the second at the same input, and tailn at
+   0.749 against 0.729 V (a scratch copy of the same run with those nodes saved). In a scratch copy
+   of the extracted bank with an nfet of 0.42/0.15 um from each lt to vssa, gated by clkcb, every
+   decision starts from the same lt, yet the first decision after the stop still read high at tt
+   and ff, so lt is not the whole cause. Holding the tails in precharge would open a path through
+   the input devices to the reset devices, a standing current, and either change moves the trip
+   points, delay, energy and kick of every decision, with the bank redrawn and every sign-off row
+   run again. As for the taps (Ladder), the clock may stop only while pd is high.
+
 Ladder
 ------
 
@@ -241,6 +257,22 @@ Remaining 8 mV from the switch's gate charge
    channel barely forms at 0.81 V. A small inverter from en drives a 10.5 x 10.5 um MIM capacitor
    onto the drain node with the opposite edge, which leaves at most 1.34 mV at every corner. The
    value was balanced between ss and ff on the schematic and must be checked again after layout.
+
+Tap common mode of 17.8 mV after clk held high
+   With pd low, clk held high for 1.5 us and then restarted (`make clock-stops` on commit 6d87896,
+   extracted bank, doc/clock_stops.rst), the worst tap pair sat 17.8 mV from vdda/2 at the first
+   decision at ff, 13.2 mV at tt and 9.4 mV at ss, against 9.5, 6.9 and 5.0 mV in the steady
+   conversion just before. At ff it was still 10.4 mV at the tenth decision, and at tt it fell
+   under 10 mV at the fifth. While clk is held, the taps settle to the string's voltages, and the
+   precharge edge that ends the stop kicks the reference gates with no evaluation edge before it to
+   balance its charge, so the first decision sees the whole of one kick, about twice the ripple of
+   steady conversion, which then decays with the ladder's common-mode time constant of about
+   150 ns. No code was wrong with the input 0.06 LSB below comparator 7's threshold. Holding the
+   first decision within 10 mV at ff would take about 1.8 times the tap capacitance, some 10 pF
+   and 5,000 um2 more of MIM, because the ripple is the kicked charge over the tap capacitance (the
+   design review, finding 19), and the wake-up would slow with the larger time constant. The clock
+   therefore may stop only while pd is high, and the datasheet says so. A stop with pd high ends
+   in a wake-up, whose rows cover the first decisions.
 
 Clock driver
 ------------

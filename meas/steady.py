@@ -4,9 +4,12 @@ import re
 import numpy as np
 
 from .caps import subckt_lines
-from .wave import MeasurementError, crossings, sample, vector_name
+from .wave import MeasurementError, crossings, logic_level, sample, vector_name
 
 READ_AHEAD = 0.1e-9
+CODE_AHEAD = 1e-9
+# the kick cancellation on clkc moves the pins before clkc reaches vdd/2 at ss
+RESIDUE_AHEAD = 1e-9
 TAP_PAIRS = ((13, 19), (14, 18), (15, 17), (16, 16))
 REFERENCE_DECISIONS = 10
 QUOTED = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
@@ -207,12 +210,10 @@ def tap_errors(record, reads, vdd):
     reads = np.asarray(reads, dtype=float)
     if len(reads) < REFERENCE_DECISIONS:
         raise MeasurementError(f"{len(reads)} decisions, at least {REFERENCE_DECISIONS} needed")
-    time = record["time"]
-    taps = {k: sample(time, vector(record, f"t{k}"), reads) for k in range(13, 20)}
+    taps = tap_values(record, reads)
     lsb = vdd / 16
     common, difference = None, None
-    for high, low in TAP_PAIRS:
-        error = np.abs((taps[high] + taps[low]) / 2 - vdd / 2)
+    for (high, low), error in common_mode_errors(record, reads, vdd).items():
         index = int(np.argmax(error))
         if common is None or error[index] > common[0]:
             common = (float(error[index]), (high, low), float(reads[index]))
@@ -224,6 +225,25 @@ def tap_errors(record, reads, vdd):
         if difference is None or error[index] > difference[0]:
             difference = (float(error[index]), (high, low), float(reads[index]))
     return common, difference
+
+
+def tap_values(record, reads):
+    return {k: sample(record["time"], vector(record, f"t{k}"), reads) for k in range(13, 20)}
+
+
+def common_mode_errors(record, reads, vdd):
+    """|common mode less vdd/2| of every tap pair at the reads, in V, keyed by the pair."""
+    taps = tap_values(record, np.asarray(reads, dtype=float))
+    return {(high, low): np.abs((taps[high] + taps[low]) / 2 - vdd / 2) for high, low in TAP_PAIRS}
+
+
+def codes_at(record, ends, vdd):
+    """d2..d0 just before each evaluation ends."""
+    time = record["time"]
+    codes = np.zeros(len(ends), dtype=int)
+    for bit in ("d2", "d1", "d0"):
+        codes = 2 * codes + logic_level(sample(time, vector(record, bit), np.asarray(ends) - CODE_AHEAD), vdd, bit)
+    return codes
 
 
 def pin_error(record):
@@ -302,3 +322,29 @@ def check_period(reads, period, tolerance=1e-9):
         index = wrong[0]
         raise MeasurementError(f"decisions {steps[index] * 1e9:.3f} ns apart at {reads[index] * 1e6:.4f} us, "
                                f"one period of {period * 1e9:.3f} ns expected")
+
+
+def held_input_kick(record, vdd, period, decisions, steady_after, code):
+    """Pin error at the decision instants and 1 ns before clkc rises, and the codes that are not code.
+
+    The first `decisions` decisions from steady_after after en are read, with the input held.
+    The errors are in LSB.
+    """
+    time = record["time"]
+    enables = crossings(time, vector(record, "en"), vdd / 2, +1)
+    if len(enables) != 1:
+        raise MeasurementError(f"en rises {len(enables)} times, once expected")
+    reads = decision_reads(record, "clkc", vdd, enables[0] + steady_after)[:decisions]
+    if len(reads) < decisions:
+        raise MeasurementError(f"{len(reads)} decisions from {steady_after * 1e6:.1f} us after en, {decisions} needed")
+    check_period(reads, period)
+    ends = evaluation_ends(record, "clkc", vdd, reads)
+    kick, _ = kick_at(record, decision_instants(record, reads, ends, vdd))
+    before = float(np.max(np.abs(sample(time, pin_error(record), reads - RESIDUE_AHEAD))))
+    lsb = vdd / 16
+    return {
+        "kick_lsb": kick / lsb,
+        "kick_mv": kick * 1e3,
+        "kick_before_lsb": before / lsb,
+        "wrong_codes": int(np.count_nonzero(codes_at(record, ends, vdd) != code)),
+    }

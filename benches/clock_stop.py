@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""iwf_adc in steady conversion, then clk held high or low for 1.5 us with pd low, and the decisions after.
+"""iwf_adc in steady conversion, then clk held high or low for 1.5 us with pd low.
 
-From the held phase on, the input sits 0.06 LSB below comparator 7's threshold, so a first
-decision whose trip point has moved down by more than that puts comparator 7 high. The latch
-supply node lt of each comparator is found in the netlist, because the extraction names it
-x<k>_lt where the schematic has x<k>.lt.
+The latch supply node lt is found in the netlist, because the extraction names it x<k>_lt where
+the schematic has x<k>.lt.
 """
 import os
 import re

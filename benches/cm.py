@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
 """Trip points of the outer comparators against the input common mode, in steady conversion.
 
-The figure is a difference of two trip points taken the same way. Every common mode gets its own
-transient with 1.5 us of conversion at that common mode before its ramps, and the four ramps run
-together, a step of each in turn, so that the input moves by 4 to 6 LSB at every clock with no
-scrambled level between the steps. The shifted windows are centred on the nominal trip points.
-
-With the argument "sweep" the bench measures all seven comparators as the model bench does, at
-the common mode vdd/2 + $SIGNOFF_INPUT_CM, for the sweep outside CI.
+Every common mode gets its own 1.5 us of conversion before its ramps, because the taps' state
+follows the common mode. With the argument "sweep" all seven comparators are measured at
+vdd/2 + $SIGNOFF_INPUT_CM, for the sweep outside CI.
 """
 import os
 import resource

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""Clock-to-output delay of every comparator of iwf_adc at 1 mV and 0.1 mV from its own trip point.
+"""Clock-to-output delay of every comparator at 1 mV and 0.1 mV from its own trip point.
 
-Each timed run takes two decisions. The first, 15 mV beyond the trip point on the far side, sets
-the latch against the answer expected from the second, so the second decision must move it.
-Each side is timed from a trip point searched with its own history, because the trip point after a
-previous decision lies up to a few millivolts from the one from the precharged operating point, and
-the two histories gave trip points more than 0.1 mV apart at ff, 1.98 V, 70 C with high passives.
-The falling side's search starts from the rising side's result and covers 2 mV either way.
+Each side is timed from a trip point searched with its own history. The trip point after a
+previous decision lies up to a few millivolts from the one from the precharged state, and the two
+histories differed by more than 0.1 mV at ff.
 """
 import argparse
 import os

@@ -1,24 +1,13 @@
 #!/usr/bin/env python3
 """Real-number model of iwf_adc, with its parameters from nominal block simulations at the corner.
 
-The seven fine ramps run together, a step of each in turn in a scrambled order of thresholds, so
-that the input moves by 2 to 5 LSB at every clock as in conversion and needs no full-scale level
-between the steps. A comparator that trips beyond its ramp gets the next window on that side in a
-transient of its own, with a scrambled level before each step where it ramps alone.
+The taps' common mode keeps drifting for some hundred nanoseconds after their difference has
+settled, to over 10 mV at ff, so the wake-up ends at the first decision within tolerance rather
+than at the last one outside it.
 
-The wake-up run steps the input between the centres of codes 3 and 4 at every clock, so that every
-bit of the code changes at every edge and the taps carry the kickback of normal operation. The
-taps' common mode keeps drifting for some hundred nanoseconds after their difference has settled,
-to over 10 mV at ff, so the wake-up ends at the first decision within tolerance rather than at the
-last one outside it.
-
-code_differences counts the codes of the sndr row's 128-point record that differ between the model
-and the transistors. The transistors convert that record (build/stim/sndr.inc) in the analog macro
-alone, with kit buffers on d2..d0 in place of the sequencer's flops, and the codes are read from
-d2..d0 just before each falling clk edge, where the sequencer registers them, as the ramp bench
-reads them. This leaves out the sequencer's transistors, which only register the code half a
-period later, and at tt it gave the same 128 codes as the sndr bench on the whole IP. The
-comparison is made at the typical corner alone, where the sndr row is read.
+For code_differences the transistors convert the sndr record in iwf_adc alone, with kit buffers
+in place of the sequencer's flops, and the codes are read just before each falling clk edge. At tt
+this gave the same 128 codes as the sndr bench on the whole IP.
 """
 import json
 import math

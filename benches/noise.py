@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
-"""Input-referred noise of every comparator's first stage, and the noise of the ladder's taps.
+"""Comparator and tap noise, an estimate.
 
-This is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-transient, so a short transient of the front end with the input at comparator k's threshold gives
-the integration time T (clkc rising through vdd/2 to the first latch output through 10% of vdd)
-and the node voltages at T/2. A .noise of the bank at that operating point, with xa and xb held
-by sources whose currents are sensed, gives the input-referred density S(f) of the first stage,
-and sigma^2 = integral of S(f) sinc^2(f T) df, which is S / (2 T) for a white S.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+integration time T and the operating point come from a short transient. sigma^2 is the integral
+of S(f) sinc^2(f T), which is S / (2 T) for a white S.
 
-While xa and xb fall, the compensation units between them and the tails draw current out of the
-tails, which a held operating point lacks, so its tails would sit up to 15 mV high at ff. A
-current source from each tail to ground is therefore stepped until the tail sits at its voltage in
-the transient, and a gap over 10 mV still fails.
-
-The taps' noise comes from a .noise of the ladder alone with en high, integrated over the whole
-band, and is compared with kT/C of the tap's capacitance, read from an AC analysis at 100 GHz.
+While xa and xb fall, the compensation units draw current out of the tails, which a held operating
+point lacks, so its tails would sit up to 15 mV high at ff. A current source on each tail is stepped
+until the tail sits at its transient voltage, and a gap over 10 mV still fails.
 """
 import os
 import sys

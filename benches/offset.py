@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""Offset of every comparator of iwf_adc: trip point less ideal threshold, by successive approximation.
+"""Offset of every comparator of iwf_adc by successive approximation, in one ngspice run.
 
-Each step starts from the precharged operating point and ends as soon as one output of the
-comparator passes 90% of vdd, at the latest 20 ns after the clock edge, before clkc falls. At ss on
-the extracted bank most steps end 6 to 7.5 ns after the edge, and a step that lands within
-microvolts of a trip point still has the time to decide. The largest time step is 40 ps, because a
-100 ps largest step once left a comparator with both outputs low for 10 ns where a 10 ps run
-decided in 4 ns. Six steps from 32 mV cover 7 sigma of a 9 mV offset and end within 1 mV of the
-trip point.
+The largest time step is 40 ps, because a 100 ps step once left a comparator with both outputs low
+for 10 ns where a 10 ps run decided in 4 ns.
 """
 import os
 import sys

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Capacitance of the inp pin of iwf_adc, small-signal at 1 MHz with pd low and clk held.
+"""Capacitance of the inp pin of iwf_adc at 1 MHz, in precharge and in evaluation.
 
-One copy of the macro rests in precharge (clk low) and one in evaluation (clk high), and the
-input capacitors iwf_cin sit alone on a third pin, so that the bank's gates and the wiring are the
-difference. inn is held at vdd/2 in every copy. The operating point starts the clock driver's
-enable latch where a release of pd leaves it, as in the searches.
+The operating point starts the clock driver's enable latch where a release of pd leaves it, since
+otherwise it can rest at its metastable point.
 """
 import os
 import re

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Kick on the pins of iwf_adc behind a slow source: a resistor and an outside capacitor on each pin.
+"""Kick on the pins of iwf_adc behind a source resistor and an outside capacitor (--at rsrc, cext).
 
-The source resistance and the outside capacitor come from --at rsrc=... and --at cext=... (SPICE
-values, cext=0 for none). The input is held 0.06 LSB below comparator 7's threshold from the
-start, as a sensor's slow signal would be, so that the kick of earlier decisions can pile up on
-the capacitors. The pin error at the decision instants is the steady bench's kick measure.
+The input is held still from the start, as a sensor's signal would be, so that the kick of earlier
+decisions can pile up on the capacitors.
 """
 import os
 import resource

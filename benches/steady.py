@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """iwf_adc in steady conversion: node extremes, taps, pin kickback and the bank's energy.
 
-The blocks of iwf_adc are instantiated one by one, with the bank on its own supply so that its
-charge can be integrated apart. The input visits the code centres in a scrambled order from the
-first clock after release. The record runs nine clocks past 1.5 us after en, so that the kick and
-the energy of steady conversion are read at every level. The nodes of the bank, the latches and
-the clock driver are taken from the netlists rather than listed, since the comparator's inner
-nets may change.
+The nodes of the bank, the latches and the clock driver are read from the netlists rather than
+listed, because the extracted comparator's inner nets change names.
 """
 import os
 import resource

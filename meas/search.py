@@ -16,6 +16,10 @@ BANK = "spice/iwf_bank.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 STOP_TOLERANCE = 1e-12
 
+# an early stop lies above the decision level, because ngspice can stop exactly on its threshold,
+# where the six printed digits no longer tell a decision
+STOP_LEVEL = 0.95
+
 
 def bench_setting(upper_levels):
     """The corner's supply, the run folder, and the files that a search deck includes.
@@ -107,7 +111,7 @@ def sar_loop(comparator, threshold, vcm, first_step, steps, stop, stimulus, prin
     """Control-language lines of one search. stimulus(x) gives the lines that set the input.
 
     With early = (vdd, after, saved) every step ends as soon as an output of the comparator passes
-    90% of vdd later than after, and no later than stop. ngspice's breakpoints persist from run to
+    STOP_LEVEL of vdd later than after, and no later than stop. ngspice's breakpoints persist from run to
     run until deleted, and its delete all drops the save list as well, so the saved vectors are
     named again once the search is over.
 
@@ -161,7 +165,7 @@ def stop_lines(comparator, prefix, early):
         return []
     vdd, after, _ = early
     when = f"when time > {after!r} " if after > 0 else ""
-    return [f"stop {when}when v({prefix}{side}{comparator}) > {0.9 * vdd!r}" for side in ("op", "on")]
+    return [f"stop {when}when v({prefix}{side}{comparator}) > {STOP_LEVEL * vdd!r}" for side in ("op", "on")]
 
 # each circuit: its lines, and the instance path of its clock driver
 ADC = ([

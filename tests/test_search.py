@@ -179,14 +179,21 @@ def test_a_step_may_end_at_its_decision():
         search.trip_offset(rows, 0.032, VDD, STOP, early=True)
 
 
+def test_a_step_stopped_on_its_threshold_still_reads_as_a_decision():
+    # ngspice stopped one offset step exactly on the stop level and printed outp as 1.458 at 1.62 V
+    stop_level = float(search.stop_lines(7, "", (1.62, 0.0, []))[0].split("> ")[1])
+    shown = float(f"{stop_level:.6g}")
+    assert search.decision(shown, 0.002, 1.62) == 1
+
+
 def test_steps_stop_at_the_decision_and_the_saves_come_back():
     lines = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 20e-9, lambda _k: [], prefix="", early=(1.8, 0.0, ["op3", "on3"]))
     stops = [line for line in lines if line.startswith("stop ")]
-    assert stops == ["stop when v(op3) > 1.62", "stop when v(on3) > 1.62"]
+    assert stops == ["stop when v(op3) > 1.71", "stop when v(on3) > 1.71"]
     assert lines.index(stops[-1]) < lines.index("repeat 6")
     assert lines[-2:] == ["delete all", "save op3 on3"]
     assert sum(line.strip().startswith("tran ") for line in lines) == 1
     later = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 61e-9, lambda _k: [], early=(1.8, 40e-9, ["xdut.op3"]))
-    assert "stop when time > 4e-08 when v(xdut.on3) > 1.62" in later
+    assert "stop when time > 4e-08 when v(xdut.on3) > 1.71" in later
     plain = search.sar_loop(3, 0.0, 0.9, 0.032, 6, 6.3e-9, lambda _k: [])
     assert not any(line.startswith(("stop", "delete")) for line in plain)

@@ -194,7 +194,7 @@ def bracket(measure_windows, ramps, width, extensions, name="trip"):
     measure_windows(name, ramps) runs one transient of ramps given as (comparator, centre in LSB)
     and returns trip_points with beyond set. A comparator beyond its first window gets the next
     window of the same width on that side, in a transient of its own, up to extensions more.
-    Returns (trip, scatter) by comparator.
+    Returns (trip, scatter) by comparator, the trip point less the ideal threshold.
     """
     centres = dict(ramps)
     found = measure_windows(name, list(ramps))
@@ -206,8 +206,12 @@ def bracket(measure_windows, ramps, width, extensions, name="trip"):
                                [(k, centres[k] + side * extension * width) for k, side in sides.items()])
         for k, side in sides.items():
             if np.isinf(more[k][0]) and more[k][0] * side < 0:
-                raise MeasurementError(f"comparator {k} trips beyond the near ends of two adjacent windows")
-            found[k] = more[k]
+                # every step of the nearer window went one way and every step of this one the other,
+                # which puts the transition on the edge between them
+                edge = centres[k] + side * (extension - 0.5) * width
+                found[k] = (edge - (k - 4), 0.0)
+            else:
+                found[k] = more[k]
     beyond = [k for k, (value, _) in found.items() if np.isinf(value)]
     if beyond:
         raise MeasurementError(f"comparators {sorted(beyond)}: no trip point within {(extensions + 0.5) * width:g} "

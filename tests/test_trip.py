@@ -268,12 +268,14 @@ def test_trip_point_beyond_every_window_fails():
         trip.bracket(measure_windows, [(7, 3)], 1.0, 3)
 
 
-def test_trip_point_between_windows_fails():
+@pytest.mark.parametrize("side", [1, -1])
+def test_trip_point_on_the_edge_between_windows(side):
+    # cm at ss put comparator 1 exactly 0.25 LSB under its nominal trip point, on a window's edge
     def measure_windows(name, ramps):
-        side = 1 if name == "trip" else -1
-        return {k: (side * np.inf, None) for k, _ in ramps}
-    with pytest.raises(MeasurementError, match="adjacent"):
-        trip.bracket(measure_windows, [(2, -2)], 1.0, 3)
+        sign = side if name == "trip" else -side
+        return {k: (sign * np.inf, None) for k, _ in ramps}
+    found = trip.bracket(measure_windows, [(2, -2 + 0.125)], 1.0, 3)
+    assert found[2] == (pytest.approx(0.125 + side * 0.5), 0.0)
 
 
 def test_windows_about_a_shifted_centre():

@@ -14,7 +14,7 @@ from meas.search import (BANK, FRONT, bench_setting, parse_sar, run_ngspice, sar
 from meas.wave import MeasurementError  # noqa: E402
 
 FIRST_STEP = 0.032
-STEPS = 6
+STEPS = 5
 STOP = 20e-9
 PRINT_STEP = 40e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"

@@ -20,8 +20,8 @@ PERIOD = 50e-9
 SHIFT = 0.025
 OUTER = [1, 6, 2, 7]
 SHIFTS = {"high": SHIFT, "low": -SHIFT}
-NOMINAL_SPAN = 0.25
-SHIFTED_SPAN = 0.375
+NOMINAL_SPAN = 0.125
+SHIFTED_SPAN = 0.3125
 EXTENSIONS = 2
 
 # the model bench's ramps, with a span that reaches past 0.5 LSB so that the sweep can tell

@@ -27,7 +27,7 @@ from meas.wave import MeasurementError, crossings, read_wrdata  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
 RAMP_ORDER = [1, 5, 3, 7, 2, 4, 6]
-RAMP_SPAN = 0.25
+RAMP_SPAN = 0.125
 EXTENSIONS = 3
 COMPARED_CORNER = "tt_1v80_27C"
 SNDR_VECTORS = ["clk", "d2", "d1", "d0"]

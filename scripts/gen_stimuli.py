@@ -223,7 +223,7 @@ def wake_bench(period=50e-9, after_ready=8):
 
     The input sits at the centre of code 7. Release b is the synchroniser's worst phase.
     """
-    edge = falling_edge(period, 4)
+    edge = falling_edge(period, 2)
     releases = {"a": edge - 1e-9, "b": edge + 1e-9}
     stop = releases["b"] + 500e-9 + (after_ready + 2) * period
     lines = [clock(period)]

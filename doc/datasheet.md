@@ -56,12 +56,18 @@ vccd.
 | clk duty cycle | | 50 | | % |
 | Input common mode, every trip point within 0.5 LSB | vdda/2 - 0.025 | vdda/2 | vdda/2 + 0.050 | V |
 | Differential input, inp - inn | -vdda/4 | | +vdda/4 | V |
-| Source impedance, each pin | | 1 | | kOhm |
+| Source impedance, each pin, every code right at 20 MS/s | | 1 | 5 | kOhm |
 
 The corners of sign-off are tt at 1.80 V and 27 C, ss at 1.62 V and 0 C with high resistors and
 capacitors, and ff at 1.98 V and 70 C with low resistors and capacitors. Every bench ties vccd to
 vdda, drives clk and pd through a kit buffer (sky130_fd_sc_hd__buf_1) from 200 ps edges, and
 loads each output with the same buffer. Operation at 40 MHz is shown at tt only.
+
+clk may stop only while pd is high. A clock stopped with pd low leaves the taps' common mode up to
+17.8 mV off at ff for ten decisions after a stop high, and after a stop low the first decision
+reads comparator 7 high 0.06 LSB below its threshold at tt and ff (Clock stops with pd low, run C).
+The source impedance was swept in the Source impedance record (run S). Behind 10 kOhm at ss the
+first code after 2 of the staircase's 1 LSB steps was wrong.
 
 ## Electrical characteristics
 
@@ -101,6 +107,8 @@ wire loads. The runs are listed below the table.
 | of which the clock driver | the same | | 23.4 | | uW | extracted bank | B |
 | of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted bank | B |
 | Active power, whole IP | 40 MS/s, full-scale sine | | 219.8 | | uW | extracted bank | A |
+| Input capacitance, each pin | 1 MHz small-signal, pd low, clk held low (precharge) | 2.50 (ff) | 2.80 | 3.11 (ss) | pF | extracted bank | S |
+| Input capacitance, each pin | the same, clk held high (evaluation) | 2.56 (ff) | 2.86 | 3.17 (ss) | pF | extracted bank | S |
 | Ladder string current | en high | 16.1 (ss) | 20.0 | 25.1 (ff) | uA | extracted bank | A |
 | vdda current in power-down | clk running at 20 MHz, entered from conversion, 3.6 us after pd rises | 0.03 (ss) | 0.41 | 3.39 (ff) | nA | extracted bank | P |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
@@ -133,6 +141,8 @@ wire loads. The runs are listed below the table.
 | N | `signoff sim signoff/iwf.toml noise` at each corner on commit 07ff359 |
 | B | `signoff sim signoff/iwf.toml sndr --corner tt_1v80_27C` on commit c789d2c, with each analog block's vdda through its own ammeter; its SNDR and total equal run A's |
 | P | `signoff sim signoff/iwf.toml pd` at each corner on commit b82cb52 |
+| S | `make source-impedance` on commit b75adef (the Source impedance record) |
+| C | `make clock-stops` on commit 6d87896, whose circuit and layout equal the final ones (the Clock stops with pd low record) |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, found by the specification's search
@@ -232,10 +242,20 @@ through power-down.
 - The input common mode must lie between vdda/2 - 25 mV and vdda/2 + 50 mV, the range over which
   every trip point stays within 0.5 LSB at tt, ss and ff (doc/cm_range.rst, `make cm-sweep` in
   25 mV steps from -75 to +75 mV, extracted bank). ss sets both edges.
-- Every figure was simulated with 1 kOhm in series with each pin. Each pin carries 2.5 pF of
-  cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven comparators under
-  LSB/16 at the decision instant. A higher source impedance raises the kickback and was not
-  characterised.
+- Every figure of the table was simulated with 1 kOhm in series with each pin. Each pin carries
+  2.5 pF of cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven
+  comparators under LSB/16 at the decision instant, and about 0.3 pF of gates and wiring. Every code
+  was right behind up to 5 kOhm at every corner (run S). Behind 10 kOhm the pins settle with a time
+  constant of about 30 ns, against the 24 ns from a step of the staircase to the decision that
+  reads it, so at ss the first code after a step can be wrong.
+- A high-impedance sensor is connected with an outside capacitor from each pin to vssa. With
+  22 pF on each pin behind 1 or 10 kOhm, the kick left at the decision was at most 0.006 LSB and
+  every code was right at every corner (run S). Without it, behind 10 kOhm at ff, a held input
+  0.06 LSB below comparator 7's threshold was read wrong at all ten decisions, because the kick
+  of earlier decisions piles up on the pins (0.019 LSB left before each decision). The outside
+  capacitor slows the input in proportion, so it suits a signal that moves slowly against the clock.
+- clk may stop only while pd is high (run C). A stop with pd high ends with the wake-up, whose
+  rows cover every corner.
 - pd must be high while vccd ramps, because pd is the only reset of the sequencer's flops. code
   and ready are then 0 until pd is released.
 - Codes are valid only while ready is high. The sequencer registers a code on every falling edge

@@ -594,6 +594,52 @@ Common-mode bench over its time budget
    all three corners, to the 1/32 LSB step, although the model puts a scrambled level before
    every step (signoff sim of both benches, extracted bank).
 
+An offset step read as no decision at its stop
+   In a sign-off run of signoff/iwf.toml on commit b75adef (extracted bank), sample 19 at ss gave
+   no offset, because comparator 7's first step had stopped with outp printed as 1.458 V at
+   1.62 V. ngspice had stopped on the stop level itself, 90% of vdd, which was also the decision
+   level, and the six printed digits then read as no decision. A step now stops at 95% of vdd and
+   is still decided at 90%, and the delay bench at ss gave the same figures as before to 0.1 ps.
+
+Sign-off run over its CPU budget
+   The same run, with 8 simulations on 8 cores, took 1930 s for the 90 offset samples, 1543 s for
+   cm, 824 s for ramp, 741 s for model, 699 s for wake, 594 s for pd, 568 s for delay, 457 s for
+   sndr, 429 s for codes, 384 s for sndr40 and 160 s for steady, and its benches had used 139 CPU
+   minutes before the faults, with the bank's delay bench and the rest of CI still to add. A run
+   of the whole IP is dominated by the sequencer. Its 9 flops and 10 gates on the kit's cell
+   netlists add 1722 of the 3923 equations, and the codes deck took 98 s at tt with them and 41 s
+   without. The sequencer stays, because those rows are the whole IP's. The savings are these.
+
+   - The bank's port fault fails convert_tt, a codes run at tt, instead of rerunning the model at
+     every corner. It still fails there, since codes 2 and 5 are lost.
+   - The offset search takes five steps from 32 mV and ends within 2 mV. The last step's uniform
+     error, 1.2 mV rms, raises a sigma of 10 mV by about 0.07 mV. At ss the 30 samples gave
+     sigmas of 7.86, 10.06, 9.59, 8.50, 9.18, 8.64 and 11.19 mV against 7.83, 10.05, 9.50,
+     8.38, 8.84, 8.83 and 11.18 mV with six steps on 29 of them (signoff sim, extracted bank).
+   - The model's fine ramps span 1/8 LSB either side of each threshold, since every trip point in
+     steady conversion lies within 1/32 LSB of it, and a trip point outside gets further windows
+     as before. Its ramp run at ss took 112 s instead of 167 s of analysis, with the same figures.
+   - The cm bench's nominal ramps span 1/8 LSB either side of each threshold, and the shifted
+     ones 5/16 LSB either side of the nominal trip point, which holds the largest shift, 0.281
+     LSB, in the first window. At ss ngspice took 348 CPU s instead of 510 s, and every shift
+     came out the same.
+   - The wake bench releases its copies around the third falling edge, as the other benches
+     release pd, instead of the fifth. With pd high from the operating point nothing changes
+     before release, and at ss ready came after 301.75 and 349.75 ns as before, with no wrong
+     code.
+   - The benches with the longest runs (delay, cm, sndr, model) start first.
+
+   Holding the delay bench's presetting decision for 10 ns instead of 25 ns would have saved a
+   quarter of its time. It moved the delay at 0.1 mV from 6.78 to 6.69 ns at ss, so the decision
+   history still matters there, and the bench keeps the 20 MHz clock.
+
+A trip point on a window's edge
+   With the cm bench's shifted windows at 1/4 LSB either side of the nominal trip point,
+   comparator 1 at ss and vdd/2 - 25 mV decided high at every step of the first window and low at
+   every step of the next, and the bench stopped. Its trip point lay on the edge between the two
+   windows, 0.25 LSB under the nominal one, which is what a single ramp over both windows would
+   give. The fine ramps now take that edge as the trip point.
+
 Bank layout
 -----------
 

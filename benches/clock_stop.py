@@ -6,13 +6,12 @@ the schematic has x<k>.lt.
 """
 import os
 import re
-import resource
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from meas import clock_stop, steady, trip  # noqa: E402
-from meas.search import BANK, bench_setting, run_ngspice  # noqa: E402
+from meas.search import BANK, bench_setting, report, run_ngspice  # noqa: E402
 from meas.wave import MeasurementError  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
@@ -90,10 +89,7 @@ def main(argv):
 
     log(f"lt of comparator 7 at the last decision before the held phase {figures['lt7_before_v']:.3f} V, "
         f"at the first after it {figures['lt7_first_v']:.3f} V")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("clock_stop", figures)
     return 0
 
 

@@ -6,13 +6,12 @@ follows the common mode. With the argument "sweep" all seven comparators are mea
 vdd/2 + $SIGNOFF_INPUT_CM, for the sweep outside CI.
 """
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from meas import trip  # noqa: E402
-from meas.search import BANK, bench_setting  # noqa: E402
+from meas.search import BANK, bench_setting, report  # noqa: E402
 from meas.wave import MeasurementError  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
@@ -106,10 +105,7 @@ def main(argv):
         print(f"cm: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("cm", figures)
     return 0
 
 

@@ -6,21 +6,16 @@ otherwise it can rest at its metastable point.
 """
 import os
 import re
-import resource
 import sys
 
 sys.path.insert(0, os.getcwd())
 
-from meas.search import BANK, bench_setting, run_ngspice  # noqa: E402
+from meas.search import BANK, bench_setting, report, run_ngspice  # noqa: E402
 from meas.wave import MeasurementError  # noqa: E402
 
 FREQUENCY = 1e6
 COPIES = {"precharge": 0, "evaluation": 1}
 RESULT = re.compile(r"^pin_cap (\w+) ([-+0-9.eE]+)\s*$")
-
-
-def log(message):
-    print(f"pin_cap: {message}", file=sys.stderr)
 
 
 def deck(includes, vdd):
@@ -101,10 +96,7 @@ def main():
         print(f"pin_cap: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("pin_cap", figures)
     return 0
 
 

@@ -5,13 +5,12 @@ The input is held still from the start, as a sensor's signal would be, so that t
 decisions can pile up on the capacitors.
 """
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from meas import steady, trip  # noqa: E402
-from meas.search import BANK, bench_setting, run_ngspice  # noqa: E402
+from meas.search import BANK, bench_setting, report, run_ngspice  # noqa: E402
 from meas.wave import MeasurementError, spice_value  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
@@ -27,10 +26,6 @@ def setting(name):
     except KeyError:
         raise MeasurementError(f"{name} is not set; give it with --at {name}=...") from None
     return text, spice_value(text, name)
-
-
-def log(message):
-    print(f"sensor_kick: {message}", file=sys.stderr)
 
 
 def main():
@@ -61,10 +56,7 @@ def main():
         print(f"sensor_kick: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("sensor_kick", figures)
     return 0
 
 

@@ -5,7 +5,6 @@ The nodes of the bank, the latches and the clock driver are read from the netlis
 listed, because the extracted comparator's inner nets change names.
 """
 import os
-import resource
 import sys
 
 import numpy as np
@@ -13,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from meas import steady  # noqa: E402
-from meas.search import BANK, bench_setting, run_ngspice  # noqa: E402
+from meas.search import BANK, bench_setting, report, run_ngspice  # noqa: E402
 from meas.wave import MeasurementError, crossings, sample  # noqa: E402
 from scripts import gen_stimuli as stimuli  # noqa: E402
 
@@ -198,10 +197,7 @@ def main():
         print(f"steady: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("steady", figures)
     return 0
 
 

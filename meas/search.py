@@ -5,7 +5,9 @@ ngspice's control loop moves the differential input and prints one line a step:
 Python checks every line again: the decision, the step arithmetic and the end time.
 """
 import os
+import resource
 import subprocess
+import sys
 
 import numpy as np
 
@@ -256,3 +258,11 @@ def clock_to_output(path, vdd, edge_after, sign, latch):
     if not len(right):
         raise MeasurementError(f"{path}: no decision after the edge")
     return right[0] - edge
+
+
+def report(bench, figures):
+    """The CPU time of the bench's simulations on stderr, then its figures as NAME = VALUE lines."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{bench}: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -627,7 +627,6 @@ Sign-off run over its CPU budget
      release pd, instead of the fifth. With pd high from the operating point nothing changes
      before release, and at ss ready came after 301.75 and 349.75 ns as before, with no wrong
      code.
-   - The benches with the longest runs (delay, cm, sndr, model) start first.
 
    Holding the delay bench's presetting decision for 10 ns instead of 25 ns would have saved a
    quarter of its time. It moved the delay at 0.1 mV from 6.78 to 6.69 ns at ss, so the decision

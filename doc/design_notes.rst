@@ -616,6 +616,10 @@ Sign-off run over its CPU budget
      error, 1.2 mV rms, raises a sigma of 10 mV by about 0.07 mV. At ss the 30 samples gave
      sigmas of 7.86, 10.06, 9.59, 8.50, 9.18, 8.64 and 11.19 mV against 7.83, 10.05, 9.50,
      8.38, 8.84, 8.83 and 11.18 mV with six steps on 29 of them (signoff sim, extracted bank).
+   - The offset search's largest time step is 50 ps instead of 40 ps. At 50 ps and at 60 ps each
+     of the 630 offsets of the 90 samples at the three corners equalled the 40 ps run's (signoff
+     sim offset on commit a75cef6 and the CI run of commit 27b7d01, extracted bank). The 100 ps
+     step that once left a comparator undecided stays well away.
    - The model's fine ramps span 1/8 LSB either side of each threshold, since every trip point in
      steady conversion lies within 1/32 LSB of it, and a trip point outside gets further windows
      as before. Its ramp run at ss took 112 s instead of 167 s of analysis, with the same figures.

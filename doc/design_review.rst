@@ -5,7 +5,9 @@ The plan was reviewed against the requirements before design work started, by wo
 cases through it at the worst corner. A second reading of the plan and the requirements added row
 9. The review of the drawn bank's plan added rows 10 to 12, and a review of the first landing's
 netlists, benches and waveforms the repairs in rows 13 to 17. A review of the finished design in
-long conversion, at cases that no bench covered, added rows 18 to 23. The fix of each finding is in the
+long conversion, at cases that no bench covered, added rows 18 to 23, and a review of that work's
+landing (a fresh-clone CI run and whole-IP runs at cases that no bench covered) rows 24 to 30. The
+fix of each finding is in the
 architecture or the project, and the fifth column names the bench, test or run that covers it. The
 status column says what that bench showed in the sign-off run recorded in the README (the bank
 extracted, the other blocks on their schematics), or that it does not cover the finding yet.
@@ -46,8 +48,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        NOR switching point, and the latches draw microamps at ff.
      - serious
      - The pd bench converts first and enters power-down once with clk high and once with clk low,
-       waits 2 us, averages over whole periods, and fails when a latch or decoder node sits between
-       10% and 90% of vdda.
+       averages over ten whole periods from 3.6 us after pd rises (row 28), and fails when a latch
+       or decoder node sits between 10% and 90% of vdda.
      - ipd row at every corner (pd bench, copies a and b).
      - met: 3.9 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
    * - 4
@@ -217,3 +219,70 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        lie symmetrically between the rows.
      - bank_tail_match row (extracted).
      - met: 1.19% in the worst slice (comparator 7)
+   * - 24
+     - The comparator had become a hand-written SPICE file when its first stage was redesigned,
+       while every leaf cell is drawn in xschem and the bank is drawn from it.
+     - moderate
+     - xschem/iwf_cmp.sch and its symbol are drawn again with wires, the devices in signal order
+       and the reason for each size beside it. The Makefile netlists it like the other leaves, and
+       the bank's LVS reference and every bench take it from there.
+     - LVS of the bank against spice/iwf_bank.spice over the xschem netlist of iwf_cmp, in the
+       sign-off run of signoff/iwf_bank.toml.
+     - @LVS24@
+   * - 25
+     - The noise bench's check of its held operating point failed at tt and ff by 10 to 14 mV, so
+       the met rows cmp_noise and tap_noise_ratio stood in signoff/pending there.
+     - moderate
+     - A current source on each tail is stepped until the held tail sits at its voltage in the
+       transient, and a gap over 10 mV still fails. Both rows left signoff/pending.
+     - cmp_noise and tap_noise_ratio rows at every corner (noise bench).
+     - @NOISE25@
+   * - 26
+     - .ci/run of commit 1000213 took 237 CPU minutes and 52 minutes of wall time on 8 cores, past
+       the 120 minutes in which a run must end on a 2-core machine.
+     - serious
+     - The bank's port fault fails convert_tt, one codes run at tt, instead of rerunning the model
+       at every corner. The searches end at the decision, the offset search takes five steps, and
+       the model and cm benches ramp over narrower windows with further windows beyond. Every
+       method and sample count is kept (doc/design_notes.rst, Benches).
+     - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the same run.
+     - @CI26@
+   * - 27
+     - Behind 10 kOhm at ss the code-centre staircase read the first clock after two of its 1 LSB
+       steps wrong, because each pin now carries 2.5 pF.
+     - moderate
+     - The datasheet gives the pins' capacitance, 5 kOhm as the largest source impedance with
+       every code right at 20 MS/s, and an outside capacitor on each pin for a high-impedance
+       sensor, with the kick that it leaves.
+     - `make source-impedance` at tt, ss and ff (doc/source_impedance.rst).
+     - covered: every code right up to 5 kOhm at every corner and 2 of 30 wrong behind 10 kOhm at
+       ss; 2.80 to 2.86 pF a pin at tt; with 22 pF outside a kick of 0.006 LSB at worst (commit
+       b75adef)
+   * - 28
+     - The pd bench read the current while the taps still discharged through the string, with a
+       time constant of 0.34 us at ss, so ipd read 21.1 nA at ss.
+     - serious
+     - The window starts 3.6 us after pd rises, 10.6 time constants at ss, and the bench fails
+       when the current of the window's second half lies more than a quarter of the reading (at
+       least 1 nA) under its first half's. The cause is in doc/design_notes.rst.
+     - ipd row at every corner (pd bench).
+     - @IPD28@
+   * - 29
+     - With pd low and clk held high for 1.5 us at ff, the worst tap pair sat 17.9 mV from vdda/2
+       at the first decision after the restart and 10.8 mV nine decisions later.
+     - moderate
+     - The datasheet allows the clock to stop only while pd is high, for the reasons in
+       doc/design_notes.rst (Ladder). A stop with pd high ends with the wake-up, which the wake
+       rows cover.
+     - `make clock-stops` at tt, ss and ff (doc/clock_stops.rst).
+     - covered: 13.2, 9.4 and 17.8 mV at the first decision at tt, ss and ff, and over 10 mV for all
+       ten decisions at ff, with no wrong code (commit 6d87896)
+   * - 30
+     - With pd low and clk held low for 1.5 us at ff, lt decayed from 0.31 to 0.095 V, and the
+       first decision put comparator 7 high 0.06 LSB under its threshold.
+     - moderate
+     - The same condition in the datasheet, with the reasons in doc/design_notes.rst
+       (Comparator).
+     - `make clock-stops`, the input 0.06 LSB under comparator 7's threshold (doc/clock_stops.rst).
+     - covered: the first decision read code 7 at tt and ff and every later one code 6 (commit
+       6d87896)

@@ -3,7 +3,8 @@ codes: code-centre staircase up and down, whole IP
 .include $ROOT/build/stim/codes.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 0.5n {tstop}
+* a largest step of 2 ns between the clock edges gave the same codes as 0.5 ns
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
 set wr_singlescale

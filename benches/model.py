@@ -186,7 +186,7 @@ def transistor_codes(run_dir, includes, vdd, timing):
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(SNDR_VECTORS),
-        f"tran 0.5n {timing['stop']!r}",
+        f"tran 0.5n {timing['stop']!r} 0 2n",
         "wrdata sndr.txt " + " ".join(SNDR_VECTORS),
         ".endc",
         ".end",

@@ -4,7 +4,8 @@ ramp: 256-step full-scale ramp in steady conversion, one conversion a step, anal
 .include $ROOT/build/stim/ramp.inc
 .include $ROOT/benches/include/adc_rig.inc
 
-.tran 0.5n {tstop}
+* a largest step of 2 ns between the clock edges gave the same codes as 0.5 ns
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,7 +29,8 @@ xload1 code1 0 0 vbuf vbuf load1 sky130_fd_sc_hd__buf_1
 xload0 code0 0 0 vbuf vbuf load0 sky130_fd_sc_hd__buf_1
 xloadr ready 0 0 vbuf vbuf loadr sky130_fd_sc_hd__buf_1
 
-.tran 0.5n {tstop}
+* a largest step of 2 ns between the clock edges gave the same codes as 0.5 ns
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
 set wr_singlescale

@@ -3,7 +3,8 @@ sndr40: full-scale sine, 128-point coherent record, whole IP
 .include $ROOT/build/stim/sndr40.inc
 .include $ROOT/benches/include/rig.inc
 
-.tran 0.5n {tstop}
+* a largest step of 2 ns between the clock edges gave the same codes as 0.5 ns
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
 set wr_singlescale

@@ -27,7 +27,8 @@ xload1b code1b 0 0 vbuf vbuf load1b sky130_fd_sc_hd__buf_1
 xload0b code0b 0 0 vbuf vbuf load0b sky130_fd_sc_hd__buf_1
 xloadrb readyb 0 0 vbuf vbuf loadrb sky130_fd_sc_hd__buf_1
 
-.tran 0.5n {tstop}
+* a largest step of 2 ns between the clock edges gave the same codes as 0.5 ns
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
 set wr_singlescale

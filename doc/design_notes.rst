@@ -620,6 +620,14 @@ Sign-off run over its CPU budget
      of the 630 offsets of the 90 samples at the three corners equalled the 40 ps run's (signoff
      sim offset on commit a75cef6 and the CI run of commit 27b7d01, extracted bank). The 100 ps
      step that once left a comparator undecided stays well away.
+   - The whole-transient decks (codes, ramp, sndr, sndr40, wake, and the model's run of the sndr
+     record) take a largest step of 2 ns instead of their 0.5 ns print step. Between the clock
+     edges 40% of the points of a codes run were steps capped at 0.5 ns, while the edges set the
+     step by truncation error. Every figure of those benches at every corner came out the same,
+     except the power at tt, 141.437 uW against 141.429 uW (signoff sim on commit 1a284d1 against
+     the CI run of commit 27b7d01, extracted bank). The pd deck keeps 0.5 ns, because its
+     resolution of about 1 nA is set by that step, and so does the model's wake-up run, whose
+     clock-to-code delay moved by 15 ps at ss with 2 ns.
    - The model's fine ramps span 1/8 LSB either side of each threshold, since every trip point in
      steady conversion lies within 1/32 LSB of it, and a trip point outside gets further windows
      as before. Its ramp run at ss took 112 s instead of 167 s of analysis, with the same figures.

@@ -51,7 +51,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        averages over ten whole periods from 3.6 us after pd rises (row 28), and fails when a latch
        or decoder node sits between 10% and 90% of vdda.
      - ipd row at every corner (pd bench, copies a and b).
-     - met: 3.9 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
+     - met: 3.39 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
    * - 4
      - A measure that finds no crossing keeps its old value in ngspice, so a search can run on a
        stale decision.
@@ -228,7 +228,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        the bank's LVS reference and every bench take it from there.
      - LVS of the bank against spice/iwf_bank.spice over the xschem netlist of iwf_cmp, in the
        sign-off run of signoff/iwf_bank.toml.
-     - @LVS24@
+     - met: the bank matches its schematic in netgen, with iwf_cmp netlisted from
+       xschem/iwf_cmp.sch, and spice/iwf_cmp.spice is gone
    * - 25
      - The noise bench's check of its held operating point failed at tt and ff by 10 to 14 mV, so
        the met rows cmp_noise and tap_noise_ratio stood in signoff/pending there.
@@ -236,7 +237,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - A current source on each tail is stepped until the held tail sits at its voltage in the
        transient, and a gap over 10 mV still fails. Both rows left signoff/pending.
      - cmp_noise and tap_noise_ratio rows at every corner (noise bench).
-     - @NOISE25@
+     - met and gating at every corner: 0.0074 LSB at worst (ss) and a ratio of 0.962 to 0.976
    * - 26
      - .ci/run of commit 1000213 took 237 CPU minutes and 52 minutes of wall time on 8 cores, past
        the 120 minutes in which a run must end on a 2-core machine.
@@ -246,7 +247,9 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        the model and cm benches ramp over narrower windows with further windows beyond. Every
        method and sample count is kept (doc/design_notes.rst, Benches).
      - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the same run.
-     - @CI26@
+     - within the limits, over the aim: 147.6 CPU minutes and 22.7 minutes of wall time on 8
+       cores (139.3 and 21.2 for the same run of commit 27b7d01), against 150 and 25, and over the
+       plan's 120 CPU minutes
    * - 27
      - Behind 10 kOhm at ss the code-centre staircase read the first clock after two of its 1 LSB
        steps wrong, because each pin now carries 2.5 pF.
@@ -266,7 +269,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        when the current of the window's second half lies more than a quarter of the reading (at
        least 1 nA) under its first half's. The cause is in doc/design_notes.rst.
      - ipd row at every corner (pd bench).
-     - @IPD28@
+     - met: 3.39 nA at ff at worst (0.41 nA at tt, 0.03 nA at ss), with the second half of
+       the window at most 0.20 nA under the first
    * - 29
      - With pd low and clk held high for 1.5 us at ff, the worst tap pair sat 17.9 mV from vdda/2
        at the first decision after the restart and 10.8 mV nine decisions later.

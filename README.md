@@ -42,12 +42,12 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 The datasheet (doc/datasheet.md) gives every figure as min, typical and max over the corners,
 with its source and run. The figures below come from the sign-off run of `.ci/run` (`make test`,
 which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
-8f89eba on 2026-12-25. signoff/iwf_bank.toml ends in SIGNOFF PASS and signoff/iwf.toml in SIGNOFF
-OPEN, with the two rows of signoff/pending below open.
-That run failed: the noise bench still read the comparator's single tail (fixed since, and its
-rows at tt and ff are in signoff/pending), and it took 84 minutes of wall time and 309 CPU minutes
-on 8 cores while two other simulation jobs shared the machine, over the 150 CPU minutes that CI
-must keep (doc/ci_time.rst). The offset, model, cm and delay benches carry most of it.
+42b193a on 2026-12-25, with an empty HOME. It passed: signoff/iwf_bank.toml ends in SIGNOFF PASS
+and signoff/iwf.toml in SIGNOFF OPEN, with the two rows of signoff/pending below open. It took
+147.6 CPU minutes and 22.7 minutes of wall time on 8 cores (/usr/bin/time), within the 150 CPU
+minutes and 25 minutes that CI must keep, but over the 120 CPU minutes that the plan aims at
+before the leaves are drawn (doc/ci_time.rst gives every run). Later commits change documents
+only.
 In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between
 the blocks. The model rows come from the real-number model with its parameters from nominal block
@@ -64,18 +64,18 @@ where a row covers all three.
 | sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.53 dB | tt | extracted bank |
 | dnl, codes 1 to 6, 256-step ramp in steady conversion | at most 0.5 LSB | 0.026 LSB | tt (worst) | extracted bank |
 | missing_codes | 0 | 0 | all three | extracted bank |
-| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 7.4 to 11.2 mV (worst: comparator 7 at ss) | all three | extracted bank |
+| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 7.3 to 11.2 mV (worst: comparator 7 at ss) | all three | extracted bank |
 | delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 5.68 ns | ss | extracted bank |
 | wake, release to ready, worse of the two release phases | at most 500 ns | 349.7 ns | ss (worst) | extracted bank |
 | wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three | extracted bank |
-| ipd, vdda in power-down with clk running | at most 250 nA | 21.1 nA | ss (worst) | extracted bank |
-| ipd_50 (stretch) | at most 50 nA | 21.1 nA | ss (worst) | extracted bank |
+| ipd, vdda in power-down with clk running, 3.6 us after pd rises | at most 250 nA | 3.39 nA | ff (worst) | extracted bank |
+| ipd_50 (stretch) | at most 50 nA | 3.39 nA | ff (worst) | extracted bank |
 | model_sndr (stretch), the sndr row's 128-point record | none | 19.59 dB | tt | model |
 | model_sndr_error_db (goal), model against transistors | at most 1 dB | 0.00 dB | tt | model and extracted bank |
 | model_code_differences (stretch, own row), codes of that record that differ | at most 2 | 2 | tt | model and extracted bank |
-| model_sndr_2048 (stretch), 498.046875 kHz, 2048 points, bin 51 | none | 19.71 to 19.79 dB | all three | model |
-| model_dnl, 4096-step ramp (own row) | at most 0.5 LSB | 0.019 LSB | ss (worst) | model |
-| model_inl, end-point line, same ramp (own row) | at most 0.5 LSB | 0.012 LSB | ff (worst) | model |
+| model_sndr_2048 (stretch), 498.046875 kHz, 2048 points, bin 51 | none | 19.40 to 19.52 dB | all three | model |
+| model_dnl, 4096-step ramp (own row) | at most 0.5 LSB | 0.026 LSB | tt (worst) | model |
+| model_inl, end-point line, same ramp (own row) | at most 0.5 LSB | 0.024 LSB | tt (worst) | model |
 | logic_bench, failures of the sequencer's bench around the model | 0 | 0 | RTL | Icarus |
 | logic_reset, outputs unknown after reset with d unknown | 0 | 0 | RTL | Icarus |
 | flow_setup_slow / flow_hold_slow, 5% derate | at least 0 ns | 11.81 / 0.84 ns | ss, 1.60 V, 100 C Liberty | routed netlist |
@@ -91,17 +91,17 @@ where a row covers all three.
 | trip_points, every trip point less its threshold, ramp in steady conversion (own row) | at most 0.1 LSB | 0.031 LSB (1/32 LSB steps) | tt and ff (worst) | extracted bank |
 | gain_error, span of trip points 1 and 7 against 6 LSB (own row) | at most 3.3% | 1.04% | ff (worst) | extracted bank |
 | cm_shift, outer trip points for the input common mode 25 mV either side (own row) | at most 0.25 LSB | 0.281 LSB, open (0.188 at tt, 0.156 at ff) | ss (worst) | extracted bank |
-| cmp_noise, comparator input-referred noise, estimate from .noise (own row) | at most 0.05 LSB | 0.0097 LSB (0.98 mV) | ss (worst) | extracted bank |
-| tap_noise_ratio, tap noise from .noise against kT/C (own row) | 0.9 to 1.1 | 0.966 to 0.986 | all three | schematic ladder |
+| cmp_noise, comparator input-referred noise, estimate from .noise (own row) | at most 0.05 LSB | 0.0074 LSB (0.75 mV) | ss (worst) | extracted bank |
+| tap_noise_ratio, tap noise from .noise against kT/C (own row) | 0.9 to 1.1 | 0.962 to 0.976 | all three | schematic ladder |
 | bank_xab_match, extracted C(xa) against C(xb), worst slice (own row) | at most 2% | 0.42% | extraction | extracted bank |
 | bank_out_match, extracted C(outp) against C(outn), worst slice (own row) | at most 2% | 0.006% | extraction | extracted bank |
 | bank_tail_match, extracted inp and inn coupling onto the tails, worst slice (own row) | at most 10% | 1.19% | extraction | extracted bank |
-| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 5.56 ns | ss | extracted bank |
+| iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 5.68 ns | ss | extracted bank |
 | iwf_bank DRC and LVS | 0 errors, match | 0 errors, match | | layout |
 
 The four planted faults are caught in the same run. logic_bench reads 2 failures with the
 synchroniser one flop short (tests/faults/seq_sync_one_flop_short.patch), convert_tt reads 14
-wrong codes with the sixth latch's inputs swapped, model_dnl reads 1 LSB at every corner with t17
+wrong codes with the sixth latch's inputs swapped, convert_tt reads 8 wrong codes with t17
 and t18 traded in the bank's port list (LVS still matches, because the ports keep their names),
 and LVS of the bank fails with two taps crossed in the drawn bank.
 
@@ -111,7 +111,7 @@ specification sets it, while the ramp, model and cm benches read the trip points
 conversion, at least 1.5 us after en with the input crossing the full scale at every clock. There
 every trip point lies within 1/32 LSB of its threshold and the gain error is 1.04% at worst
 (doc/steady_trips.rst sets the offset means beside them). The delay bench also prints
-tcq_100uv_ns, the delay at 0.1 mV, which is 6.77 ns at ss. The wake figure is the later of two
+tcq_100uv_ns, the delay at 0.1 mV, which is 6.78 ns at ss. The wake figure is the later of two
 copies, released 1 ns before a falling clk edge and 1 ns after one. The power-down bench resolves
 about 1 nA, because the clock's displacement current leaves an integration error of that size at
 its 0.5 ns step (doc/design_notes.rst, Benches).
@@ -134,11 +134,10 @@ wake-up time after pd falls. The model bench takes the parameters at each corner
 runs on the sign-off netlist. The trip points come from fine ramps of 1/32 LSB in steady conversion
 (at least 1.5 us after en, the input changing across the full scale at every clock, every fine step
 after a scrambled full-scale level), and one run of iwf_adc from power-down, with the input stepping
-between codes 3 and 4, gives the wake-up time of the ladder (70 ns at tt, 99 ns at ss, 56 ns at ff)
-and the delay from clk to the code (2.6, 4.0 and 2.0 ns). The bench also converts the sndr row's
+between codes 3 and 4, gives the wake-up time of the ladder (110 ns at tt, 138 ns at ss, 92 ns at
+ff) and the delay from clk to the code (4.0, 6.1 and 3.0 ns). The bench also converts the sndr row's
 record on the analog macro at tt and counts the codes in which the model differs. Noise is not modelled, because the transistor benches carry none, and the estimate below
-is under 1% of an LSB. The model reads 19.59 dB on the sndr row's record against 19.98 dB on the
-transistors. The noise of the comparators is an estimate from .noise of the first stage at the
+is under 1% of an LSB. The model reads 19.59 dB on the sndr row's record, as the transistors do. The noise of the comparators is an estimate from .noise of the first stage at the
 operating point of its integration phase, because ngspice has no periodic noise analysis and its
 devices are silent in transient (doc/noise.rst).
 
@@ -174,14 +173,15 @@ The picture is drawn by scripts/plot_layout.py (`make layout-figure`) from the b
 ## Open budgets
 
 signoff/pending holds two of the project's own rows, the energy per comparison and the common-mode
-shift at ss (above). These of the architecture's design budgets are also open. None of them is a
-limit of the specification.
+shift at ss (above). These of the architecture's budgets are also open. None of them is a limit of
+the specification.
 
 | Budget | Target | Reached |
 |---|---|---|
 | Comparator offset sigma, extracted bank | 10 mV | 11.2 mV (comparator 7 at ss, sign-off run) |
 | Whole IP, active | 110 uW | 141.4 uW at tt (sign-off run) |
-| Clock driver edges and power | 200 ps, 20 uW | 208 ps rise of clkcb into 100 fF at ss (scratch deck of the driver, schematic); 23.4 uW at tt in the sndr bench (signoff sim on commit c789d2c) |
+| CI, the whole of .ci/run before the leaves are drawn | 120 CPU minutes | 147.6 CPU minutes (the run of the Results) |
+| Clock driver edges and power | 200 ps, 20 uW | 208 ps rise of clkcb into 100 fF at ss (scratch deck of the driver, schematic); 23.4 uW at tt in the sndr bench (the run of the Results) |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
 fixes are in doc/design_notes.rst. The review of the plan, with the
@@ -212,13 +212,15 @@ On a fresh machine two commands do all the set-up:
 `make flow` takes the sequencer through the stock OpenROAD flow into build/flow, as the flow bench
 does, and `make doc-figures` draws the datasheet's plots and the CI time log from the last
 sign-off run in build/signoff.
-Four targets run outside CI and write their records into doc/, failures too:
+Six targets run outside CI and write their records into doc/, failures too:
 
 | Command | Record |
 |---|---|
 | `make crossings` | codes, wake, pd, steady and delay at the eight crossings of crossings/iwf_crossings.toml, in doc/crossings.rst |
 | `make mismatch` | the ramp with 8 fixed-seed mismatch samples at ss, in doc/mismatch.rst |
 | `make offset-ss100 RUN="..."` | the offset search with 100 samples at ss, in doc/offset_ss100.rst |
+| `make clock-stops` | iwf_adc converting, then clk held high and low for 1.5 us with pd low, at tt, ss and ff, with the taps' common mode and the decisions after each stop, in doc/clock_stops.rst |
+| `make source-impedance` | the codes bench behind 1, 2, 5 and 10 kOhm, the pins' capacitance, and the kick behind a sensor's source resistance and outside capacitor, at tt, ss and ff, in doc/source_impedance.rst |
 | `make cm-sweep` | the trip points of all seven comparators in steady conversion with the input common mode from vdda/2 - 300 mV to vdda/2 + 300 mV at tt, ss and ff, and the range that keeps them within 0.5 LSB, in doc/cm_range.rst |
 
 ## Layout of the repository

@@ -84,36 +84,35 @@ wire loads. The runs are listed below the table.
 | Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted bank | A |
 | Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted bank | A |
 | DNL, largest of codes 1 to 6 | 256-step ramp in steady conversion, LSB from the mean width of codes 1 to 6 | 0 (ss) | 0.026 | 0.026 (tt) | LSB | extracted bank | A |
-| DNL of the model, largest of codes 1 to 6 | 4096-step ramp | 0.010 (tt) | 0.010 | 0.019 (ss) | LSB | model | A |
-| INL of the model, largest of codes 1 to 6 | the same ramp, end-point line | 0.005 (tt) | 0.005 | 0.012 (ff) | LSB | model | A |
+| DNL of the model, largest of codes 1 to 6 | 4096-step ramp | 0 (ss) | 0.026 | 0.026 (tt) | LSB | model | A |
+| INL of the model, largest of codes 1 to 6 | the same ramp, end-point line | 0 (ss) | 0.024 | 0.024 (tt) | LSB | model | A |
 | Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, ramp in steady conversion | 0.00 (ss) | 0.52 | 1.04 (ff) | % | extracted bank | A |
 | Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (ss) | 0.031 | 0.031 (ff) | LSB | extracted bank | A |
 | Trip-point shift for 25 mV of input common mode | comparators 1, 2, 6 and 7, fine ramps in steady conversion | 0.156 (ff) | 0.188 | 0.281 (ss) | LSB | extracted bank | A |
-| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.25 (ff) | 10.39 | 11.20 (ss) | mV | extracted bank | A |
-| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 1 | 0.75 (ss) | 0.82 | 0.92 (ff) | mV | extracted bank | N |
-| Input-referred noise sigma, worst comparator | the same in LSB | 0.0073 (tt) | 0.0073 | 0.0074 (ss) | LSB | extracted bank | N |
-| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 46.0 (ss) | 51.1 | 58.1 (ff) | uV rms | schematic | N |
+| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.26 (ff) | 10.56 | 11.19 (ss) | mV | extracted bank | A |
+| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 1 | 0.75 (ss) | 0.82 | 0.92 (ff) | mV | extracted bank | A |
+| Input-referred noise sigma, worst comparator | the same in LSB | 0.0073 (tt) | 0.0073 | 0.0074 (ss) | LSB | extracted bank | A |
+| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 46.0 (ss) | 51.1 | 58.1 (ff) | uV rms | schematic | A |
 | SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.59 | | dB | extracted bank | A |
 | SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.53 | | dB | extracted bank | A |
 | SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | 19.59 | | dB | model | A |
-| SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | 19.71 (ss) | 19.77 | 19.79 (ff) | dB | model | A |
+| SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | 19.40 (ff) | 19.47 | 19.52 (ss) | dB | model | A |
 | Model SNDR less transistor SNDR | 128 points, at most 1 dB | | 0.00 | | dB | model | A |
 | Codes of that record where the model differs | 128 points | | 2 | | | model | A |
 | Active power, whole IP | 20 MS/s, full-scale sine | | 141.4 | | uW | extracted bank | A |
 | of which vdda and vccd | 20 MS/s | | 138.0 and 3.4 | | uW | extracted bank | A |
-| of which the ladder | 20 MS/s, full-scale sine | | 36.0 | | uW | extracted bank | B |
-| of which the comparator bank | the same | | 77.2 | | uW | extracted bank | B |
-| of which the latches and the decoder | the same | | 1.5 | | uW | extracted bank | B |
-| of which the clock driver | the same | | 23.4 | | uW | extracted bank | B |
-| of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted bank | B |
-| Active power, whole IP | 40 MS/s, full-scale sine | | 219.8 | | uW | extracted bank | A |
+| of which the ladder | 20 MS/s, full-scale sine | | 36.0 | | uW | extracted bank | A |
+| of which the comparator bank | the same | | 77.2 | | uW | extracted bank | A |
+| of which the latches and the decoder | the same | | 1.5 | | uW | extracted bank | A |
+| of which the clock driver | the same | | 23.4 | | uW | extracted bank | A |
+| of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted bank | A |
+| Active power, whole IP | 40 MS/s, full-scale sine | | 246.7 | | uW | extracted bank | A |
 | Input capacitance, each pin | 1 MHz small-signal, pd low, clk held low (precharge) | 2.50 (ff) | 2.80 | 3.11 (ss) | pF | extracted bank | S |
 | Input capacitance, each pin | the same, clk held high (evaluation) | 2.56 (ff) | 2.86 | 3.17 (ss) | pF | extracted bank | S |
-| Ladder string current | en high | 16.1 (ss) | 20.0 | 25.1 (ff) | uA | extracted bank | A |
-| vdda current in power-down | clk running at 20 MHz, entered from conversion, 3.6 us after pd rises | 0.03 (ss) | 0.41 | 3.39 (ff) | nA | extracted bank | P |
+| vdda current in power-down | clk running at 20 MHz, entered from conversion, 3.6 us after pd rises | 0.03 (ss) | 0.41 | 3.39 (ff) | nA | extracted bank | A |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
 | Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.68 | | ns | extracted bank | A |
-| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.77 | | ns | extracted bank | A |
+| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.78 | | ns | extracted bank | A |
 | Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.37 (ff) | 349.47 | 349.75 (ss) | ns | extracted bank | A |
 | Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.37 (ff) | 301.48 | 301.75 (ss) | ns | extracted bank | A |
 | Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted bank | A |
@@ -123,8 +122,8 @@ wire loads. The runs are listed below the table.
 | Lowest node under vssa | the same | 58.1 (ff) | 60.1 | 74.5 (ss) | mV | extracted bank | A |
 | Differential kickback on the pins | behind 1 kOhm, at the decision instant, from 1.5 us after en | 0.034 (ss) | 0.046 | 0.056 (ff) | LSB | extracted bank | A |
 | Bank energy per comparison | whole periods from 1.5 us after en | 416 (ss) | 558 | 744 (ff) | fJ | extracted bank | A |
-| Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 2.01 (ff) | 2.63 | 3.96 (ss) | ns | extracted bank | A |
-| Model parameter twake, pd falling to settled taps | nominal block simulation | 56.4 (ff) | 69.6 | 98.9 (ss) | ns | extracted bank | A |
+| Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 3.04 (ff) | 4.00 | 6.10 (ss) | ns | extracted bank | A |
+| Model parameter twake, pd falling to settled taps | nominal block simulation | 92.4 (ff) | 109.9 | 138.2 (ss) | ns | extracted bank | A |
 | Sequencer bench failures | self-checking bench around the model | | 0 | | | RTL | A |
 | Unknown outputs after reset | Icarus, d held unknown | | 0 | | | RTL | A |
 | Setup slack of iwf_seq | slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty, 5% derate | 11.81 (slow) | | 11.99 (fast) | ns | flow | A |
@@ -137,25 +136,22 @@ wire loads. The runs are listed below the table.
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 8f89eba, whose figures the README lists |
-| N | `signoff sim signoff/iwf.toml noise` at each corner on commit 07ff359 |
-| B | `signoff sim signoff/iwf.toml sndr --corner tt_1v80_27C` on commit c789d2c, with each analog block's vdda through its own ammeter; its SNDR and total equal run A's |
-| P | `signoff sim signoff/iwf.toml pd` at each corner on commit b82cb52 |
+| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 42b193a, whose figures the README lists |
 | S | `make source-impedance` on commit b75adef (the Source impedance record) |
 | C | `make clock-stops` on commit 6d87896, whose circuit and layout equal the final ones (the Clock stops with pd low record) |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, found by the specification's search
-from the precharged operating point. In steady conversion the trip points lie within 1/32 LSB of
+from the precharged operating point, which ends within 2 mV of each. In steady conversion the trip points lie within 1/32 LSB of
 their thresholds, and doc/steady_trips.rst sets both side by side.
 
 | Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
 |---|---|---|---|---|---|---|---|
-| tt, mean / sigma (mV) | 7.9 / 7.53 | 7.9 / 9.65 | 1.7 / 9.83 | 1.8 / 8.74 | -1.5 / 9.26 | -5.7 / 8.91 | -6.3 / 10.39 |
-| ss, mean / sigma (mV) | 6.3 / 7.75 | 6.7 / 9.91 | 0.7 / 9.45 | 1.7 / 8.51 | -1.2 / 9.09 | -5.4 / 8.68 | -5.7 / 11.20 |
-| ff, mean / sigma (mV) | 9.3 / 7.39 | 8.8 / 9.31 | 2.5 / 9.61 | 2.0 / 8.43 | -1.7 / 9.30 | -6.1 / 8.67 | -7.1 / 10.25 |
+| tt, mean / sigma (mV) | 7.9 / 7.33 | 7.7 / 9.49 | 1.3 / 9.63 | 1.9 / 8.69 | -1.5 / 9.14 | -5.5 / 9.14 | -6.0 / 10.56 |
+| ss, mean / sigma (mV) | 6.3 / 7.86 | 6.5 / 10.06 | 0.7 / 9.59 | 1.9 / 8.50 | -1.2 / 9.18 | -5.1 / 8.64 | -5.9 / 11.19 |
+| ff, mean / sigma (mV) | 9.3 / 7.28 | 8.7 / 9.53 | 2.5 / 9.38 | 2.0 / 8.66 | -1.7 / 9.27 | -6.1 / 8.76 | -6.8 / 10.26 |
 
-The shares of run B add up to its total within 0.1%, which the bench checks. Each is the power
+The block shares add up to the total within 0.1%, which the sndr bench checks. Each is the power
 drawn at a block's own vdda pin, so the clock driver's share includes the charging of the bank's
 clock gates, and the ladder's share the charge that the comparators draw from the taps.
 
@@ -181,9 +177,9 @@ the model's own plots by scripts/plot_model.py.
 
 The model takes its trip points, its clock-to-code delay and its wake-up time from nominal block
 simulations at the same corner, so the two spectra differ by the transistors' own dynamics (the
-input network and the kickback during a sine), which the model leaves out. The model reads
-0.39 dB below the transistors on this record. Noise is not modelled, because the transistor
-benches carry none.
+input network and the kickback during a sine), which the model leaves out. On this record the
+model reads the transistors' 19.59 dB, and 2 of the 128 codes differ. Noise is not modelled,
+because the transistor benches carry none.
 
 ![The model's 2048-point spectrum, 498.046875 kHz, bin 51, tt](model_spectrum_tt.png)
 
@@ -195,8 +191,8 @@ Both clk edges are used, so the duty cycle sets the time that the comparators ha
 
 | Event | What happens |
 |---|---|
-| clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.8 to 3.9 ns (T of the noise estimate) and regenerate |
-| 3.38 ns later | every latch output has settled, at ss and 1 mV from its trip point (4.13 ns at 0.1 mV) |
+| clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.8 to 3.3 ns (T of the noise estimate) and regenerate |
+| 5.68 ns after clkc rises | every latch output has settled, at ss and 1 mV from its trip point (6.78 ns at 0.1 mV) |
 | clk falls | the comparators precharge, the SR latches hold, and iwf_seq registers d2..d0 into code2..code0 |
 
 A conversion therefore takes half a clock period from the rising edge that decides to the falling

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from scripts.collect_crossings import read_figures, run_stamp  # noqa: E402
+from scripts.collect_crossings import bench_error, list_table, read_figures, run_stamp  # noqa: E402
 
 STOPS = {"stop_high": "held high", "stop_low": "held low"}
 DECISIONS = 10
@@ -20,17 +20,6 @@ class RecordError(Exception):
     pass
 
 
-def last_error(folder):
-    path = os.path.join(folder, "command.log")
-    if not os.path.exists(path):
-        return "no command.log"
-    with open(path, errors="replace") as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    for line in reversed(lines):
-        if line.startswith("clock_stop:") and "CPU seconds" not in line:
-            return line[:160]
-    return "no figure printed"
-
 
 def run(folder):
     """One stop at one corner: its figures, or why it has none."""
@@ -38,7 +27,7 @@ def run(folder):
         return {"failed": "not run"}
     figures = {name: values[-1] for name, values in read_figures(folder).items()}
     if not figures:
-        return {"failed": last_error(folder)}
+        return {"failed": bench_error(folder, "clock_stop")}
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         raise RecordError(f"{folder}: figures {missing} are missing")
@@ -55,15 +44,6 @@ def collect(out, corners):
 def sequence(figures, name):
     return " ".join(str(int(figures[f"{name}{k}"])) for k in range(1, DECISIONS + 1))
 
-
-def table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    out.append(f"   * - {header[0]}")
-    out += [f"     - {cell}" for cell in header[1:]]
-    for row in rows:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return out + [""]
 
 
 def render(found, command, tree, date):
@@ -108,13 +88,13 @@ def render(found, command, tree, date):
                 f"{int(figures['wrong_codes'])}",
             ])
             steps.append([corner] + [f"{figures[f'cm{k}_mv']:.1f}" for k in range(1, DECISIONS + 1)])
-        out += table(["Corner", "Taps before the stop (mV)", "Taps at the first decision (mV)",
+        out += list_table(["Corner", "Taps before the stop (mV)", "Taps at the first decision (mV)",
                       "Worst of ten (mV)", f"Decisions over {BUDGET_MV:g} mV", "lt of comparator 7, before / after (V)",
                       "Comparator 7, decisions 1 to 10", "Codes 1 to 10", "Wrong codes"], rows)
         if steps:
             out.append("The tap common-mode error at each of the ten decisions after the stop, in mV:")
             out.append("")
-            out += table(["Corner"] + [str(k) for k in range(1, DECISIONS + 1)], steps)
+            out += list_table(["Corner"] + [str(k) for k in range(1, DECISIONS + 1)], steps)
 
     out += ["Failures", "--------", ""]
     if not failures:

@@ -9,7 +9,7 @@ from fractions import Fraction
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from scripts.collect_crossings import read_figures, run_stamp  # noqa: E402
+from scripts.collect_crossings import bench_error, read_figures, run_stamp  # noqa: E402
 
 COMPARATORS = range(1, 8)
 FOLDER = re.compile(r"^(?P<corner>.+)_input_cm_(?P<volts>[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
@@ -32,24 +32,13 @@ def corner_supplies(config):
     return supplies
 
 
-def last_error(folder):
-    path = os.path.join(folder, "command.log")
-    if not os.path.exists(path):
-        return "no command.log"
-    with open(path, errors="replace") as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    for line in reversed(lines):
-        if line.startswith("cm:"):
-            return line[:160]
-    return "no figure printed"
-
 
 def point(folder):
     """One step of the sweep: its trip points (None where a ramp did not reach), whether it is in range,
     and why not when it failed."""
     figures = {name: values[-1] for name, values in read_figures(folder).items()}
     if "within" not in figures:
-        return {"trips": {}, "within": False, "failed": last_error(folder), "ramp": None}
+        return {"trips": {}, "within": False, "failed": bench_error(folder, "cm"), "ramp": None}
     try:
         ramp = (figures["ramp_span_lsb"], figures["ramp_step_lsb"])
     except KeyError:

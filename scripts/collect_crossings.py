@@ -56,6 +56,30 @@ def last_error(folder):
     return "no figure printed"
 
 
+def bench_error(folder, bench):
+    """The last line that a command bench wrote about itself in command.log, other than its CPU time."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.exists(path):
+        return "no command.log"
+    with open(path, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    for line in reversed(lines):
+        if line.startswith(f"{bench}:") and "CPU seconds" not in line:
+            return line[:160]
+    return "no figure printed"
+
+
+def list_table(header, rows):
+    """An RST list-table as lines, with a blank line after it."""
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    out.append(f"   * - {header[0]}")
+    out += [f"     - {cell}" for cell in header[1:]]
+    for row in rows:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return out + [""]
+
+
 def statuses(corner_folder):
     """Row name and status from the table that signoff sim left, keyed by the row's about text."""
     path = os.path.join(corner_folder, "spec", "table.md")

@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.wave import MeasurementError, spice_value  # noqa: E402
-from scripts.collect_crossings import last_error, read_figures, run_stamp  # noqa: E402
+from scripts.collect_crossings import last_error, list_table, read_figures, run_stamp  # noqa: E402
 
 SOURCE_FOLDER = re.compile(r"^(?P<corner>.+)_rsrc_(?P<value>[^_]+)$")
 SENSOR_FOLDER = re.compile(r"^(?P<corner>.+)_cext_(?P<outside>[^_]+)_rsrc_(?P<value>[^_]+)$")
@@ -118,15 +118,6 @@ def largest_right(codes):
     return best
 
 
-def table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    out.append(f"   * - {header[0]}")
-    out += [f"     - {cell}" for cell in header[1:]]
-    for row in rows:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return out + [""]
-
 
 def render(codes, pins, kicks, command, tree, date):
     out = ["Source impedance", "================", ""]
@@ -163,7 +154,7 @@ def render(codes, pins, kicks, command, tree, date):
                 text = f"clock {clock} read {code} for {expected}" + ("" if ready else " with ready low")
                 listed.append(f"- {corner}, {ohms_text(ohms)}: {text}.")
         rows.append(row)
-    out += table(["Corner"] + [ohms_text(ohms) for ohms in values], rows)
+    out += list_table(["Corner"] + [ohms_text(ohms) for ohms in values], rows)
     if listed:
         out += ["The wrong codes:", ""] + listed + [""]
     best = largest_right(codes)
@@ -190,7 +181,7 @@ def render(codes, pins, kicks, command, tree, date):
         rows.append([corner, f"{figures['cin_mim_pf']:.3f}", f"{figures['cin_precharge_pf']:.3f}",
                      f"{figures['cin_evaluation_pf']:.3f}",
                      f"{figures['gates_precharge_ff']:.0f} / {figures['gates_evaluation_ff']:.0f}"])
-    out += table(["Corner", "MIM alone (pF)", "Pin in precharge (pF)", "Pin in evaluation (pF)",
+    out += list_table(["Corner", "MIM alone (pF)", "Pin in precharge (pF)", "Pin in evaluation (pF)",
                   "Gates and wiring, precharge / evaluation (fF)"], rows)
 
     out += ["Slow source with an outside capacitor", "-------------------------------------", ""]
@@ -214,7 +205,7 @@ def render(codes, pins, kicks, command, tree, date):
                 continue
             rows.append(label + [f"{figures['kick_lsb']:.4f}", f"{figures['kick_before_lsb']:.4f}",
                                  f"{int(figures['wrong_codes'])} of 10"])
-    out += table(["Corner", "rsrc", "cext (pF)", "Kick at the decision (LSB)", "Error before the decision (LSB)",
+    out += list_table(["Corner", "rsrc", "cext (pF)", "Kick at the decision (LSB)", "Error before the decision (LSB)",
                   "Wrong codes"], rows)
 
     out += ["Failures", "--------", ""]

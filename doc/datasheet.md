@@ -137,8 +137,8 @@ wire loads. The runs are listed below the table.
 | Run | What was run |
 |---|---|
 | A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 42b193a, whose figures the README lists |
-| S | `make source-impedance` on commit b75adef (the Source impedance record) |
-| C | `make clock-stops` on commit 6d87896, whose circuit and layout equal the final ones (the Clock stops with pd low record) |
+| S | `make source-impedance` on commit b75adef (the Source impedance record), extracted bank with the other blocks on their schematics |
+| C | `make clock-stops` on commit 6d87896, whose circuit and layout equal the final ones (the Clock stops with pd low record), extracted bank with the other blocks on their schematics |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, found by the specification's search

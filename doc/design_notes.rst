@@ -640,12 +640,13 @@ Sign-off run over its CPU budget
      before release, and at ss ready came after 301.75 and 349.75 ns as before, with no wrong
      code.
 
-   With these, .ci/run of commit 42b193a in a fresh clone took 147.6 CPU minutes and 22.7 minutes
+   With these, .ci/run of commit 42b193a in a fresh clone took 148 CPU minutes and 22.7 minutes
    of wall time on 8 cores (/usr/bin/time), and of commit 27b7d01, before the last two changes,
-   139.3 and 21.2 minutes. Benches that neither change touched took 4 to 29% longer in the second
-   run, so the machine's speed moves the total by more than those two changes save. Both runs lie
-   within the 150 CPU minutes that CI must keep, and over the 120 that the plan aims at before the
-   leaves are drawn.
+   139 and 21.2 minutes. Benches that neither change touched took 4 to 29% longer in the second
+   run. Commit 4a10f5b, with the same benches, then took 118 CPU minutes and 18.3 minutes, so the
+   machine's speed moves the total by up to a quarter. Every run lies within the 150 CPU minutes
+   that CI must keep, and only the last within the 120 that the plan aims at before the leaves
+   are drawn.
 
    Holding the delay bench's presetting decision for 10 ns instead of 25 ns would have saved a
    quarter of its time. It moved the delay at 0.1 mV from 6.78 to 6.69 ns at ss, so the decision

@@ -247,9 +247,9 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        the model and cm benches ramp over narrower windows with further windows beyond. Every
        method and sample count is kept (doc/design_notes.rst, Benches).
      - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the same run.
-     - within the limits, over the aim: 147.6 CPU minutes and 22.7 minutes of wall time on 8
-       cores (139.3 and 21.2 for the same run of commit 27b7d01), against 150 and 25, and over the
-       plan's 120 CPU minutes
+     - within the limits, the aim not held with a margin: 118 CPU minutes and 18.3 minutes of
+       wall time on 8 cores in the run of the README, 148 and 22.7 for the same benches at commit
+       42b193a, and 139 and 21.2 at commit 27b7d01, against 150 and 25 and the plan's 120
    * - 27
      - Behind 10 kOhm at ss the code-centre staircase read the first clock after two of its 1 LSB
        steps wrong, because each pin now carries 2.5 pF.

@@ -42,12 +42,13 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 The datasheet (doc/datasheet.md) gives every figure as min, typical and max over the corners,
 with its source and run. The figures below come from the sign-off run of `.ci/run` (`make test`,
 which runs `signoff run` on signoff/iwf.toml and signoff/iwf_bank.toml) in a fresh clone of commit
-42b193a on 2026-12-25, with an empty HOME. It passed: signoff/iwf_bank.toml ends in SIGNOFF PASS
+4a10f5b on 2026-12-25, with an empty HOME. It passed: signoff/iwf_bank.toml ends in SIGNOFF PASS
 and signoff/iwf.toml in SIGNOFF OPEN, with the two rows of signoff/pending below open. It took
-147.6 CPU minutes and 22.7 minutes of wall time on 8 cores (/usr/bin/time), within the 150 CPU
-minutes and 25 minutes that CI must keep, but over the 120 CPU minutes that the plan aims at
-before the leaves are drawn (doc/ci_time.rst gives every run). Later commits change documents
-only.
+118 CPU minutes and 18.3 minutes of wall time on 8 cores (/usr/bin/time), within the 150 CPU
+minutes and 25 minutes that CI must keep. The same benches took 148 CPU minutes in the run of
+commit 42b193a, so the machine's speed moves the total by up to a quarter, and the plan's aim of
+120 CPU minutes before the leaves are drawn is not held with a margin (doc/ci_time.rst gives
+every run). Later commits change documents only.
 In every transistor row the bank is simulated from its extracted layout (capacitance only) and the
 other blocks from their schematic netlists with junction areas and estimated wire loads between
 the blocks. The model rows come from the real-number model with its parameters from nominal block
@@ -180,7 +181,7 @@ the specification.
 |---|---|---|
 | Comparator offset sigma, extracted bank | 10 mV | 11.2 mV (comparator 7 at ss, sign-off run) |
 | Whole IP, active | 110 uW | 141.4 uW at tt (sign-off run) |
-| CI, the whole of .ci/run before the leaves are drawn | 120 CPU minutes | 147.6 CPU minutes (the run of the Results) |
+| CI, the whole of .ci/run before the leaves are drawn | 120 CPU minutes | 118 CPU minutes in the run of the Results, 148 in that of commit 42b193a with the same benches |
 | Clock driver edges and power | 200 ps, 20 uW | 208 ps rise of clkcb into 100 fF at ss (scratch deck of the driver, schematic); 23.4 uW at tt in the sndr bench (the run of the Results) |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their

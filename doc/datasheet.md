@@ -136,7 +136,7 @@ wire loads. The runs are listed below the table.
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 42b193a, whose figures the README lists |
+| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 4a10f5b, whose figures the README lists |
 | S | `make source-impedance` on commit b75adef (the Source impedance record), extracted bank with the other blocks on their schematics |
 | C | `make clock-stops` on commit 6d87896, whose circuit and layout equal the final ones (the Clock stops with pd low record), extracted bank with the other blocks on their schematics |
 

@@ -6,7 +6,7 @@ HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-LEAVES := iwf_cmp iwf_ladder iwf_srl iwf_mux2 iwf_clkdrv
+LEAVES := iwf_cmp iwf_ladder iwf_srl iwf_mux2 iwf_clkdrv iwf_cin
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
@@ -30,14 +30,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 		-o $(CURDIR)/build/xschem/$* $< > build/xschem/$*/xschem.log 2>&1 || true
 	$(PYTHON) scripts/subckt_from_xschem.py build/xschem/$*/$*.spice $* > $@
 
-# the bank's layout, and a one-file schematic of it for LVS
+# the drawn leaves: each layout/NAME.tcl writes build/layout/NAME.gds; the bank's schematic for
+# LVS is one file of the comparator and the bank, the other leaves' are their xschem netlists
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/iwf_draw.tcl,$(wildcard layout/*.tcl)))
 
-layout: build/layout/iwf_bank.gds build/layout/iwf_bank.spice
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/iwf_bank.spice
 
-build/layout/iwf_bank.gds: layout/iwf_bank.tcl
+build/layout/%.gds: layout/%.tcl layout/iwf_draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@
 
 build/layout/iwf_bank.spice: build/xschem/iwf_cmp.spice spice/iwf_bank.spice

@@ -32,15 +32,6 @@ xwires vssa inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19
 + th1 th2 th3 th4 th5 th6 th7 d2 d1 d0 iwf_wires
 .ends
 
-* input hold capacitors, 2.5 pF a pin in two plates, the pairs in common centroid when drawn
-* the comparators' kick cancellation leaves a kick that this holds to LSB/16 behind 1 kOhm at ff
-.subckt iwf_cin vssa inp inn
-xcinp1 inp vssa sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-xcinp2 inp vssa sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-xcinn1 inn vssa sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-xcinn2 inn vssa sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-.ends
-
 * wire loads between the blocks, from a floorplan estimate of about 0.2 fF/um on metal 2 and 3;
 * wiring inside the drawn bank comes from its extraction
 .subckt iwf_wires vssa inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19

@@ -140,9 +140,11 @@ offset-ss100: build
 	$(PYTHON) scripts/offset_record.py build/offset_ss100/spec/offset "Offset at ss, 100 samples" \
 		"$(RUN)" > doc/offset_ss100.rst
 
-# picture of the drawn bank for the documents
-layout-figure: build/layout/iwf_bank.gds
-	$(PYTHON_EXE) scripts/plot_layout.py $< 1600 doc/iwf_bank.png
+# pictures of the drawn bank and of the other drawn leaves for the documents
+LEAF_FIGURE := iwf_ladder iwf_cin iwf_clkdrv iwf_srl iwf_mux2
+layout-figure: layout
+	$(PYTHON_EXE) scripts/plot_layout.py 1600 doc/iwf_bank.png build/layout/iwf_bank.gds
+	$(PYTHON_EXE) scripts/plot_layout.py 1600 doc/iwf_leaves.png $(LEAF_FIGURE:%=build/layout/%.gds)
 
 # corners beyond the sign-off three, and mismatch on the ramp; neither is part of CI
 CROSSINGS_CONFIG := crossings/iwf_crossings.toml

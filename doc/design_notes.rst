@@ -744,6 +744,74 @@ clkcb lifted by clkc's rising edge
    shield track to vssa between the two keeps every node within 76 mV of the rails at every corner
    (steady bench, extracted bank), and the bank grows by one track pitch.
 
+Leaf layouts
+------------
+
+Latch outputs open in LVS
+   The first drawing of iwf_srl gave q and qb split from their nfet and pfet drains. The
+   cross-coupling tracks on metal2 had no via1 onto the metal1 output columns. The outputs now
+   rise to metal2 themselves, and the tracks join them there.
+
+Multiplexer over its delay at ss
+   The first drawing of iwf_mux2 took 0.813 ns at ss against 0.8 ns (signoff sim of the
+   mux2_delay bench, extracted). Its nfets and pfets sat at the rails, so about 7 um of gate wire
+   ran beside the output column. Both rows now sit at the well's edge, which gave 0.722 ns, and
+   the latch drawn the same way went from 0.617 to 0.525 ns.
+
+Labels on vias and implants at the cell edge
+   Magic moves a label that lies on a via onto the via layer, where the port is lost, so the
+   row cells label their ports beside their vias. Taps that stopped 0.3 um short of the cell's
+   sides left the generated implants 0.175 um from the edge, inside the spacing that an abutting
+   cell needs, so the taps stop 0.425 um short and the implants stay within the cell.
+
+Ladder switch's gate contacts
+   For a gate as short as the switch's 0.15 um, the kit's generator places the gate contacts of
+   a multi-finger device alternately above and below the channel, so the lower row had no metal
+   bar and failed met1.6 (area). Both rows now have bars, joined on metal3 beyond the device's
+   left end, because the source and drain straps on metal2 leave no room for a metal2 link. The
+   same generator stretches the finger pitch of gates under 0.185 um to 0.48 um, where the
+   bank's procedure assumes l + 0.29 um, so the ladder reads its strips from the generated cell
+   and the clock driver uses a procedure that reads the pitch from the contacts.
+
+Ladder's well and via rules
+   Three separate contacts on the switch's p-well tap ring were too close (mcon.2) and became one
+   rectangle. The via pad on the gate bar came within 0.14 um of the strips (met1.2) and moved
+   0.1 um outside the bars. Stacked metal3 via pads were under met3.6's area and, made taller,
+   came too near the next rail (met3.2), so they are 0.62 x 0.4 um. The vssa bridge, wider than
+   3 um, needs 0.4 um to the enb via (met3.3d) and was lowered. Once the p-well was shrunk, the
+   n-well ring's side contacts met at its corners (mcon.2, licon.2) and now stop 0.5 um short.
+   Magic's well rules fail unless the p-well reaches 0.13 um past the tap ring, because the
+   generator paints its own p-well 0.18 um past its ring, while KLayout passed at 0.08 um. The
+   p-well is the ring grown by 0.13 um and the deep n-well the least that encloses it.
+
+Deep n-well junctions missing from the extraction
+   The kit's Magic extraction has no device for the junctions of the switch's isolated p-well
+   (to the deep n-well, on t16) or of the deep n-well (to the substrate, on vdda). It extracts
+   only their capacitance, about 16 fF between t16 and vdda. With the drawn areas and perimeters
+   (101.75 um2 and 40.5 um, 147.71 um2 and 48.74 um), the kit's parasitic diode models
+   (pw2dn and ps2dn) give 1.3 pA and 11.5 pA at the operating point at ff, 1.98 V and 70 C
+   (a scratch deck with the sign-off header), against 3.5 nA of power-down current. Placed in
+   iwf_adc beside the ladder, the pw2dn model then pulled t16 and mid from 0.90 to 0.70 V in a
+   transient of the drawn ladder alone at tt, with 4.5 uA more from vdda, and the codes run read
+   16 wrong codes. No junction can draw that current at 1.1 V of reverse bias, so the diodes are
+   left out of every simulation, and the gap stays open in signoff/pending with this estimate.
+
+Input capacitors shorted in LVS
+   The first iwf_cin gave inp and inn as one net. The shared wire procedure extends a wire by half
+   its width past both ends, so the two 2 um wide top-plate jogs met across the axis. The jogs
+   are plain rectangles now.
+
+Extracted MIM capacitance
+   Magic adds about 55 fF between metal4 and metal3 inside each 25 x 25 um plate, which the
+   plate's model already holds, so the extracted pins read about 4.5% more capacitance than the
+   drawn plates give (114 fF on each pin). Both pins gain alike, and the ladder's taps gain the
+   same share. The error makes the kick and settling figures slightly pessimistic and is left in.
+
+Clock-edge bench read nothing
+   The first clkdrv_edges deck measured no edge, because its control block used the netlist
+   parameter vdd, which ngspice's control language cannot read. The 10 and 90% levels now come
+   from v(vdda).
+
 Model
 -----
 

@@ -141,3 +141,96 @@ proc label_on {layer x y text} {
     box [um $x] [um $y] [um $x] [um $y]
     label $text c $layer
 }
+
+# frame of the row cells (iwf_srl, iwf_mux2, iwf_clkdrv): 12 um high, the rails on metal1 with
+# their taps beneath, and the n-well across the whole width so that neighbours' wells merge;
+# the taps stop 0.425 um short of the sides and 0.125 um inside the rails, which keeps their implants
+# 0.3 um inside the cell
+proc row_frame {width} {
+    set x0 0.425
+    set x1 [expr {$width - 0.425}]
+    foreach {y diff cont} {0.3 psubdiff psubdiffcont 11.7 nsubdiff nsubdiffcont} {
+        rect $diff $x0 [expr {$y - 0.175}] $x1 [expr {$y + 0.175}]
+        rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+        rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
+        rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    }
+    rect metal1 0 0 $width 0.6
+    rect metal1 0 11.4 $width 12.0
+    rect nwell 0 5.0 $width 12.4
+}
+
+# metal1 over strip i of one device and strip j of its neighbour, both w wide
+proc bridge {name i other j w} {
+    global pin
+    set xa [lindex [dict get $pin($name) strips] $i]
+    set xb [lindex [dict get $pin($other) strips] $j]
+    set e [dict get $pin($name) edge]
+    set s [dict get $pin($name) dir]
+    rect metal1 [expr {min($xa, $xb) - 0.115}] $e [expr {max($xa, $xb) + 0.115}] [expr {$e - $s * $w}]
+}
+
+# via1 in the middle of strip i of a device w wide; returns its place
+proc strip_via {name i w} {
+    global pin
+    set x [lindex [dict get $pin($name) strips] $i]
+    set y [expr {[dict get $pin($name) edge] - [dict get $pin($name) dir] * $w / 2.0}]
+    via1 $x $y
+    return [list $x $y]
+}
+
+# a kit device of several short fingers, placed as device places one. Below 0.26 um the kit
+# alternates the gate contacts between both ends, so the far ones are left without metal, which
+# lets the strips pass them to the rails, and a poly bar joins every finger at the near end
+proc fingers {name type w l nf x y gate} {
+    global pin
+    set chan [dict get {nfet_01v8 nmos pfet_01v8 pmos} $type]
+    set cont [dict get {nfet_01v8 ndiffc pfet_01v8 pdiffc} $type]
+    set up [expr {$gate eq "up"}]
+    box [um -300] [um -300] [um -300] [um -300]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 viagate 0
+    select cell $name
+    set b [box values]
+    select clear
+    box {*}$b
+    select area $chan
+    set c [select bbox]
+    select clear
+    box {*}$b
+    select area $cont
+    set d [select bbox]
+    select clear
+    set dx [expr {[um $x] - ([lindex $c 0] + [lindex $c 2]) / 2}]
+    if {$up} {
+        set dy [expr {[um $y] - [lindex $c 1]}]
+    } else {
+        set dy [expr {[um $y] - [lindex $c 3]}]
+    }
+    select cell $name
+    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
+    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    select clear
+
+    # the kit stretches the finger pitch of short gates, so it is read from the contacts
+    set step [expr {(([lindex $d 2] - [lindex $d 0]) / 200.0 - 0.17) / $nf}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + ($i - $nf / 2.0) * $step}]
+    }
+    set s [expr {$up ? -1 : 1}]
+    set edge [expr {$y - $s * $w}]
+    dict set pin($name) strips $strips
+    dict set pin($name) edge $y
+    dict set pin($name) dir $s
+    dict set pin($name) gate [expr {$edge - $s * 0.3}]
+
+    # near end: the first finger has its contact at the bottom, the next at the top, and so on
+    set x0 [expr {$x - ($nf - 1) / 2.0 * $step}]
+    set x1 [expr {$x + ($nf - 1) / 2.0 * $step}]
+    rect poly [expr {$x0 - $l / 2.0}] [expr {$edge - $s * 0.1}] [expr {$x1 + $l / 2.0}] [expr {$edge - $s * 0.4}]
+    set yc [expr {$edge - $s * ($up ? 0.275 : 0.32)}]
+    for {set i [expr {$up ? 1 : 0}]} {$i < $nf} {incr i 2} {
+        square viali [expr {$x0 + $i * $step}] $yc 0.17
+    }
+    rect metal1 [expr {$x0 - 0.145}] [expr {$edge - $s * 0.15}] [expr {$x1 + 0.145}] [expr {$edge - $s * 0.44}]
+}

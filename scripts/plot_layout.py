@@ -1,17 +1,41 @@
 #!/usr/bin/env python3
-"""Draw a GDS layout into a PNG with the kit's KLayout layer colours; runs headless."""
+"""Draw one or more GDS layouts, side by side, into a PNG with the kit's KLayout layer colours; runs headless."""
 import os
 import sys
+import tempfile
 
+import klayout.db as db
 import klayout.lay as lay
 
 HIDDEN = {"areaid", "boundary", "text", "label", "pin", "res", "cut"}
+GAP_UM = 10.0
+
+
+def side_by_side(paths, out):
+    """One GDS whose top cell holds every layout's top cell in a row, bottoms aligned."""
+    merged = db.Layout()
+    merged.dbu = 0.001
+    top = merged.create_cell("leaves")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        cell = merged.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+    merged.write(out)
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_layout.py LAYOUT.gds WIDTH_PX OUT.png")
-    gds, width, out = sys.argv[1], int(sys.argv[2]), sys.argv[3]
+    if len(sys.argv) < 4:
+        sys.exit("usage: plot_layout.py WIDTH_PX OUT.png LAYOUT.gds [LAYOUT.gds ...]")
+    width, out, layouts = int(sys.argv[1]), sys.argv[2], sys.argv[3:]
+    gds = layouts[0]
+    if len(layouts) > 1:
+        gds = os.path.join(tempfile.mkdtemp(), "leaves.gds")
+        side_by_side(layouts, gds)
     props = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
     view = lay.LayoutView()

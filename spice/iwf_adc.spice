@@ -26,14 +26,14 @@ xdec vdda vssa th1 th2 th3 th4 th5 th6 th7 d2 d1 d0 iwf_dec
 
 * input capacitors
 xcin vssa inp inn iwf_cin
-* estimated routing between the blocks, dropped net by net as blocks are drawn
+* estimated routing between the drawn leaves
 xwires vssa inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19
 + op1 op2 op3 op4 op5 op6 op7 on1 on2 on3 on4 on5 on6 on7
 + th1 th2 th3 th4 th5 th6 th7 d2 d1 d0 iwf_wires
 .ends
 
-* wire loads between the blocks, from a floorplan estimate of about 0.2 fF/um on metal 2 and 3;
-* wiring inside the drawn bank comes from its extraction
+* estimates of the routing between the leaves, from a floorplan at about 0.2 fF/um on metal 2 and 3;
+* the wiring inside every drawn leaf comes from its extraction
 .subckt iwf_wires vssa inp inn clkc clkcb en t13 t14 t15 t16 t17 t18 t19
 + op1 op2 op3 op4 op5 op6 op7 on1 on2 on3 on4 on5 on6 on7
 + th1 th2 th3 th4 th5 th6 th7 d2 d1 d0

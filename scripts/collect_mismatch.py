@@ -38,7 +38,7 @@ def main(argv=None):
     parser.add_argument("--stim", default="build/stim")
     args = parser.parse_args(argv)
 
-    corners, rows = load_config(args.config, os.getcwd())
+    corners, rows, _ = load_config(args.config, os.getcwd())
     vdd = next(corner["vdd"] for corner in corners if corner["name"] == args.corner)
     with open(os.path.join(args.stim, "ramp.json")) as handle:
         timing = json.load(handle)

@@ -46,24 +46,23 @@ proc via3 {x y} {
     square via3 $x $y 0.32
 }
 
-# one kit device, its channel centred on x, its source/drain edge on y
-# gate up: the gate contacts lie above the channel, the strips leave downwards
-proc device {name type w l nf x y gate} {
-    global pin
-    set chan [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos} $type]
-    set up [expr {$gate eq "up"}]
-    box [um -300] [um -300] [um -300] [um -300]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 \
-        topc $up botc [expr {!$up}]
-    # the generator centres its bounding box, which moves with the contact sides,
-    # so the channel itself is found and placed
+# bounding box of one layer inside a placed subcell, in internal units
+proc layer_bbox {name layer} {
     select cell $name
     set b [box values]
     select clear
     box {*}$b
-    select area $chan
+    select area $layer
     set c [select bbox]
     select clear
+    return $c
+}
+
+# moves a generated device so that its channel is centred on x with its source/drain edge on y;
+# the generator centres its bounding box, which moves with the contact sides, so the channel
+# itself is found and placed
+proc place_channel {name chan x y up} {
+    set c [layer_bbox $name $chan]
     set dx [expr {[um $x] - ([lindex $c 0] + [lindex $c 2]) / 2}]
     if {$up} {
         set dy [expr {[um $y] - [lindex $c 1]}]
@@ -74,6 +73,18 @@ proc device {name type w l nf x y gate} {
     if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
     if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
     select clear
+}
+
+# one kit device, its channel centred on x, its source/drain edge on y
+# gate up: the gate contacts lie above the channel, the strips leave downwards
+proc device {name type w l nf x y gate} {
+    global pin
+    set chan [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos} $type]
+    set up [expr {$gate eq "up"}]
+    box [um -300] [um -300] [um -300] [um -300]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 \
+        topc $up botc [expr {!$up}]
+    place_channel $name $chan $x $y $up
 
     # strips and gates, in um, at the generator's finger pitch
     set step [expr {$l + 0.29}]
@@ -189,27 +200,8 @@ proc fingers {name type w l nf x y gate} {
     set up [expr {$gate eq "up"}]
     box [um -300] [um -300] [um -300] [um -300]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 viagate 0
-    select cell $name
-    set b [box values]
-    select clear
-    box {*}$b
-    select area $chan
-    set c [select bbox]
-    select clear
-    box {*}$b
-    select area $cont
-    set d [select bbox]
-    select clear
-    set dx [expr {[um $x] - ([lindex $c 0] + [lindex $c 2]) / 2}]
-    if {$up} {
-        set dy [expr {[um $y] - [lindex $c 1]}]
-    } else {
-        set dy [expr {[um $y] - [lindex $c 3]}]
-    }
-    select cell $name
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
-    select clear
+    place_channel $name $chan $x $y $up
+    set d [layer_bbox $name $cont]
 
     # the kit stretches the finger pitch of short gates, so it is read from the contacts
     set step [expr {(([lindex $d 2] - [lindex $d 0]) / 200.0 - 0.17) / $nf}]

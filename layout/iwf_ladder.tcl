@@ -30,14 +30,7 @@ source [file join [file dirname [info script]] iwf_draw.tcl]
 
 # bounding box of one layer inside a placed generator cell, in um
 proc layer_box {name layer} {
-    select cell $name
-    set b [box values]
-    select clear
-    box {*}$b
-    select area $layer
-    set c [select bbox]
-    select clear
-    return [lmap v $c { expr {$v / 200.0} }]
+    return [lmap v [layer_bbox $name $layer] { expr {$v / 200.0} }]
 }
 
 # a generator cell moved so that one of its layers is centred on x, y

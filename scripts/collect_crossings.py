@@ -53,7 +53,7 @@ def last_error(folder):
         with open(path, errors="replace") as handle:
             lines = [line.strip() for line in handle if line.strip()]
         for line in reversed(lines):
-            if re.search(r"error|exception|no decision|failed|not found", line, re.I):
+            if re.search(r"error|exception|no decision|failed|not found", line, re.I) or line.startswith("post "):
                 return f"{log}: {line[:160]}"
     return "no figure printed"
 

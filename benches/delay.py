@@ -15,8 +15,8 @@ from meas.search import (BANK, bench_setting, clock_to_output, parse_sar, run_ng
                          search_deck, trip_offset)
 from meas.wave import MeasurementError  # noqa: E402
 
-FIRST_STEP = 0.016
-STEPS = 9
+FIRST_STEP = 0.008
+STEPS = 8
 SECOND_FIRST_STEP = 0.001
 SECOND_STEPS = 5
 PRESET = 0.015

@@ -21,7 +21,7 @@ from meas.wave import MeasurementError, read_wrdata  # noqa: E402
 COMPARATORS = range(1, 8)
 TAPS = range(13, 20)
 TAILS = ("tailp", "tailn")
-STOP = 5e-9
+STOP = 8e-9
 PRINT_STEP = 50e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
 COMPARATOR_SWEEP = "dec 20 1k 100G"

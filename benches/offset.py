@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Offset of every comparator of iwf_adc by successive approximation, in one ngspice run.
 
-The largest time step is 50 ps, because a 100 ps step once left a comparator with both outputs low
+The largest time step is 60 ps, because a 100 ps step once left a comparator with both outputs low
 for 10 ns where a 10 ps run decided in 4 ns.
 """
 import os
@@ -16,7 +16,7 @@ from meas.wave import MeasurementError  # noqa: E402
 FIRST_STEP = 0.032
 STEPS = 5
 STOP = 20e-9
-PRINT_STEP = 50e-12
+PRINT_STEP = 60e-12
 CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.3n 200p 200p 24.8n 50n)"
 
 

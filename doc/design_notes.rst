@@ -659,6 +659,35 @@ A trip point on a window's edge
    windows, 0.25 LSB under the nominal one, which is what a single ramp over both windows would
    give. The fine ramps now take that edge as the trip point.
 
+Noise bench window on the drawn leaves
+   In the CI run of commit eb749d7 the noise bench stopped at ss with no latch output out of its
+   precharge: comparator 4, held exactly at its threshold, left its latch outputs at 0.138 and
+   0.145 V 5 ns after the start, under the 10% of vdda that ends the integration window. The
+   drawn leaves had moved its taps by a fraction of a millivolt, which slowed that balanced
+   decision. The transient now runs 8 ns, and at ss it reads 0.00742 LSB with the tap noise ratio
+   at 0.969 (signoff sim noise, extracted leaves).
+
+Power-down current still falling at ss on the drawn ladder
+   In the same run the pd bench read 0.661 nA at ss, falling by 0.271 nA across its window, more
+   than a quarter of its 1 nA resolution, so it gave no figure. The vdda current halved every
+   0.25 us after pd rose (3.54 uA 0.5 us after, 0.78 nA 3.75 us after), a time constant of
+   0.36 us against 0.34 us on the schematic ladder, because the extraction adds the wiring and
+   part of each plate's capacitance again. The window now starts 4.2 us after pd rises instead of
+   3.6 us, 11.7 time constants, and the bench reads 0.26 nA at ss (signoff sim pd, extracted
+   leaves). The two ss crossings that gave no figure in the crossings record of commit 919650c
+   had the 3.6 us window.
+
+Search steps of the delay and offset benches
+   With every leaf extracted, .ci/run of commit eb749d7 took 175 CPU minutes and 26.8 minutes of
+   wall time on 8 cores, over the 150 and 25 that CI must keep, on a machine on which the codes
+   bench at tt alone took 120 CPU s against 95 s two hours before. Two cuts keep every figure.
+   The delay benches start their first search at 8 mV with 8 steps instead of 16 mV with 9. Both
+   end on the same 62.5 uV grid, and with every trip point within 5 mV of its threshold at ss the
+   16 mV step only ever came back, so the search takes the same path one run shorter. The offset
+   search takes a largest step of 60 ps, at which all 210 offsets at ss equalled those of the
+   50 ps run of the CI run above (signoff sim offset, 30 samples, extracted leaves), as all 630
+   did on the extracted bank alone.
+
 Bank layout
 -----------
 

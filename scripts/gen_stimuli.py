@@ -236,8 +236,9 @@ def wake_bench(period=50e-9, after_ready=8):
 
 
 # once the power-down switch opens, the tap capacitors discharge through the two halves of the string
-# with a time constant of about 0.34 us at ss, so the window starts 10.6 of them after pd rises
-PD_SETTLE = 3.6e-6
+# with a time constant of about 0.36 us at ss on the drawn ladder, so the window starts 11.7 of them
+# after pd rises
+PD_SETTLE = 4.2e-6
 
 
 def pd_bench(period=50e-9, settle=PD_SETTLE, periods=10):

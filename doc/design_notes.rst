@@ -688,6 +688,15 @@ Search steps of the delay and offset benches
    50 ps run of the CI run above (signoff sim offset, 30 samples, extracted leaves), as all 630
    did on the extracted bank alone.
 
+   Two further cuts were tried and dropped. A largest step of 2 ns in the fine ramps of the cm
+   and model benches gave the same trip points and shifts at ss, but the cm run took 510 CPU s
+   against 445 s with 0.5 ns, because the clock edges and decisions, not the largest step, set
+   the steps there. The pd deck at a 2 ns largest step, with a flat source whose corners every
+   0.5 ns held the window to 0.5 ns steps, took 287 to 312 CPU s a corner, no less than before,
+   and moved the readings by up to 0.3 nA (3.04 against 3.35 nA at ff), within the bench's
+   resolution but for no gain. With the same benches, .ci/run of commit cc0d35f then took 182
+   CPU minutes and 28.9 minutes of wall time on the same machine.
+
 Bank layout
 -----------
 
@@ -840,6 +849,16 @@ Clock-edge bench read nothing
    The first clkdrv_edges deck measured no edge, because its control block used the netlist
    parameter vdd, which ngspice's control language cannot read. The 10 and 90% levels now come
    from v(vdda).
+
+Offset sigmas on the drawn leaves
+   With every leaf extracted, the 30 offset samples gave sigmas of 7.0 to 11.8 mV (comparator 7
+   at ss) against 7.3 to 11.2 mV with only the bank extracted, and comparator 1's moved most, from
+   7.3 to 10.1 mV at tt. The fixed seed draws the mismatch of every device in netlist order, and
+   the extracted ladder, clock driver, latches and multiplexers list their devices in another
+   order than their schematics, so each sample draws other values for the bank as well. A sigma
+   from 30 samples has a standard error of about 13%, and every move but comparator 1's
+   (about three of them) lies within two. Every sigma stays within the specification's 15 mV, and
+   comparators 1 and 7 stay over the architecture's aim of 10 mV (the CI run of commit cc0d35f).
 
 Model
 -----

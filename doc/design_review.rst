@@ -6,11 +6,11 @@ cases through it at the worst corner. A second reading of the plan and the requi
 9. The review of the drawn bank's plan added rows 10 to 12, and a review of the first landing's
 netlists, benches and waveforms the repairs in rows 13 to 17. A review of the finished design in
 long conversion, at cases that no bench covered, added rows 18 to 23, and a review of that work's
-landing (a fresh-clone CI run and whole-IP runs at cases that no bench covered) rows 24 to 30. The
-fix of each finding is in the
+landing (a fresh-clone CI run and whole-IP runs at cases that no bench covered) rows 24 to 30.
+Drawing the remaining leaves added rows 31 to 33. The fix of each finding is in the
 architecture or the project, and the fifth column names the bench, test or run that covers it. The
-status column says what that bench showed in the sign-off run recorded in the README (the bank
-extracted, the other blocks on their schematics), or that it does not cover the finding yet.
+status column says what that bench showed in the sign-off run recorded in the README (every analog
+leaf extracted), or that it does not cover the finding yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - wake and wake_code rows at every corner, release 1 ns before and 1 ns after a falling clk
        edge; ladder_cm and ladder_settle rows of the steady bench, read before every decision from
        200 ns after en.
-     - met: ready after 349.7 ns at worst, no wrong code, and 9.46 mV of tap common-mode error at
+     - met: ready after 349.9 ns at worst, no wrong code, and 8.98 mV of tap common-mode error at
        ff in steady conversion
    * - 2
      - Kickback of seven comparators on each signal pin through 1 kOhm droops the differential
@@ -42,7 +42,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        every comparator (row 22).
      - convert, missing_codes and dnl rows at every corner; trip_points, gain_error and kickback
        rows in steady conversion.
-     - met: no wrong or missing code at any corner, and a gain error of 1.04% at worst (ff)
+     - met: no wrong or missing code at any corner, and a gain error of 0.52% at worst (tt and ff)
    * - 3
      - pd high from power-up leaves every SR latch symmetric, the operating point converges to the
        NOR switching point, and the latches draw microamps at ff.
@@ -51,7 +51,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        averages over ten whole periods from 3.6 us after pd rises (row 28), and fails when a latch
        or decoder node sits between 10% and 90% of vdda.
      - ipd row at every corner (pd bench, copies a and b).
-     - met: 3.39 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
+     - met: 3.35 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
    * - 4
      - A measure that finds no crossing keeps its old value in ngspice, so a search can run on a
        stale decision.
@@ -122,7 +122,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - A larger input area and a smaller share from the second stage and latch, aiming at 10 mV on
        30 samples of the extracted bank; a 100-sample run at ss outside CI.
      - offset rows on the extracted bank; `make offset-ss100` (doc/offset_ss100.rst).
-     - open as a budget: 11.2 mV worst (comparator 7 at ss), under the 15 mV limit and over the
+     - open as a budget: 11.8 mV worst (comparator 7 at ss), under the 15 mV limit and over the
        10 mV aim, after the sizings recorded in doc/design_notes.rst; the 100-sample record
        (doc/offset_ss100.rst) belongs to the comparator before the split tails and was not rerun
    * - 13
@@ -132,7 +132,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Two copies in one deck, one released at each phase; the bench prints the later ready time
        and the sum of the wrong codes.
      - wake and wake_code rows at every corner; tests/test_post.py (both orders).
-     - met: 349.7 ns at ss, no wrong code
+     - met: 349.9 ns at ss, no wrong code
    * - 14
      - iwf_cmp, iwf_srl, iwf_mux2 and iwf_clkdrv are grids of devices with net labels and no
        wires, so they cannot be read as circuits.
@@ -150,7 +150,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - The steady bench carries the real bank with its clock driver and latches, on its extracted
        netlist, and reads the taps before every decision from 200 ns after en (row 19).
      - ladder_cm and ladder_settle rows at every corner.
-     - met: 9.46 mV and 0.0016 LSB at worst
+     - met: 8.98 mV and 0.0024 LSB at worst
    * - 16
      - The pd bench reads -0.35 nA at tt, so either a current flows back into vdda or the reading
        is not resolved.
@@ -176,7 +176,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        that this costs. The variants are in doc/design_notes.rst.
      - soa_over and soa_under rows of the steady bench at every corner (every node of the bank,
        the latches and the clock driver, from en on).
-     - met: 75.6 mV over vdda (op2, ff) and 74.5 mV under vssa (xclkdrv.s, ss) at worst, after the latch and clock-driver fixes and a shield between clkc and clkcb
+     - met: 73.5 mV over vdda (op7, ff) and 73.0 mV under vssa (xclkdrv.s, ss) at worst, after the latch and clock-driver fixes and a shield between clkc and clkcb
    * - 19
      - The tap common mode was read during its rise, and in steady conversion it settles at 13.3
        mV at ff against 10 mV, from the reference pairs' kick at every clkc edge.
@@ -184,7 +184,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Tap capacitors of 1.6 pF (28 x 28 um), with the wake rows rerun.
      - ladder_cm and ladder_settle rows of the steady bench, read before every decision from 200
        ns to 1.95 us after en, at every corner; wake and wake_code rows.
-     - met: 9.46 mV at ff and 0.0016 LSB at ss at worst; ready after 349.7 ns at ss with no wrong code
+     - met: 8.98 mV at ff and 0.0024 LSB at ss at worst; ready after 349.9 ns at ss with no wrong code
    * - 20
      - The offset search starts from an operating point that conversion never reaches. In
        conversion comparators 1 and 7 trip about twice as far out, a gain error of about 5%, and
@@ -195,7 +195,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        points from fine ramps in the same state. The offset rows keep the specification's search.
      - trip_points and gain_error rows of the ramp bench at every corner; model_code_differences
        row at tt; offset means beside the trip points in doc/steady_trips.rst.
-     - met: every trip point within 1/32 LSB and a gain error of 1.04% at worst (ff); 2 of 128 codes differ from the model at tt, on the steepest part of the sine
+     - met: every trip point within 1/32 LSB and a gain error of 0.52% at worst (tt and ff); 2 of 128 codes differ from the model at tt, on the steepest part of the sine
    * - 21
      - A 50 mV shift of the input common mode moves the outer trip points by up to 0.69 LSB, and
        the datasheet gives no range.
@@ -211,7 +211,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - Two kick-cancellation units a pin in every comparator, input plates of 2.5 pF a pin, and a
        latch supply switch of 0.42/0.3 um.
      - kickback row at every corner and energy row at tt (steady bench).
-     - kickback met: 0.056 LSB at ff at worst; energy open: 558 fJ at tt, in signoff/pending after the attempts in doc/design_notes.rst
+     - kickback met: 0.054 LSB at ff at worst; energy open: 558 fJ at tt, in signoff/pending after the attempts in doc/design_notes.rst
    * - 23
      - The extracted inn-to-tail capacitance was 0.647 fF against 0.335 fF for inp in every slice.
      - moderate
@@ -237,7 +237,7 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - A current source on each tail is stepped until the held tail sits at its voltage in the
        transient, and a gap over 10 mV still fails. Both rows left signoff/pending.
      - cmp_noise and tap_noise_ratio rows at every corner (noise bench).
-     - met and gating at every corner: 0.0074 LSB at worst (ss) and a ratio of 0.962 to 0.976
+     - met and gating at every corner: 0.0074 LSB at worst (ff) and a ratio of 0.969 to 0.977
    * - 26
      - .ci/run of commit 1000213 took 237 CPU minutes and 52 minutes of wall time on 8 cores, past
        the 120 minutes in which a run must end on a 2-core machine.
@@ -247,9 +247,9 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        the model and cm benches ramp over narrower windows with further windows beyond. Every
        method and sample count is kept (doc/design_notes.rst, Benches).
      - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the same run.
-     - within the limits, the aim not held with a margin: 118 CPU minutes and 18.3 minutes of
-       wall time on 8 cores in the run of the README, 148 and 22.7 for the same benches at commit
-       42b193a, and 139 and 21.2 at commit 27b7d01, against 150 and 25 and the plan's 120
+     - open: 182 CPU minutes and 28.9 minutes of wall time on 8 cores in the run of the README,
+       on a machine on which commit 4a10f5b took 184 and 29.6 right after, against its 118 and 18.3
+       on 2026-12-25 (148 and 22.7 for the same benches at commit 42b193a), against 150 and 25
    * - 27
      - Behind 10 kOhm at ss the code-centre staircase read the first clock after two of its 1 LSB
        steps wrong, because each pin now carries 2.5 pF.
@@ -269,8 +269,8 @@ extracted, the other blocks on their schematics), or that it does not cover the 
        when the current of the window's second half lies more than a quarter of the reading (at
        least 1 nA) under its first half's. The cause is in doc/design_notes.rst.
      - ipd row at every corner (pd bench).
-     - met: 3.39 nA at ff at worst (0.41 nA at tt, 0.03 nA at ss), with the second half of
-       the window at most 0.20 nA under the first
+     - met: 3.35 nA at ff at worst (0.39 nA at tt, 0.26 nA at ss), with the second half of
+       the window at most 0.10 nA under the first, once the window starts 4.2 us after pd
    * - 29
      - With pd low and clk held high for 1.5 us at ff, the worst tap pair sat 17.9 mV from vdda/2
        at the first decision after the restart and 10.8 mV nine decisions later.
@@ -290,3 +290,33 @@ extracted, the other blocks on their schematics), or that it does not cover the 
      - `make clock-stops`, the input 0.06 LSB under comparator 7's threshold (doc/clock_stops.rst).
      - covered: the first decision read code 7 at tt and ff and every later one code 6 (commit
        6d87896)
+   * - 31
+     - The drawn ladder's switch sits in an isolated p-well over deep n-well, whose junctions leak
+       into t16 and vdda in power-down, and the kit's Magic extraction gives their capacitance only.
+       The kit's p-well junction model, placed beside the extracted ladder, pulled t16 from 0.90 to
+       0.70 V in a transient, and the codes run at tt read 16 wrong codes.
+     - moderate
+     - The junctions stay out of every simulation, and their leakage is estimated from the kit's
+       models at the operating point (about 13 pA at ff) in doc/design_notes.rst (Leaf layouts).
+     - signoff/pending (iwf_ladder_wells), with the estimate.
+     - open: the estimate stands in, 0.4% of the power-down current at ff
+   * - 32
+     - Magic's extraction of the kit adds about 55 fF between metal4 and metal3 inside each 25 um
+       MIM plate, which the plate's model already holds, so each input pin reads about 4.5% more
+       capacitance, and the tap capacitors the same share.
+     - minor
+     - Left in, because it makes the kick and settling figures pessimistic and moves both pins
+       alike (doc/design_notes.rst, Leaf layouts).
+     - The pin_match row of signoff/iwf_cin.toml (both pins alike), and every converter row on the
+       extracted leaves.
+     - covered: see the README's Results
+   * - 33
+     - The drawn leaves replace their schematics in every converter row, so the wiring inside the
+       ladder (tap rails up to 230 um long), the latches and the clock driver could move the tap
+       common mode, the node extremes, the wake-up and the delay.
+     - moderate
+     - Each leaf is listed with its layout in signoff/iwf.toml, and each has its own configuration
+       with one row on its extracted netlist.
+     - Every transistor row of signoff/iwf.toml, and the rows of signoff/iwf_ladder.toml,
+       iwf_cin.toml, iwf_srl.toml, iwf_mux2.toml and iwf_clkdrv.toml.
+     - covered: see the README's Results

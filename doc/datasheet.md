@@ -73,57 +73,60 @@ first code after 2 of the staircase's 1 LSB steps was wrong.
 
 Min and max are the least and greatest figure of tt, ss and ff, with the corner in parentheses,
 and typ is the tt figure. A figure under typ alone was taken at one corner only, which is tt
-except for the comparator delay, taken at ss. In the source column, "extracted bank" means a simulation of the extracted comparator
-bank (capacitance only) with every other block on its schematic, junction areas and estimated
-wire loads. The runs are listed below the table.
+except for the comparator delay, taken at ss. In the source column, "extracted leaves" means that
+every analog leaf is simulated from its extracted layout (capacitance only), with the upper levels,
+the decoder's d2 buffer and the sequencer's kit cells from their SPICE netlists and estimated wire
+loads between the leaves. "Extracted bank" (run S) means the extracted comparator bank with every
+other block on its schematic, junction areas and estimated wire loads. The runs are listed below
+the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 3 | | bit | design | |
 | LSB | vdda/16 | 101.25 | 112.5 | 123.75 | mV | design | |
-| Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted bank | A |
-| Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted bank | A |
-| DNL, largest of codes 1 to 6 | 256-step ramp in steady conversion, LSB from the mean width of codes 1 to 6 | 0 (ss) | 0.026 | 0.026 (tt) | LSB | extracted bank | A |
+| Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted leaves | A |
+| Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted leaves | A |
+| DNL, largest of codes 1 to 6 | 256-step ramp in steady conversion, LSB from the mean width of codes 1 to 6 | 0 (ss) | 0.026 | 0.026 (tt and ff) | LSB | extracted leaves | A |
 | DNL of the model, largest of codes 1 to 6 | 4096-step ramp | 0 (ss) | 0.026 | 0.026 (tt) | LSB | model | A |
 | INL of the model, largest of codes 1 to 6 | the same ramp, end-point line | 0 (ss) | 0.024 | 0.024 (tt) | LSB | model | A |
-| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, ramp in steady conversion | 0.00 (ss) | 0.52 | 1.04 (ff) | % | extracted bank | A |
-| Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (ss) | 0.031 | 0.031 (ff) | LSB | extracted bank | A |
-| Trip-point shift for 25 mV of input common mode | comparators 1, 2, 6 and 7, fine ramps in steady conversion | 0.156 (ff) | 0.188 | 0.281 (ss) | LSB | extracted bank | A |
-| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.26 (ff) | 10.56 | 11.19 (ss) | mV | extracted bank | A |
-| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 1 | 0.75 (ss) | 0.82 | 0.92 (ff) | mV | extracted bank | A |
-| Input-referred noise sigma, worst comparator | the same in LSB | 0.0073 (tt) | 0.0073 | 0.0074 (ss) | LSB | extracted bank | A |
-| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t13 | 46.0 (ss) | 51.1 | 58.1 (ff) | uV rms | schematic | A |
-| SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.59 | | dB | extracted bank | A |
-| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.53 | | dB | extracted bank | A |
+| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, ramp in steady conversion | 0.00 (ss) | 0.52 | 0.52 (ff) | % | extracted leaves | A |
+| Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (ss) | 0.031 | 0.031 (ff) | LSB | extracted leaves | A |
+| Trip-point shift for 25 mV of input common mode | comparators 1, 2, 6 and 7, fine ramps in steady conversion | 0.156 (ff) | 0.188 | 0.281 (ss) | LSB | extracted leaves | A |
+| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.70 (ff) | 11.44 | 11.83 (ss) | mV | extracted leaves | A |
+| Input-referred noise sigma, worst comparator | estimate from .noise, comparator 1 | 0.75 (ss) | 0.82 | 0.92 (ff) | mV | extracted leaves | A |
+| Input-referred noise sigma, worst comparator | the same in LSB | 0.0073 (tt) | 0.0073 | 0.0074 (ff) | LSB | extracted leaves | A |
+| Tap noise | .noise of the ladder, 1 Hz to 1 THz, t16, the tap furthest from kT/C | 44.9 (ss) | 49.7 | 56.3 (ff) | uV rms | extracted leaves | A |
+| SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.59 | | dB | extracted leaves | A |
+| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.53 | | dB | extracted leaves | A |
 | SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | 19.59 | | dB | model | A |
 | SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | 19.40 (ff) | 19.47 | 19.52 (ss) | dB | model | A |
 | Model SNDR less transistor SNDR | 128 points, at most 1 dB | | 0.00 | | dB | model | A |
 | Codes of that record where the model differs | 128 points | | 2 | | | model | A |
-| Active power, whole IP | 20 MS/s, full-scale sine | | 141.4 | | uW | extracted bank | A |
-| of which vdda and vccd | 20 MS/s | | 138.0 and 3.4 | | uW | extracted bank | A |
-| of which the ladder | 20 MS/s, full-scale sine | | 36.0 | | uW | extracted bank | A |
-| of which the comparator bank | the same | | 77.2 | | uW | extracted bank | A |
-| of which the latches and the decoder | the same | | 1.5 | | uW | extracted bank | A |
-| of which the clock driver | the same | | 23.4 | | uW | extracted bank | A |
-| of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted bank | A |
-| Active power, whole IP | 40 MS/s, full-scale sine | | 246.7 | | uW | extracted bank | A |
+| Active power, whole IP | 20 MS/s, full-scale sine | | 143.6 | | uW | extracted leaves | A |
+| of which vdda and vccd | 20 MS/s | | 140.2 and 3.4 | | uW | extracted leaves | A |
+| of which the ladder | 20 MS/s, full-scale sine | | 36.0 | | uW | extracted leaves | A |
+| of which the comparator bank | the same | | 77.2 | | uW | extracted leaves | A |
+| of which the latches and the decoder | the same | | 2.0 | | uW | extracted leaves | A |
+| of which the clock driver | the same | | 25.0 | | uW | extracted leaves | A |
+| of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted leaves | A |
+| Active power, whole IP | 40 MS/s, full-scale sine | | 251.1 | | uW | extracted leaves | A |
 | Input capacitance, each pin | 1 MHz small-signal, pd low, clk held low (precharge) | 2.50 (ff) | 2.80 | 3.11 (ss) | pF | extracted bank | S |
 | Input capacitance, each pin | the same, clk held high (evaluation) | 2.56 (ff) | 2.86 | 3.17 (ss) | pF | extracted bank | S |
-| vdda current in power-down | clk running at 20 MHz, entered from conversion, 3.6 us after pd rises | 0.03 (ss) | 0.41 | 3.39 (ff) | nA | extracted bank | A |
+| vdda current in power-down | clk running at 20 MHz, entered from conversion, 4.2 us after pd rises | 0.26 (ss) | 0.39 | 3.35 (ff) | nA | extracted leaves | A |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
-| Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.68 | | ns | extracted bank | A |
-| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.78 | | ns | extracted bank | A |
-| Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.37 (ff) | 349.47 | 349.75 (ss) | ns | extracted bank | A |
-| Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.37 (ff) | 301.48 | 301.75 (ss) | ns | extracted bank | A |
-| Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted bank | A |
-| Tap common-mode error | before every decision from 200 ns to 1.95 us after en, worst tap pair | 4.99 (ss) | 6.94 | 9.46 (ff) | mV | extracted bank | A |
-| Tap difference error | the same decisions, worst tap pair | 0.00010 (ff) | 0.00012 | 0.0016 (ss) | LSB | extracted bank | A |
-| Highest node over vdda | every node of the bank, the latches and the clock driver, from en on | 69.6 (ss) | 74.8 | 75.6 (ff) | mV | extracted bank | A |
-| Lowest node under vssa | the same | 58.1 (ff) | 60.1 | 74.5 (ss) | mV | extracted bank | A |
-| Differential kickback on the pins | behind 1 kOhm, at the decision instant, from 1.5 us after en | 0.034 (ss) | 0.046 | 0.056 (ff) | LSB | extracted bank | A |
-| Bank energy per comparison | whole periods from 1.5 us after en | 416 (ss) | 558 | 744 (ff) | fJ | extracted bank | A |
-| Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 3.04 (ff) | 4.00 | 6.10 (ss) | ns | extracted bank | A |
-| Model parameter twake, pd falling to settled taps | nominal block simulation | 92.4 (ff) | 109.9 | 138.2 (ss) | ns | extracted bank | A |
+| Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.84 | | ns | extracted leaves | A |
+| Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.95 | | ns | extracted leaves | A |
+| Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.41 (ff) | 349.56 | 349.85 (ss) | ns | extracted leaves | A |
+| Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.40 (ff) | 301.55 | 301.85 (ss) | ns | extracted leaves | A |
+| Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted leaves | A |
+| Tap common-mode error | before every decision from 200 ns to 1.95 us after en, worst tap pair | 4.79 (ss) | 6.61 | 8.98 (ff) | mV | extracted leaves | A |
+| Tap difference error | the same decisions, worst tap pair | 0.00009 (ff) | 0.00024 | 0.0024 (ss) | LSB | extracted leaves | A |
+| Highest node over vdda | every node of the bank, the latches and the clock driver, from en on | 68.0 (ss) | 72.7 | 73.5 (ff) | mV | extracted leaves | A |
+| Lowest node under vssa | the same | 52.8 (ff) | 61.4 | 73.0 (ss) | mV | extracted leaves | A |
+| Differential kickback on the pins | behind 1 kOhm, at the decision instant, from 1.5 us after en | 0.034 (ss) | 0.045 | 0.054 (ff) | LSB | extracted leaves | A |
+| Bank energy per comparison | whole periods from 1.5 us after en | 416 (ss) | 558 | 744 (ff) | fJ | extracted leaves | A |
+| Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 3.22 (ff) | 4.28 | 6.57 (ss) | ns | extracted leaves | A |
+| Model parameter twake, pd falling to settled taps | nominal block simulation | 94.5 (ff) | 115.6 | 143.8 (ss) | ns | extracted leaves | A |
 | Sequencer bench failures | self-checking bench around the model | | 0 | | | RTL | A |
 | Unknown outputs after reset | Icarus, d held unknown | | 0 | | | RTL | A |
 | Setup slack of iwf_seq | slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty, 5% derate | 11.81 (slow) | | 11.99 (fast) | ns | flow | A |
@@ -136,9 +139,9 @@ wire loads. The runs are listed below the table.
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of `.ci/run` (which runs `make test`) in a fresh clone of commit 4a10f5b, whose figures the README lists |
+| A | the sign-off run of .ci/run (which runs `make test`) in a fresh clone of commit cc0d35f, whose figures the README lists |
 | S | `make source-impedance` on commit b75adef (the Source impedance record), extracted bank with the other blocks on their schematics |
-| C | `make clock-stops` on commit 6d87896, whose circuit and layout equal the final ones (the Clock stops with pd low record), extracted bank with the other blocks on their schematics |
+| C | `make clock-stops` on commit 6d87896, whose circuit and bank layout equal those of run A (the Clock stops with pd low record), extracted bank with the other blocks on their schematics |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
 are the trip points less their ideal thresholds (k - 4) LSB, found by the specification's search
@@ -147,9 +150,9 @@ their thresholds, and doc/steady_trips.rst sets both side by side.
 
 | Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
 |---|---|---|---|---|---|---|---|
-| tt, mean / sigma (mV) | 7.9 / 7.33 | 7.7 / 9.49 | 1.3 / 9.63 | 1.9 / 8.69 | -1.5 / 9.14 | -5.5 / 9.14 | -6.0 / 10.56 |
-| ss, mean / sigma (mV) | 6.3 / 7.86 | 6.5 / 10.06 | 0.7 / 9.59 | 1.9 / 8.50 | -1.2 / 9.18 | -5.1 / 8.64 | -5.9 / 11.19 |
-| ff, mean / sigma (mV) | 9.3 / 7.28 | 8.7 / 9.53 | 2.5 / 9.38 | 2.0 / 8.66 | -1.7 / 9.27 | -6.1 / 8.76 | -6.8 / 10.26 |
+| tt, mean / sigma (mV) | 8.9 / 10.13 | 7.2 / 8.74 | 1.9 / 9.37 | 0.8 / 7.14 | 0.1 / 8.58 | -3.6 / 8.64 | -4.4 / 11.44 |
+| ss, mean / sigma (mV) | 8.4 / 10.48 | 6.1 / 8.50 | 1.1 / 9.38 | 0.9 / 7.04 | 0.8 / 7.87 | -2.8 / 9.00 | -3.1 / 11.83 |
+| ff, mean / sigma (mV) | 10.0 / 10.35 | 7.5 / 8.69 | 2.5 / 9.08 | 1.2 / 7.82 | -0.4 / 8.57 | -4.0 / 8.39 | -5.1 / 10.70 |
 
 The block shares add up to the total within 0.1%, which the sndr bench checks. Each is the power
 drawn at a block's own vdda pin, so the clock driver's share includes the charging of the bank's
@@ -192,7 +195,7 @@ Both clk edges are used, so the duty cycle sets the time that the comparators ha
 | Event | What happens |
 |---|---|
 | clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.8 to 3.3 ns (T of the noise estimate) and regenerate |
-| 5.68 ns after clkc rises | every latch output has settled, at ss and 1 mV from its trip point (6.78 ns at 0.1 mV) |
+| 5.84 ns after clkc rises | every latch output has settled, at ss and 1 mV from its trip point (6.95 ns at 0.1 mV) |
 | clk falls | the comparators precharge, the SR latches hold, and iwf_seq registers d2..d0 into code2..code0 |
 
 A conversion therefore takes half a clock period from the rising edge that decides to the falling
@@ -228,9 +231,9 @@ precharge with its tail and latch supply off. en is low, so the ladder switch is
 half of the string rests at vssa and the upper half at vdda, and no string current flows. code2..
 code0 and ready are held at 0. clk may keep running, and the figure in the table was taken with it
 running at 20 MHz. The power-down current was measured after the macro had converted, with pd
-rising once while clk was high and once while it was low, and read 3.6 us after pd rose. Until
+rising once while clk was high and once while it was low, and read 4.2 us after pd rose. Until
 then the tap capacitors discharge through the two halves of the string, with a time constant of
-0.34 us at ss, and the vdda current falls from microamps. The SR latches keep their last decision
+0.36 us at ss, and the vdda current falls from microamps. The SR latches keep their last decision
 through power-down.
 
 ## Integration notes
@@ -262,18 +265,38 @@ through power-down.
   phase leaves less time for the decision and a shorter low phase less time for the precharge,
   and neither was characterised.
 
-## The drawn bank
+## Drawn leaves
 
-The comparator bank iwf_bank is drawn by a Magic script from the kit's device generators at fixed
-coordinates. Its seven comparators are slices of one pitch between dummy lanes. Each comparator's
-input units are placed in common centroid in two rows, which its compensation units close, and
-each slice is mirror-symmetric about its axis. The bank is 217.4 um by 38.75 um (8424 um2). It
-passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in
-netgen, and every converter row above simulates its extracted netlist.
-The ladder, latches, decoder, clock driver and sequencer are not drawn yet, so the area of the
-whole macro is not known.
+Every analog leaf is drawn by a Magic script from the kit's device generators at fixed coordinates,
+passes the kit's KLayout DRC deck and Magic's full rules with no error, and matches its schematic
+in netgen, and every converter row above simulates its extracted netlist (capacitance only). The
+latches, the decoder's multiplexers and the clock driver are row cells of one height, which abut in
+one row along the bank's output edge. The decoder's d2 buffer and the sequencer are not drawn, and
+the macro is not assembled yet, so its area is not known.
+
+| Leaf | Drawing | Size | Area (um2) |
+|---|---|---|---|
+| iwf_bank | seven comparator slices of one pitch between dummy lanes, each comparator's input units in common centroid in two rows, each slice mirror-symmetric about its axis | 217.4 um by 38.75 um | 8424 |
+| iwf_ladder | 32 res_high_po segments and four dummies in one row, the power-down switch in an isolated p-well over deep n-well in the middle, the tap capacitors over the string in tap order | 247.2 um by 36.3 um | 8964 |
+| iwf_cin | four 25 um MIM plates in a 2 by 2 common centroid | 62.7 um by 59.8 um | 3751 |
+| iwf_clkdrv | row cell | 24.1 um by 12.4 um | 298 |
+| iwf_srl | row cell, the two NOR gates mirror images | 10.6 um by 12.4 um | 131 |
+| iwf_mux2 | row cell | 9.2 um by 12.4 um | 114 |
+
+Each leaf has one row of its own on its extracted netlist, with the load that it drives in the
+macro, in run A.
+
+| Leaf | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|---|---|
+| iwf_ladder | Settling of every tap to LSB/16 of its final value after en rises | under the bank's gates, clocked at 20 MS/s, inputs at mid-scale | 92.3 (ff) | 123.3 | 160.5 (ss) | 200 | ns |
+| iwf_cin | Mismatch of the two pins' capacitance | 1 MHz small-signal, the other pin held | 0.0026 (ss) | 0.0029 | 0.0033 (ff) | 0.5 | % |
+| iwf_clkdrv | Slowest 10 to 90% edge of clkc and clkcb | into the bank's clock gates and the clocks' wire estimate | 142.6 (ff) | 152.3 | 177.1 (ss) | 200 | ps |
+| iwf_srl | Set and reset delay, s or r to q or qb | 300 ps input edges, th loaded by a multiplexer input and its wire estimate | | | 0.525 (ss) | 1 | ns |
+| iwf_mux2 | Delay from a, b or s to y, worst arc | 800 ps input ramps, y loaded by a multiplexer's select and its wire estimate | | | 0.722 (ss) | 0.8 | ns |
 
 ![The drawn bank](iwf_bank.png)
+
+![The other drawn leaves, from the left: iwf_ladder, iwf_cin, iwf_clkdrv, iwf_srl and iwf_mux2](iwf_leaves.png)
 
 ## Estimates and rows that do not apply
 
@@ -291,11 +314,14 @@ power-down, which the wake rows cover at every corner.
 
 The following were not measured or not met:
 
-- Outside CI, every row of codes, wake, pd, steady and delay met its limit at all eight crossings
-  of the specification's ranges except the energy (`make crossings` on commit 06ae635, extracted
-  bank).
+- Outside CI, every row of codes, wake, steady and delay met its limit at all eight crossings
+  of the specification's ranges except the energy (`make crossings` on commit 919650c, extracted
+  leaves). The power-down current read at most 4.2 nA at six crossings, and at ss_1v62_70C and
+  ss_1v98_0C it still fell across the bench's window by more than a quarter of its reading
+  (1.39 and 0.79 nA), so the bench gave no figure there.
 - The bank's energy per comparison is 558 fJ at tt against the budget of 250 fJ, and the outer
   trip points move 0.281 LSB at ss for 25 mV of input common mode against 0.25 LSB. Both rows
   stay open after the attempts recorded in the design notes (Comparator).
-- Comparator 7's offset sigma (10.3 to 11.2 mV) exceeds the architecture's aim of 10 mV on the
-  extracted bank, though every sigma meets the specification's 15 mV.
+- The offset sigma of comparators 1 (10.1 to 10.5 mV) and 7 (10.7 to 11.8 mV) exceeds the
+  architecture's aim of 10 mV on the extracted leaves, though every sigma meets the
+  specification's 15 mV.

@@ -841,7 +841,7 @@ Input capacitors shorted in LVS
 
 Extracted MIM capacitance
    Magic adds about 55 fF between metal4 and metal3 inside each 25 x 25 um plate, which the
-   plate's model already holds, so the extracted pins read about 4.5% more capacitance than the
+   plate's model already holds (signoff extract of iwf_cin), so the extracted pins read about 4.5% more capacitance than the
    drawn plates give (114 fF on each pin). Both pins gain alike, and the ladder's taps gain the
    same share. The error makes the kick and settling figures slightly pessimistic and is left in.
 

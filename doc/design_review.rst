@@ -7,7 +7,7 @@ cases through it at the worst corner. A second reading of the plan and the requi
 netlists, benches and waveforms the repairs in rows 13 to 17. A review of the finished design in
 long conversion, at cases that no bench covered, added rows 18 to 23, and a review of that work's
 landing (a fresh-clone CI run and whole-IP runs at cases that no bench covered) rows 24 to 30.
-Drawing the remaining leaves added rows 31 to 33. The fix of each finding is in the
+Drawing the remaining leaves added rows 31 to 34. The fix of each finding is in the
 architecture or the project, and the fifth column names the bench, test or run that covers it. The
 status column says what that bench showed in the sign-off run recorded in the README (every analog
 leaf extracted), or that it does not cover the finding yet.
@@ -320,3 +320,16 @@ leaf extracted), or that it does not cover the finding yet.
      - Every transistor row of signoff/iwf.toml, and the rows of signoff/iwf_ladder.toml,
        iwf_cin.toml, iwf_srl.toml, iwf_mux2.toml and iwf_clkdrv.toml.
      - covered: see the README's Results
+   * - 34
+     - In the latch's own delay bench at ss, with 300 ps edges on s and r, q and qb of the
+       extracted iwf_srl fell to 106 mV under vssa, beyond the 100 mV of the safe-operating-area
+       budget (80 mV on its schematic), because q is held by no device for a moment while qb falls
+       and couples down through the gate capacitances and 0.78 fF of extracted q to qb coupling.
+     - moderate
+     - Judged where the latch works, in steady conversion behind the comparators, whose outputs
+       move more slowly than the bench's edges.
+     - soa_under row of the steady bench at every corner, every latch node included, on the
+       extracted leaves.
+     - covered: in steady conversion at ss the lowest latch node is 65.8 mV under vssa (thb3,
+       from 1.5 us after en), and the lowest node of all 73.0 mV (xclkdrv.s, at wake-up), in the
+       CI run of commit cc0d35f

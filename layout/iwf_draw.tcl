@@ -130,20 +130,22 @@ proc gate {name y {dx 0}} {
     return $x
 }
 
-# substrate and well taps along the bank
-proc ptap {y x0 x1} {
-    rect psubdiff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    rect psubdiffcont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+# a tap strip from diffusion to local interconnect, half a height either side of y
+proc tap_strip {diff cont y x0 x1 half} {
+    rect $diff $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
     rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
     rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+}
+
+# substrate and well taps along the bank
+proc ptap {y x0 x1} {
+    tap_strip psubdiff psubdiffcont $y $x0 $x1 0.25
     hwire metal1 $y $x0 $x1 0.4
 }
 
 proc ntap {y x0 x1} {
-    rect nsubdiff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    rect nsubdiffcont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
-    rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    tap_strip nsubdiff nsubdiffcont $y $x0 $x1 0.25
     hwire metal1 $y $x0 $x1 0.4
 }
 
@@ -160,12 +162,8 @@ proc label_on {layer x y text} {
 proc row_frame {width} {
     set x0 0.425
     set x1 [expr {$width - 0.425}]
-    foreach {y diff cont} {0.3 psubdiff psubdiffcont 11.7 nsubdiff nsubdiffcont} {
-        rect $diff $x0 [expr {$y - 0.175}] $x1 [expr {$y + 0.175}]
-        rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-        rect locali [expr {$x0 + 0.1}] [expr {$y - 0.17}] [expr {$x1 - 0.1}] [expr {$y + 0.17}]
-        rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    }
+    tap_strip psubdiff psubdiffcont 0.3 $x0 $x1 0.175
+    tap_strip nsubdiff nsubdiffcont 11.7 $x0 $x1 0.175
     rect metal1 0 0 $width 0.6
     rect metal1 0 11.4 $width 12.0
     rect nwell 0 5.0 $width 12.4

@@ -216,8 +216,8 @@ The pictures are drawn by scripts/plot_layout.py (`make layout-figure`) from the
 ## Open budgets
 
 signoff/pending holds two of the project's own rows, the energy per comparison and the common-mode
-shift at ss (above), the parts not built yet (the assembled macro and the drawing of the decoder's
-d2 buffer), and the junctions of the ladder switch's wells, which no simulation carries (above).
+shift at ss (above), the parts not built yet (the assembled macro, the drawing of the decoder's
+d2 buffer, and the fast wake, window watch and 40 MS/s modes), and the junctions of the ladder switch's wells, which no simulation carries (above).
 These of the architecture's budgets are also open. None of them is a limit of
 the specification.
 

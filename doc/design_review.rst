@@ -255,10 +255,10 @@ leaf extracted), or that it does not cover the finding yet.
        steps wrong, because each pin now carries 2.5 pF.
      - moderate
      - The datasheet gives the pins' capacitance, 5 kOhm as the largest source impedance with
-       every code right at 20 MS/s, and an outside capacitor on each pin for a high-impedance
+       every code right at 20 MS/s for steps of at most 1 LSB, and an outside capacitor on each pin for a high-impedance
        sensor, with the kick that it leaves.
      - `make source-impedance` at tt, ss and ff (doc/source_impedance.rst).
-     - covered: every code right up to 5 kOhm at every corner and 2 of 30 wrong behind 10 kOhm at
+     - covered: every code right up to 5 kOhm on 1 LSB steps at every corner and 2 of 30 wrong behind 10 kOhm at
        ss; 2.80 to 2.86 pF a pin at tt; with 22 pF outside a kick of 0.006 LSB at worst (commit
        b75adef)
    * - 28

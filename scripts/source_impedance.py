@@ -163,7 +163,7 @@ def render(codes, pins, kicks, command, tree, date):
     else:
         higher = [ohms for ohms in values if ohms > best]
         edge = f", and the limit lies below {ohms_text(higher[0])}" if higher else ""
-        out += [f"Every code is right at every corner up to {ohms_text(best)}{edge}.", ""]
+        out += [f"On these steps of 1 LSB every code is right at every corner up to {ohms_text(best)}{edge}.", ""]
 
     out += ["Pin capacitance", "---------------", ""]
     out.append(

@@ -63,7 +63,7 @@ def test_wrong_codes_and_the_largest_source(record):
     code, text, _ = run()
     assert code == 0
     assert "- ss_1v62_0C, 10 kOhm: clock 3 read 0 for 1." in text
-    assert "Every code is right at every corner up to 5 kOhm, and the limit lies below 10 kOhm." in text
+    assert "On these steps of 1 LSB every code is right at every corner up to 5 kOhm, and the limit lies below 10 kOhm." in text
     assert "     - 1 of 30" in text and "     - 10 of 10" in text
     assert "Every run printed its figures." in text
 

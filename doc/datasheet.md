@@ -56,7 +56,7 @@ vccd.
 | clk duty cycle | | 50 | | % |
 | Input common mode, every trip point within 0.5 LSB | vdda/2 - 0.025 | vdda/2 | vdda/2 + 0.050 | V |
 | Differential input, inp - inn | -vdda/4 | | +vdda/4 | V |
-| Source impedance, each pin, every code right at 20 MS/s | | 1 | 5 | kOhm |
+| Source impedance, each pin, every code right at 20 MS/s, input steps of at most 1 LSB between conversions | | 1 | 5 | kOhm |
 
 The corners of sign-off are tt at 1.80 V and 27 C, ss at 1.62 V and 0 C with high resistors and
 capacitors, and ff at 1.98 V and 70 C with low resistors and capacitors. Every bench ties vccd to
@@ -236,6 +236,10 @@ then the tap capacitors discharge through the two halves of the string, with a t
 0.36 us at ss, and the vdda current falls from microamps. The SR latches keep their last decision
 through power-down.
 
+The sequencer's leakage in the table holds with clk stopped. With clk running, pd holds the
+sequencer's flops in reset but their clock nodes still toggle, so vccd also carries the sequencer's
+clock power, which the table does not give.
+
 ## Integration notes
 
 - The input common mode must lie between vdda/2 - 25 mV and vdda/2 + 50 mV, the range over which
@@ -243,10 +247,13 @@ through power-down.
   25 mV steps from -75 to +75 mV, extracted bank). ss sets both edges.
 - Every figure of the table was simulated with 1 kOhm in series with each pin. Each pin carries
   2.5 pF of cap_mim_m3_1 to vssa inside the macro, which holds the kickback of the seven
-  comparators under LSB/16 at the decision instant, and about 0.3 pF of gates and wiring. Every code
-  was right behind up to 5 kOhm at every corner (run S). Behind 10 kOhm the pins settle with a time
-  constant of about 30 ns, against the 24 ns from a step of the staircase to the decision that
-  reads it, so at ss the first code after a step can be wrong.
+  comparators under LSB/16 at the decision instant, and about 0.3 pF of gates and wiring. With the
+  input stepping by at most 1 LSB between conversions, every code was right behind up to 5 kOhm at
+  every corner (run S). Larger steps need a lower source impedance, because the macro has no
+  track-and-hold and the pins settle with a time constant of about 14 ns behind 5 kOhm, against the
+  24 ns from a step to the decision that reads it. Behind 5 kOhm the first code after a full-scale
+  step was wrong, while behind 1 kOhm every code after it was right. Behind 10 kOhm the time
+  constant is about 30 ns, so at ss the first code after a 1 LSB step can be wrong too.
 - A high-impedance sensor is connected with an outside capacitor from each pin to vssa. With
   22 pF on each pin behind 1 or 10 kOhm, the kick left at the decision was at most 0.006 LSB and
   every code was right at every corner (run S). Without it, behind 10 kOhm at ff, a held input

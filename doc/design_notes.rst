@@ -312,6 +312,22 @@ g shorted to s in the first drawing
    of the wire that takes g to the clock NAND, so xschem joined the two nets. The same netlist
    comparison as for the latch caught it, and the s label now hangs below the latch's s bus.
 
+Power-down current of 617 nA at ff with clk stopped high
+   With pd rising 12.5 ns into a high phase of clk and clk then held high, vdda drew 616.6 nA at
+   ff_1v98_70C 4.2 us after pd rose (the pd_stop bench, `signoff sim`, extracted leaves), against
+   250 nA. The disable request r = nor(en, gb, clk) could clear the gate latch only while clk was
+   low, so clkc = clk and g stayed high, and every comparator stayed in evaluation with its latch
+   supply on and its outputs resolved, which leaks at ff and 70 C. The pd bench had not seen it,
+   because its clock kept running and cleared the latch at the next low phase. The disable request
+   is now r = nor(en, gb), so pd clears g at once and clkc falls whatever clk does, while the
+   enable request still sets g only while clk is low, so a release during a high phase of clk
+   starts no runt pulse. An en input on the clock NAND instead would have held clkc low as well,
+   but after a clock stopped high through the whole of power-down g would still be set, and a
+   release would then start clkc in the middle of that high phase. The same bench reads 1.42,
+   1.32 and 3.38 nA at tt, ss and ff, the pd bench 3.57 nA at ff, and the wake bench 349.5, 349.8
+   and 349.4 ns with no wrong code (the same runs). The driver loses two transistors and 1.1 um of
+   width, and its slowest edge stays 177.1 ps at ss.
+
 Latch, decoder and sequencer
 ----------------------------
 

@@ -7,7 +7,7 @@ cases through it at the worst corner. A second reading of the plan and the requi
 netlists, benches and waveforms the repairs in rows 13 to 17. A review of the finished design in
 long conversion, at cases that no bench covered, added rows 18 to 23, and a review of that work's
 landing (a fresh-clone CI run and whole-IP runs at cases that no bench covered) rows 24 to 30.
-Drawing the remaining leaves added rows 31 to 34. The fix of each finding is in the
+Drawing the remaining leaves added rows 31 to 34, and a clock stopped in power-down row 35. The fix of each finding is in the
 architecture or the project, and the fifth column names the bench, test or run that covers it. The
 status column says what that bench showed in the sign-off run recorded in the README (every analog
 leaf extracted), or that it does not cover the finding yet.
@@ -333,3 +333,10 @@ leaf extracted), or that it does not cover the finding yet.
      - covered: in steady conversion at ss the lowest latch node is 65.8 mV under vssa (thb3,
        from 1.5 us after en), and the lowest node of all 73.0 mV (xclkdrv.s, at wake-up), in the
        CI run of commit cc0d35f
+   * - 35
+     - pd rising while clk was high, with clk then stopped high, left clkc high, and vdda drew
+       617 nA at ff.
+     - serious
+     - pd clears the clock gate at once.
+     - ipd_clk_stopped_high row (pd_stop bench) at every corner.
+     - met: see the README's Results

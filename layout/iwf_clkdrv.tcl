@@ -5,8 +5,8 @@
 # device sizes in um, as in xschem/iwf_clkdrv.sch; pfets at 0.2 for leakage unless marked
 set en_p_w 3.0     ;# M1
 set en_n_w 1.5     ;# M2
-set nor_p_w 1.5    ;# M3 to M5 and M9 to M11, three in series
-set nor_n_w 0.42   ;# M6 to M8 and M12 to M14
+set nor_p_w 1.5    ;# M3 to M5, three in series, and M9, M10
+set nor_n_w 0.42   ;# M6 to M8, M12, M13
 set lat_p_w 1.0    ;# M15, M16, M19, M20
 set lat_n_w 0.42   ;# M17, M18, M21, M22
 set nand_w 3.0     ;# M23 to M26
@@ -65,8 +65,7 @@ set x_b2 [expr {$x_b1 + $pitch}]
 set x_b3 [expr {$x_b2 + $pitch}]
 set x_ft_s [expr {$x_b3 + $to_ft}]
 set x_ft_r [expr {$x_ft_s + 0.5}]
-set x_c3 [expr {$x_ft_r + $to_ft}]
-set x_c2 [expr {$x_c3 + $pitch}]
+set x_c2 [expr {$x_ft_r + $to_ft}]
 set x_c1 [expr {$x_c2 + $pitch}]
 set x_ft_g [expr {$x_c1 + $to_ft}]
 set x_d2 [expr {$x_ft_g + $to_ft}]
@@ -141,22 +140,19 @@ via1 $x $y_link
 via1 $x_ft_s $y_link
 hwire metal2 $y_link $x $x_ft_s 0.2
 
-# r = nor(gb, en, clk), drawn mirrored so that its output faces the one of s
-foreach p {m11 m10 m9} n {m14 m12 m13} x [list $x_c3 $x_c2 $x_c1] {
+# r = nor(gb, en), drawn mirrored so that its output faces the one of s
+foreach p {m10 m9} n {m12 m13} x [list $x_c2 $x_c1] {
     device $p pfet_01v8 $nor_p_w $p_l 1 $x [expr {$y_p_logic + $nor_p_w}] down
     device $n nfet_01v8 $nor_n_w $n_l 1 $x [expr {$y_n_logic - $nor_n_w}] up
     column $n $p
 }
-bridge m11 1 m10 0 $nor_p_w
 bridge m10 1 m9 0 $nor_p_w
 strip m9 1 $y_vdda
-bridge m14 1 m12 0 $nor_n_w
 bridge m12 1 m13 0 $nor_n_w
-strip m14 1 $y_vssa
+strip m12 0 $y_vssa
 strip m13 1 $y_vssa
-jog m11 0 $x_ft_r $nor_p_w
-jog m14 0 $x_ft_r $nor_n_w
-feed $x_ft_r [expr {$y_n_logic - $nor_n_w}] [expr {$y_p_logic + $nor_p_w}]
+jog m10 0 $x_ft_r $nor_p_w
+feed $x_ft_r [expr {$y_link - 0.16}] [expr {$y_p_logic + $nor_p_w}]
 set x [expr {($x_c2 + $x_c1) / 2.0}]
 via1 $x $y_link
 via1 $x_ft_r $y_link
@@ -267,7 +263,7 @@ foreach {net y xs} [list \
         en $y_en [list $x_ft_en $x_c2] \
         s $y_s [list $x_ft_s $x_e1] \
         g $y_g [list $x_b2 $x_ft_g $x_e2 $x_f2] \
-        clk $y_clk [list $x_b3 $x_c3 $x_f1] \
+        clk $y_clk [list $x_b3 $x_f1] \
         r $y_r [list $x_ft_r $x_d1] \
         gb $y_gb [list $x_c1 $x_d2 $x_ft_gb] \
         pre $y_pre [list $x_ft_pre $x_h $x_g] \

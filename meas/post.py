@@ -197,8 +197,8 @@ def settled_current(record, current, begin, end):
     return mean, first - second
 
 
-def power_down(record, vdd, timing):
-    """Mean vdda current of both copies over whole periods, once the taps have discharged.
+def power_down(record, vdd, timing, copies=("a", "b")):
+    """Mean vdda current of each copy over whole periods, once the taps have discharged.
 
     The window must begin timing["settle"] or more after pd rises in each copy. A current that still
     falls across the window, or a latch or decoder node between 10% and 90% of vdd anywhere in it,
@@ -208,7 +208,7 @@ def power_down(record, vdd, timing):
     time = record["time"]
     inside = (time >= begin) & (time <= end)
     figures, falls = {}, {}
-    for copy in ("a", "b"):
+    for copy in copies:
         rises = crossings(time, record[f"pd{copy}"], vdd / 2, +1)
         if len(rises) != 1:
             raise MeasurementError(f"pd{copy} rises {len(rises)} times, once expected")
@@ -230,9 +230,15 @@ def power_down(record, vdd, timing):
     return figures
 
 
+def power_down_stopped(record, vdd, timing):
+    """The power-down current of the one copy of the pd_stop bench, read as in power_down."""
+    return power_down(record, vdd, timing, copies=("a",))
+
+
 BENCHES = {
     "pd": (power_down, ["pda", "pdb", "vvddaa#branch", "vvddab#branch"]
            + held_nodes("a") + held_nodes("b")),
+    "pd_stop": (power_down_stopped, ["pda", "vvddaa#branch"] + held_nodes("a")),
     "codes": (codes, CODE_BITS),
     "ramp": (ramp, DECISION_BITS + [ENABLE]),
     "sndr": (sndr_by_block, CODE_BITS + ["vvdda#branch", "vvccd#branch"]

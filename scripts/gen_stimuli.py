@@ -261,8 +261,32 @@ def pd_bench(period=50e-9, settle=PD_SETTLE, periods=10):
     return lines, timing
 
 
+def pd_stop_bench(period=50e-9, settle=PD_SETTLE, periods=10):
+    """pd rises a quarter period into a high phase of clk, and clk stays high from that edge on.
+
+    The window is that of pd_bench, read over as many periods of the stopped clock.
+    """
+    release, first = converting(period)
+    rise = FIRST_RISE + (first + 1) * period
+    enter = rise + period / 4
+    begin = enter + settle
+    begin = FIRST_RISE + period * (int((begin - FIRST_RISE) / period) + 1)
+    end = begin + periods * period
+    stop = end + period / 5
+    source, _ = held_clock(period, rise, True, stop - rise + period, stop)
+    lines = [source,
+             f"vpda pd_src_a 0 pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + EDGE)} 0 "
+             f"{ns(enter)} 0 {ns(enter + EDGE)} {{vdd}})"]
+    for node, sign in (("srcp", 1), ("srcn", -1)):
+        lines.append(f"v{node} {node} 0 dc {level(0.5, sign)}")
+    timing = {"period": period, "release": release, "clk_stop": rise, "enter_high": enter,
+              "settle": settle, "start": begin, "stop": stop, "window": [begin, end]}
+    return lines, timing
+
+
 BENCHES = {
     "pd": pd_bench,
+    "pd_stop": pd_stop_bench,
     "codes": codes_bench,
     "ramp": ramp_bench,
     "sndr": lambda: sine_bench(50e-9, 5),

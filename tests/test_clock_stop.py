@@ -157,6 +157,17 @@ def test_held_clock_needs_an_edge_of_its_kind(held, high):
         stimuli.held_clock(PERIOD, held, high, HOLD, 1e-6)
 
 
+def test_pd_stop_holds_clk_high_from_the_phase_in_which_pd_rises():
+    lines, timing = stimuli.pd_stop_bench()
+    points = lines[0].split("(", 1)[1].rstrip(")").replace("+", "").split()
+    last_time, last_level = points[-2:]
+    assert last_level == "{vdd}"
+    assert float(last_time.rstrip("n")) * 1e-9 == pytest.approx(timing["clk_stop"] + stimuli.EDGE)
+    assert timing["enter_high"] - timing["clk_stop"] == pytest.approx(PERIOD / 4)
+    assert timing["window"][0] - timing["enter_high"] >= timing["settle"]
+    assert timing["stop"] > timing["window"][1]
+
+
 def test_steps_at_their_own_times():
     lines = stimuli.steps([0.0, 30e-9, 100e-9], [1.0, -1.0, 2.0])
     assert "30.0000n {vdd/2+(1.000000)*vdd/32}" in lines[0]

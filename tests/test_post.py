@@ -80,6 +80,20 @@ def test_window_too_soon_after_pd_rises_fails():
         post.power_down(pd_record(1e-9, 1e-9, rise=0.7e-6), VDD, TIMING)
 
 
+def test_stopped_clock_bench_reads_its_one_copy():
+    record = pd_record(617e-9, 0.0)
+    for name in [name for name in record if name.endswith("b") or name.startswith("xb.") or name == "vvddab#branch"]:
+        del record[name]
+    figures = post.power_down_stopped(record, VDD, TIMING)
+    assert figures["ipd_na"] == pytest.approx(617.0)
+    assert "ipd_b_na" not in figures
+
+
+def test_stopped_clock_bench_fails_on_a_metastable_node():
+    with pytest.raises(MeasurementError, match="xa.thb6 sits at 0.900 V"):
+        post.power_down_stopped(pd_record(1e-9, 1e-9, middle_node="xa.thb6"), VDD, TIMING)
+
+
 def test_pd_that_never_rises_fails():
     record = pd_record(1e-9, 1e-9)
     record["pdb"] = np.zeros(record["time"].size)

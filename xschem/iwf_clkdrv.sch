@@ -10,13 +10,14 @@ T {clock driver: clkc = clk and g, clkcb its inverse, en = not pd for the ladder
 T {pfets at l = 0.2 to cut power-down leakage at ff} -160 -450 0 0 0.2 0.2 {}
 T {en} -100 -320 0 0 0.25 0.25 {}
 T {enable request s = nor(pd, g, clk)} 240 -320 0 0 0.25 0.25 {}
-T {disable request r = nor(en, gb, clk)} 740 -320 0 0 0.25 0.25 {}
-T {gate latch g, set and cleared only while clk is low} 1180 -320 0 0 0.25 0.25 {}
+T {disable request r = nor(en, gb)} 740 -320 0 0 0.25 0.25 {}
+T {gate latch g, set only while clk is low} 1180 -320 0 0 0.25 0.25 {}
 T {clkc = clk and g} 2060 -320 0 0 0.25 0.25 {}
 T {output drivers} 2460 -320 0 0 0.25 0.25 {}
-T {g changes only while clk is low, so a pd edge while clk is high neither
-cuts a clkc pulse short nor starts a runt one. Each request gate is blocked
-by the state it sets, so no internal node follows clk in power-down.} -160 260 0 0 0.25 0.25 {}
+T {pd clears g at once, so clkc stays low in power-down whatever clk does.
+g is set only while clk is low, so a release while clk is high starts no
+runt pulse. Each request gate is blocked by the state it sets, so no internal
+node follows clk in power-down.} -160 260 0 0 0.25 0.25 {}
 T {drives the switch gate in 1 ns} -30 -210 0 0 0.18 0.18 {}
 T {en fall is not timed} -30 120 0 0 0.18 0.18 {}
 T {three-high stack,
@@ -27,10 +28,8 @@ T {clk at the output
 keeps the stack quiet} 530 -30 0 0 0.18 0.18 {}
 T {gb at the rail. With en there, en
 rising lifted the idle node 160 mV} 1030 -210 0 0 0.18 0.18 {}
-T {three-high stack,
+T {stack of two,
 l for leakage} 1030 -120 0 0 0.18 0.18 {}
-T {clk at the output
-keeps the stack quiet} 1030 -30 0 0 0.18 0.18 {}
 T {latch stack,
 l for leakage} 1250 -210 0 0 0.18 0.18 {}
 T {latch stack,
@@ -72,8 +71,6 @@ light load} 790 120 0 0 0.18 0.18 {}
 T {minimum,
 light load} 910 120 0 0 0.18 0.18 {}
 T {minimum,
-light load} 1030 120 0 0 0.18 0.18 {}
-T {minimum,
 light load} 1250 90 0 0 0.18 0.18 {}
 T {minimum,
 light load} 1410 90 0 0 0.18 0.18 {}
@@ -91,10 +88,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 80 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -250 0 0 {name=M9 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -160 0 0 {name=M10 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -70 0 0 {name=M11 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 80 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 80 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 80 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -250 0 0 {name=M15 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -160 0 1 {name=M16 L=0.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 50 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -174,16 +169,12 @@ C {devices/lab_pin.sym} 640 0 0 1 {name=l4 sig_type=std_logic lab=s}
 N 560 0 640 0 {}
 N 1060 -280 1060 -340 {}
 N 1060 -220 1060 -190 {lab=b1}
-N 1060 -130 1060 -100 {lab=b2}
+N 1060 -130 1060 0 {}
 N 1060 -250 1090 -250 {}
 N 1060 -160 1090 -160 {}
-N 1060 -70 1090 -70 {}
-N 1090 -70 1090 -160 {}
 N 1090 -160 1090 -250 {}
 N 1090 -250 1090 -340 {}
-N 1060 -40 1060 0 {}
 N 1060 0 1060 20 {}
-N 1060 20 1060 50 {}
 N 820 20 940 20 {}
 N 940 20 1060 20 {}
 N 820 20 820 50 {}
@@ -194,26 +185,18 @@ N 820 110 820 200 {}
 N 940 80 970 80 {}
 N 970 80 970 200 {}
 N 940 110 940 200 {}
-N 1060 80 1090 80 {}
-N 1090 80 1090 200 {}
-N 1060 110 1060 200 {}
 N 760 -90 760 80 {}
 N 760 80 780 80 {}
 N 880 -160 880 80 {}
 N 880 80 900 80 {}
-N 1020 -70 1000 -70 {}
 N 1020 -250 980 -250 {}
 N 1020 -160 980 -160 {}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l13 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 980 -160 0 0 {name=l14 sig_type=std_logic lab=en}
-N 1000 -70 1000 80 {}
-N 1000 80 1020 80 {}
 C {devices/lab_pin.sym} 720 -90 0 0 {name=l5 sig_type=std_logic lab=en}
 N 720 -90 760 -90 {}
 C {devices/lab_pin.sym} 840 -160 0 0 {name=l6 sig_type=std_logic lab=gb}
 N 840 -160 880 -160 {}
-C {devices/lab_pin.sym} 960 -70 0 0 {name=l7 sig_type=std_logic lab=clk}
-N 960 -70 1000 -70 {}
 N 1280 -280 1280 -340 {}
 N 1280 -220 1280 -190 {lab=c1}
 N 1280 -250 1310 -250 {}

@@ -73,6 +73,7 @@ where a row covers all three.
 | wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three | extracted leaves |
 | ipd, vdda in power-down with clk running, 4.2 us after pd rises | at most 250 nA | 3.35 nA | ff (worst) | extracted leaves |
 | ipd_50 (stretch) | at most 50 nA | 3.35 nA | ff (worst) | extracted leaves |
+| ipd_clk_stopped_high, the same with pd rising 12.5 ns into a high phase of clk and clk stopped high there (own row) | at most 250 nA | 3.38 nA (`signoff sim` of the pd_stop bench on the present clock driver) | ff (worst) | extracted leaves |
 | model_sndr (stretch), the sndr row's 128-point record | none | 19.59 dB | tt | model |
 | model_sndr_error_db (goal), model against transistors | at most 1 dB | 0.00 dB | tt | model and extracted leaves |
 | model_code_differences (stretch, own row), codes of that record that differ | at most 2 | 2 | tt | model and extracted leaves |
@@ -175,7 +176,7 @@ its layout, so that every transistor row of the converter simulates the extracte
 | iwf_bank | 217.4 um by 38.75 um | 8424 um2 | seven comparator slices of one pitch between dummy lanes, described below |
 | iwf_ladder | 247.2 um by 36.3 um | 8964 um2 | 32 res_high_po segments and four dummies in one row, the power-down switch in the middle in an isolated p-well over deep n-well with an n-well ring at vdda, the eight tap capacitors in tap order over the string, symmetric about the switch, and the tap rails leaving the right edge on metal4 at the bank's 0.8 um pitch |
 | iwf_cin | 62.7 um by 59.8 um | 3751 um2 | the four 25 um plates in a 2 by 2 common centroid (inp inn over inn inp), inp and inn entering on metal4 at the bottom edge as mirror images |
-| iwf_clkdrv | 24.1 um by 12.4 um | 298 um2 | row cell |
+| iwf_clkdrv | 23.0 um by 12.4 um | 285 um2 | row cell |
 | iwf_srl | 10.6 um by 12.4 um | 131 um2 | row cell, the two NOR gates mirror images about the cell's axis |
 | iwf_mux2 | 9.2 um by 12.4 um | 114 um2 | row cell |
 

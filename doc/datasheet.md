@@ -113,6 +113,7 @@ the table.
 | Input capacitance, each pin | 1 MHz small-signal, pd low, clk held low (precharge) | 2.50 (ff) | 2.80 | 3.11 (ss) | pF | extracted bank | S |
 | Input capacitance, each pin | the same, clk held high (evaluation) | 2.56 (ff) | 2.86 | 3.17 (ss) | pF | extracted bank | S |
 | vdda current in power-down | clk running at 20 MHz, entered from conversion, 4.2 us after pd rises | 0.26 (ss) | 0.39 | 3.35 (ff) | nA | extracted leaves | A |
+| vdda current in power-down | pd rising 12.5 ns into a high phase of clk and clk stopped high there, 4.2 us after pd rises | 1.32 (ss) | 1.42 | 3.38 (ff) | nA | extracted leaves | D |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
 | Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.84 | | ns | extracted leaves | A |
 | Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.95 | | ns | extracted leaves | A |
@@ -141,6 +142,7 @@ the table.
 |---|---|
 | A | the sign-off run of .ci/run (which runs `make test`) in a fresh clone of commit cc0d35f, whose figures the README lists |
 | S | `make source-impedance` on commit b75adef (the Source impedance record), extracted bank with the other blocks on their schematics |
+| D | `signoff sim signoff/iwf.toml pd_stop` at tt, ss and ff on the clock driver in which pd clears the clock gate at once, extracted leaves |
 | C | `make clock-stops` on commit 6d87896, whose circuit and bank layout equal those of run A (the Clock stops with pd low record), extracted bank with the other blocks on their schematics |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
@@ -226,12 +228,15 @@ ready of copy b, released 1 ns after the same edge, one period later. It was dra
 
 ## Power-down behaviour
 
-While pd is high, iwf_clkdrv holds clkc low and clkcb high, so every comparator rests in its
-precharge with its tail and latch supply off. en is low, so the ladder switch is open, the lower
-half of the string rests at vssa and the upper half at vdda, and no string current flows. code2..
-code0 and ready are held at 0. clk may keep running, and the figure in the table was taken with it
-running at 20 MHz. The power-down current was measured after the macro had converted, with pd
-rising once while clk was high and once while it was low, and read 4.2 us after pd rose. Until
+While pd is high, iwf_clkdrv holds clkc low and clkcb high whatever clk does, so every comparator
+rests in its precharge with its tail and latch supply off. pd clears the driver's clock gate at
+once, and the gate is set again only while clk is low, so a release during a high phase of clk
+starts no short clkc pulse. en is low, so the ladder switch is open, the lower half of the string
+rests at vssa and the upper half at vdda, and no string current flows. code2..code0 and ready are
+held at 0. clk may keep running or stop at either level. The power-down current was measured
+after the macro had converted, with clk running at 20 MHz and pd rising once while clk was high
+and once while it was low, and again with pd rising 12.5 ns into a high phase of clk and clk
+stopped high from then on. Each was read 4.2 us after pd rose. Until
 then the tap capacitors discharge through the two halves of the string, with a time constant of
 0.36 us at ss, and the vdda current falls from microamps. The SR latches keep their last decision
 through power-down.
@@ -286,7 +291,7 @@ the macro is not assembled yet, so its area is not known.
 | iwf_bank | seven comparator slices of one pitch between dummy lanes, each comparator's input units in common centroid in two rows, each slice mirror-symmetric about its axis | 217.4 um by 38.75 um | 8424 |
 | iwf_ladder | 32 res_high_po segments and four dummies in one row, the power-down switch in an isolated p-well over deep n-well in the middle, the tap capacitors over the string in tap order | 247.2 um by 36.3 um | 8964 |
 | iwf_cin | four 25 um MIM plates in a 2 by 2 common centroid | 62.7 um by 59.8 um | 3751 |
-| iwf_clkdrv | row cell | 24.1 um by 12.4 um | 298 |
+| iwf_clkdrv | row cell | 23.0 um by 12.4 um | 285 |
 | iwf_srl | row cell, the two NOR gates mirror images | 10.6 um by 12.4 um | 131 |
 | iwf_mux2 | row cell | 9.2 um by 12.4 um | 114 |
 

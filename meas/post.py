@@ -91,17 +91,16 @@ def power_window(falls, timing):
     return begin, begin + timing["count"] * timing["period"]
 
 
+def supply_power(record, vdd, begin, end):
+    analog = adc.average_power(record, "vvdda#branch", vdd, begin, end) * 1e6
+    logic = adc.average_power(record, "vvccd#branch", vdd, begin, end) * 1e6
+    return {"power_uw": analog + logic, "power_vdda_uw": analog, "power_vccd_uw": logic}
+
+
 def sndr(record, vdd, timing):
     falls, _, codes = conversions(record, vdd, timing)
     begin, end = power_window(falls, timing)
-    analog = adc.average_power(record, "vvdda#branch", vdd, begin, end) * 1e6
-    logic = adc.average_power(record, "vvccd#branch", vdd, begin, end) * 1e6
-    return {
-        "sndr_db": adc.sndr_db(codes, timing["bin"]),
-        "power_uw": analog + logic,
-        "power_vdda_uw": analog,
-        "power_vccd_uw": logic,
-    }
+    return {"sndr_db": adc.sndr_db(codes, timing["bin"]), **supply_power(record, vdd, begin, end)}
 
 
 # the analog blocks' ammeters of the sndr bench, in the groups of scripts/block_supplies.py
@@ -130,6 +129,15 @@ def sndr_by_block(record, vdd, timing):
     falls, _, _ = conversions(record, vdd, timing)
     begin, end = power_window(falls, timing)
     return {**figures, **block_shares(record, vdd, begin, end, figures)}
+
+
+def alternating_power(record, vdd, timing):
+    """Power and block shares over the alternating input's conversions, and its wrong codes."""
+    falls, _, _ = conversions(record, vdd, timing)
+    begin, end = power_window(falls, timing)
+    figures = supply_power(record, vdd, begin, end)
+    errors, _ = staircase_errors(record, vdd, timing)
+    return {**figures, **block_shares(record, vdd, begin, end, figures), "code_errors": errors}
 
 
 def wake_copy(record, vdd, timing):
@@ -244,6 +252,8 @@ BENCHES = {
     "sndr": (sndr_by_block, CODE_BITS + ["vvdda#branch", "vvccd#branch"]
              + [f"v{block}#branch" for block in BLOCK_SUPPLIES]),
     "sndr40": (sndr, CODE_BITS + ["vvdda#branch", "vvccd#branch"]),
+    "power_alt": (alternating_power, CODE_BITS + ["vvdda#branch", "vvccd#branch"]
+                  + [f"v{block}#branch" for block in BLOCK_SUPPLIES]),
     "wake": (wake, ["clk", "srcp", "srcn"] + [f"{name}{copy}" for copy in WAKE_COPIES for name in WAKE_BITS]),
 }
 

@@ -218,6 +218,17 @@ def sine_bench(period, signal_bin, points=128):
     return lines, timing
 
 
+def alternating_bench(period=50e-9, count=32, lsb=3.5):
+    """The input steps between +lsb and -lsb after every falling edge, so that every comparator
+    and every latch changes state at each conversion."""
+    release, first = converting(period)
+    start = falling_edge(period, first) + 1e-9
+    levels = [lsb if index % 2 else -lsb for index in range(count)]
+    stop = start + (count + 1) * period
+    lines = [clock(period), power_down(release)] + staircase("alternating", period, start, levels, 1)
+    return lines, {"period": period, "release": release, "start": start, "count": count, "stop": stop}
+
+
 def wake_bench(period=50e-9, after_ready=8):
     """pd from power-up, released 1 ns before a falling edge (a) and 1 ns after one (b).
 
@@ -291,6 +302,7 @@ BENCHES = {
     "ramp": ramp_bench,
     "sndr": lambda: sine_bench(50e-9, 5),
     "sndr40": lambda: sine_bench(25e-9, 5),
+    "power_alt": alternating_bench,
     "wake": wake_bench,
 }
 

@@ -243,3 +243,48 @@ def test_codes_listed_counts_a_code_without_ready():
 def test_codes_listed_with_too_few_conversions_fails():
     with pytest.raises(MeasurementError, match="conversions"):
         post.codes_listed(staircase_record(LEVELS[:5]), VDD, STAIRCASE)
+
+
+def alternating_record(wrong_at=None):
+    """The input steps between +3.5 and -3.5 LSB just after every falling edge, the code that
+    each falling edge registers is the ideal code at the rising edge before it, and the supplies
+    carry SHARES."""
+    time = np.arange(0, 1.2e-6, 0.1e-9)
+    phase = ((time - 10e-9) / PERIOD) % 1.0
+    clk = np.where((time >= 10e-9) & (phase < 0.5), VDD, 0.0)
+    step = np.floor((time - 36e-9) / PERIOD).astype(int)
+    vdiff = np.where(step % 2 == 0, 3.5, -3.5) * VDD / 16
+    registered = np.floor((time - 35e-9) / PERIOD).astype(int)
+    code = np.where(registered % 2 == 1, 7, 0)
+    if wrong_at is not None:
+        code = np.where(registered == wrong_at, 3, code)
+    record = {"time": time, "clk": clk, "srcp": VDD / 2 + vdiff / 2, "srcn": VDD / 2 - vdiff / 2,
+              "ready": np.full(time.size, VDD)}
+    for bit, weight in (("code2", 4), ("code1", 2), ("code0", 1)):
+        record[bit] = np.where(code & weight, VDD, 0.0)
+    for block, current in SHARES.items():
+        record[f"v{block}#branch"] = np.full(time.size, -current)
+    record["vvdda#branch"] = np.full(time.size, -sum(SHARES.values()))
+    record["vvccd#branch"] = np.full(time.size, -2e-6)
+    return record
+
+
+ALTERNATING = {"period": PERIOD, "start": 100e-9, "count": 16}
+
+
+def test_alternating_power_and_its_shares():
+    figures = post.alternating_power(alternating_record(), VDD, ALTERNATING)
+    assert figures["code_errors"] == 0
+    assert figures["power_vdda_uw"] == pytest.approx(77e-6 * VDD * 1e6)
+    assert figures["power_vccd_uw"] == pytest.approx(3.6)
+    assert figures["power_uw"] == pytest.approx(77e-6 * VDD * 1e6 + 3.6)
+    assert figures["power_bank_uw"] == pytest.approx(45.0)
+
+
+def test_alternating_power_counts_a_wrong_code():
+    assert post.alternating_power(alternating_record(wrong_at=6), VDD, ALTERNATING)["code_errors"] == 1
+
+
+def test_alternating_power_of_a_short_record_fails():
+    with pytest.raises(MeasurementError, match="conversions in the window"):
+        post.alternating_power(alternating_record(), VDD, {**ALTERNATING, "count": 40})

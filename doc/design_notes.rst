@@ -328,6 +328,57 @@ Power-down current of 617 nA at ff with clk stopped high
    and 349.4 ns with no wrong code (the same runs). The driver loses two transistors and 1.1 um of
    width, and its slowest edge stays 177.1 ps at ss.
 
+Active power of 156.5 uW with the code changing at every conversion
+   With the input stepping between +3.5 and -3.5 LSB after every falling clk edge, so that every
+   comparator, latch and decoder node changes state at each conversion, the whole IP drew
+   156.49 uW at tt against the specification's 150 uW (the power_alt bench, `signoff sim`,
+   extracted leaves, driver of commit 14def17): ladder 36.02, bank 75.24, latches and decoder
+   15.81, clock driver 25.07 and sequencer 4.34 uW. On the sndr row's sine the latches and the
+   decoder draw 2.0 uW, because the code changes at few conversions there, and the other blocks
+   leave no room for the 14 uW more. The largest waste is in the bank. When clkc rises, clkcb
+   turns the latch supply on at once, while xa and xb are still near vdda and the latch input
+   devices hold both outputs low, so the latch supply current flows to vssa until the first stage
+   has fallen. A scratch copy of the power_alt deck at tt showed lt at 1.05 V and about 400 uA in
+   the bank for the first 1.5 ns of every evaluation, before either output moved.
+
+   clkcb now falls a delay after clkc rises and still rises with clkc's fall, before the first
+   stage resets. Its pre-driver is cbpre = nor(pre, pdb), where pdb is pre delayed by a 0.42/0.2
+   switch and a 0.42/0.5 PMOS with its gate at vssa, which charge a 1.25/1.25 MOS capacitor, and an
+   inverter. The delays below are clkc's rise to clkcb's fall in a scratch deck of the driver on
+   its schematic into the bank's clock load, and the bank power comes from the scratch copy of the
+   power_alt deck at tt with the same driver. The delay of the clock-to-output row at ss, from the
+   delay bench run on scratch netlists, was 5.843 to 5.844 ns in every variant that gave a figure,
+   with the same trip points to 0.06 mV.
+
+   =============================================  ==============  ==========  ==============
+   Delay element                                  Delay tt / ss   Bank, tt    Delay row, ss
+   =============================================  ==============  ==========  ==============
+   none (the former inverter)                     0.03 / 0.05 ns  75.6 uW     5.844 ns
+   PMOS 0.42/1 switch, gate on pre                0.45 ns         68.9 uW
+   PMOS 0.42/2 switch, gate on pre                0.85 / 1.44 ns  62.6 uW
+   PMOS 0.42/3 switch, gate on pre                1.23 / 2.10 ns  56.7 uW
+   switch and 0.42/2 PMOS at vssa                 1.11 / 1.76 ns  58.3 uW     5.843 ns
+   switch and 0.42/3 PMOS at vssa                 1.54 / 2.54 ns              5.843 ns
+   switch and 0.42/4 PMOS at vssa                 1.95 / 3.26 ns              no figure
+   =============================================  ==============  ==========  ==============
+
+   With the longest delay the latch turned on after xa and xb had both fallen, and a trip point
+   lay beyond the delay bench's search range of 16 mV, so the chosen delay stays under 2.1 ns at ss
+   on the extracted driver, below the 2.54 ns that still gave the same trip points. A long switch
+   loads pre with its gate and slowed clkc's fall at ss to 185 ps, so the switch is small and a
+   PMOS with its gate at vssa starves it. At 2 um long that PMOS formed its channel from pda each
+   time the switch turned on, and pda fell 480 mV under vssa (the steady bench read 313 mV at tt
+   on the extracted driver), so it is 0.5 um long and the MOS capacitor sets the delay. The nor's
+   stack node rose 230 mV over vdda while pdb, at the rail, turned its device off after pre had
+   turned off the other, so pre is at the rail. In the first extracted drawing pdb ran across the
+   delay and beside cbpre and fell 106 mV under vssa at ss when pda was reset, so the nor now sits
+   beside the delay's inverter, and pre reaches it on a track of its own. With the finished
+   driver (`signoff sim`, extracted leaves) power_alt reads 140.45 uW at tt (bank 57.28, clock
+   driver 27.01 uW), the steady bench 428.7, 306.4 and 591.9 fJ a comparison at tt, ss and ff
+   against 558, 416 and 744 fJ before, with the lowest node 81.6, 85.2 and 74.1 mV under vssa, and
+   the offset run at ss gives sigmas of 8.3 to 11.1 mV on 30 samples. The input common-mode shift
+   at ss stays 0.281 LSB. The driver's slowest edge is 180.1 ps at ss, clkc falling.
+
 Latch, decoder and sequencer
 ----------------------------
 

@@ -1,5 +1,5 @@
 # iwf_clkdrv: clock driver in the row-cell frame, the gates from left to right in the order of the
-# signal: en inverter, the two request gates, the gate latch, the nand, and the output drivers
+# signal: en inverter, the two request gates, the gate latch, the nand, the clkc driver, the delay and the pre-driver of clkcb, and the clkcb driver
 # run from the project root: magic -dnull -noconsole -rcfile sky130A.magicrc layout/iwf_clkdrv.tcl
 
 # device sizes in um, as in xschem/iwf_clkdrv.sch; pfets at 0.2 for leakage unless marked
@@ -12,8 +12,12 @@ set lat_n_w 0.42   ;# M17, M18, M21, M22
 set nand_w 3.0     ;# M23 to M26
 set clkc_p_w 18.0  ;# M27, four fingers
 set clkc_n_w 5.0   ;# M28, two fingers
-set pre_p_w 2.0    ;# M31
-set pre_n_w 1.0    ;# M32
+set nor2_p_w 2.0   ;# M31, M33, two in series
+set nor2_n_w 1.0   ;# M32, M34
+set dly_w 0.42     ;# M35 to M38
+set dly_l 0.5      ;# M36, the delay
+set dly_inv_n_w 1.0   ;# M39
+set cap_w 1.25     ;# M40, square
 set clkcb_p_w 9.0  ;# M29, four fingers, l 0.15
 set clkcb_n_w 4.0  ;# M30, two fingers
 set p_l 0.2
@@ -47,7 +51,10 @@ set y_clk 5.10
 set y_r 5.56
 set y_gb 6.02
 set y_pre 5.56
-set y_net9 6.02
+set y_cbpre 6.02
+set y_pre_nor 6.02   ;# pre on to the nor, far from pda's track
+set y_pdb 5.10
+set y_pda 4.64
 
 # drain links on metal2
 set y_link 2.19
@@ -78,9 +85,17 @@ set x_f1 [expr {$x_f2 + $pitch}]
 set x_ft_pre [expr {$x_f1 + 0.7}]   ;# its via clear of M23's source
 set x_h [expr {$x_ft_pre + 1.4}]
 set x_ft_clkc [expr {$x_h + 1.485}]
-set x_g [expr {$x_ft_clkc + 0.75}]
-set x_ft_net9 [expr {$x_g + $to_ft}]
-set x_i [expr {$x_ft_net9 + 1.4}]
+set x_dc [expr {$x_ft_clkc + 0.75}]
+set x_dr [expr {$x_dc + 1.05 + ($dly_l + 0.29) / 2.0}]   ;# M36's diffusion 0.27 clear of M35's
+set x_pda [expr {$x_dr + ($dly_l + 0.29) / 2.0}]   ;# M36's drain strip
+set x_ft_pda [expr {$x_pda + 0.45}]
+set x_cap [expr {$x_ft_pda + 0.6 + ($cap_w + 0.29) / 2.0}]
+set x_dd [expr {$x_cap + 1.8}]
+set x_ft_pdb [expr {$x_dd + $to_ft}]
+set x_na [expr {$x_ft_pdb + 0.7}]   ;# the nor beside the inverter keeps pdb's track short
+set x_nb [expr {$x_na + $pitch}]
+set x_ft_cbpre [expr {$x_nb + $to_ft}]
+set x_i [expr {$x_ft_cbpre + 1.4}]
 set x_ft_clkcb [expr {$x_i + 1.47}]
 set width [expr {$x_ft_clkcb + 0.55}]
 
@@ -218,15 +233,55 @@ foreach i {0 2 4} { strip m27 $i $y_vdda }
 foreach i {0 2} { strip m28 $i $y_vssa }
 column m28 m27
 
-# pre-driver of clkcb
-device m31 pfet_01v8 $pre_p_w $p_l 1 $x_g [expr {$y_p_drive + $pre_p_w}] down
-device m32 nfet_01v8 $pre_n_w $n_l 1 $x_g [expr {$y_n_drive - $pre_n_w}] up
+# delay: pda rises through M36 onto M40 after pre falls, and the inverter squares it into pdb
+device m35 pfet_01v8 $dly_w $p_l 1 $x_dc [expr {$y_p_drive + $dly_w}] down
+device m36 pfet_01v8 $dly_w $dly_l 1 $x_dr [expr {$y_p_drive + $dly_w}] down
+device m37 nfet_01v8 $dly_w $n_l 1 $x_dc [expr {$y_n_drive - $dly_w}] up
+column m37 m35
+strip m35 0 $y_vdda
+bridge m35 1 m36 0 $dly_w
+gate m36 $y_vssa
+strip m37 0 $y_vssa
+lassign [strip_via m37 1 $dly_w] x y_link_pda
+# M36's gate contact spans its channel, so the drain leaves sideways at the channel's edge
+rect metal1 $x_pda [expr {$y_p_drive + 0.02}] [expr {$x_ft_pda + 0.15}] [expr {$y_p_drive + $dly_w - 0.02}]
+feed $x_ft_pda [expr {$y_link_pda - 0.16}] [expr {$y_p_drive + $dly_w - 0.02}]
+via1 $x_ft_pda $y_link_pda
+hwire metal2 $y_link_pda $x $x_ft_pda 0.2
+
+device m40 nfet_01v8 $cap_w $cap_w 1 $x_cap [expr {$y_n_drive - $cap_w}] up
+strip m40 0 $y_vssa
+strip m40 1 $y_vssa
+gate m40 $y_pda
+
+device m38 pfet_01v8 $dly_w $p_l 1 $x_dd [expr {$y_p_drive + $dly_w}] down
+device m39 nfet_01v8 $dly_inv_n_w $n_l 1 $x_dd [expr {$y_n_drive - $dly_inv_n_w}] up
+column m39 m38
+strip m38 0 $y_vdda
+strip m39 0 $y_vssa
+jog m38 1 $x_ft_pdb $dly_w
+jog m39 1 $x_ft_pdb $dly_inv_n_w
+feed $x_ft_pdb [expr {$y_n_drive - $dly_inv_n_w}] [expr {$y_p_drive + $dly_w}]
+
+# pre-driver of clkcb: cbpre = nor(pre, pdb), pfets in series from vdda with pre at the rail, nfets
+# in parallel
+foreach p {m31 m33} n {m32 m34} x [list $x_na $x_nb] {
+    device $p pfet_01v8 $nor2_p_w $p_l 1 $x [expr {$y_p_drive + $nor2_p_w}] down
+    device $n nfet_01v8 $nor2_n_w $n_l 1 $x [expr {$y_n_drive - $nor2_n_w}] up
+    column $n $p
+}
 strip m31 0 $y_vdda
+bridge m31 1 m33 0 $nor2_p_w
 strip m32 0 $y_vssa
-column m32 m31
-jog m31 1 $x_ft_net9 $pre_p_w
-jog m32 1 $x_ft_net9 $pre_n_w
-feed $x_ft_net9 [expr {$y_n_drive - $pre_n_w}] [expr {$y_p_drive + $pre_p_w}]
+bridge m32 1 m34 0 $nor2_n_w
+strip m34 1 $y_vssa
+jog m33 1 $x_ft_cbpre $nor2_p_w
+set y_link_cbpre [expr {$y_n_drive - $nor2_n_w / 2.0}]
+feed $x_ft_cbpre [expr {$y_link_cbpre - 0.16}] [expr {$y_p_drive + $nor2_p_w}]
+set x [expr {($x_na + $x_nb) / 2.0}]
+via1 $x $y_link_cbpre
+via1 $x_ft_cbpre $y_link_cbpre
+hwire metal2 $y_link_cbpre $x $x_ft_cbpre 0.2
 
 # clkcb driver
 fingers m29 pfet_01v8 [expr {$clkcb_p_w / 4}] $clkcb_p_l 4 $x_i [expr {$y_p_drive + $clkcb_p_w / 4}] down
@@ -266,8 +321,11 @@ foreach {net y xs} [list \
         clk $y_clk [list $x_b3 $x_f1] \
         r $y_r [list $x_ft_r $x_d1] \
         gb $y_gb [list $x_c1 $x_d2 $x_ft_gb] \
-        pre $y_pre [list $x_ft_pre $x_h $x_g] \
-        net9 $y_net9 [list $x_ft_net9 $x_i]] {
+        pre $y_pre [list $x_ft_pre $x_h $x_dc] \
+        pre $y_pre_nor [list $x_dc $x_na] \
+        pdb $y_pdb [list $x_ft_pdb $x_nb] \
+        pda $y_pda [list $x_ft_pda $x_cap $x_dd] \
+        cbpre $y_cbpre [list $x_ft_cbpre $x_i]] {
     foreach x $xs { via1 $x $y }
     hwire metal2 $y [lindex $xs 0] [lindex $xs end] [expr {$net eq "pre" ? 0.3 : 0.2}]
 }

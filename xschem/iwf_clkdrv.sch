@@ -51,15 +51,9 @@ T {200 ps fall into
 150 fF at ss} 2510 120 0 0 0.18 0.18 {}
 T {l = 0.15 halves the channel charge that
 turning off kicks into clkcb. On in
-power-down, so it adds no leakage} 2950 -210 0 0 0.18 0.18 {}
+power-down, so it adds no leakage} 3650 -210 0 0 0.18 0.18 {}
 T {200 ps fall into
-100 fF at ss} 2950 120 0 0 0.18 0.18 {}
-T {own pre-driver for clkcb. Fed from
-clkc, the inverter's channel charge
-lifted clkcb 100 mV over vdda. Wider
-brings the kick back, narrower
-lets clkcb lag clkc further} 2730 -210 0 0 0.18 0.18 {}
-T {sized with M31} 2730 120 0 0 0.18 0.18 {}
+100 fF at ss} 3650 120 0 0 0.18 0.18 {}
 T {minimum,
 light load} 290 120 0 0 0.18 0.18 {}
 T {minimum,
@@ -104,10 +98,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 2160 -60 0 1 {name=M25 L=0.15 W=3 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_01v8.sym} 2120 80 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -250 0 0 {name=M27 L=0.2 W=18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 80 0 0 {name=M28 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 -250 0 0 {name=M29 L=0.15 W=9 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 -250 0 0 {name=M31 L=0.2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 80 0 0 {name=M30 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 80 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3660 -250 0 0 {name=M29 L=0.15 W=9 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 80 0 0 {name=M30 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 0 -280 0 -340 {}
 N 0 110 0 200 {}
 N 0 -250 30 -250 {}
@@ -300,42 +292,25 @@ N 2320 -180 2320 -120 {}
 N 2320 -120 2440 -120 {}
 N 2440 -120 2440 -90 {}
 N 2440 -90 2480 -90 {}
-N 2760 -280 2760 -340 {}
-N 2760 110 2760 200 {}
-N 2760 -250 2790 -250 {}
-N 2790 -250 2790 -340 {}
-N 2760 80 2790 80 {}
-N 2790 80 2790 200 {}
-N 2760 -220 2760 -90 {}
-N 2760 -90 2760 50 {}
-N 2720 -250 2700 -250 {}
-N 2700 -250 2700 -90 {}
-N 2700 -90 2700 80 {}
-N 2700 80 2720 80 {}
 N 2540 -90 2600 -90 {}
-N 2680 -90 2700 -90 {}
-C {devices/lab_pin.sym} 2680 -90 0 0 {name=l15 sig_type=std_logic lab=pre}
 N 2440 -150 2440 -120 {}
 C {devices/lab_pin.sym} 2440 -150 0 0 {name=l16 sig_type=std_logic lab=pre}
-N 2980 -280 2980 -340 {}
-N 2980 110 2980 200 {}
-N 2980 -250 3010 -250 {}
-N 3010 -250 3010 -340 {}
-N 2980 80 3010 80 {}
-N 3010 80 3010 200 {}
-N 2980 -220 2980 -90 {}
-N 2980 -90 2980 50 {}
-N 2940 -250 2920 -250 {}
-N 2920 -250 2920 -90 {}
-N 2920 -90 2920 80 {}
-N 2920 80 2940 80 {}
-N 2760 -90 2920 -90 {}
-N 2940 -340 3060 -340 {}
-N 2940 200 3060 200 {}
+N 3680 -280 3680 -340 {}
+N 3680 110 3680 200 {}
+N 3680 -250 3710 -250 {}
+N 3710 -250 3710 -340 {}
+N 3680 80 3710 80 {}
+N 3710 80 3710 200 {}
+N 3680 -220 3680 -90 {}
+N 3680 -90 3680 50 {}
+N 3640 -250 3620 -250 {}
+N 3620 -250 3620 -90 {}
+N 3620 -90 3620 80 {}
+N 3620 80 3640 80 {}
 C {devices/opin.sym} 2600 -20 0 0 {name=p4 lab=clkc}
 N 2600 -90 2600 -20 {}
-C {devices/opin.sym} 3060 -90 0 0 {name=p5 lab=clkcb}
-N 2980 -90 3060 -90 {}
+C {devices/opin.sym} 3760 -90 0 0 {name=p5 lab=clkcb}
+N 3680 -90 3760 -90 {}
 N -160 -340 0 -340 {}
 N 0 -340 30 -340 {}
 N 30 -340 560 -340 {}
@@ -353,9 +328,6 @@ N 2140 -340 2230 -340 {}
 N 2230 -340 2320 -340 {}
 N 2320 -340 2540 -340 {}
 N 2540 -340 2570 -340 {}
-N 2570 -340 2760 -340 {}
-N 2760 -340 2790 -340 {}
-N 2790 -340 2940 -340 {}
 N -160 200 0 200 {}
 N 0 200 30 200 {}
 N 30 200 320 200 {}
@@ -381,8 +353,135 @@ N 2090 200 2140 200 {}
 N 2140 200 2180 200 {}
 N 2180 200 2540 200 {}
 N 2540 200 2570 200 {}
-N 2570 200 2760 200 {}
-N 2760 200 2790 200 {}
-N 2790 200 2940 200 {}
 C {devices/iopin.sym} -160 -340 0 1 {name=p6 lab=vdda}
 C {devices/iopin.sym} -160 200 0 1 {name=p7 lab=vssa}
+T {cbpre = nor(pre, pdb), so clkcb falls one delay after clkc rises and rises with clkc's fall} 2680 -520 0 0 0.25 0.25 {}
+T {pre at the rail. With pdb there, pdb
+rising lifted nx 230 mV over vdda} 2560 -110 0 0 0.18 0.18 {}
+T {pre-driver of clkcb} 2680 -320 0 0 0.25 0.25 {}
+T {delay, pdb = pre late} 2980 -320 0 0 0.25 0.25 {}
+T {own pre-driver for clkcb. Fed from
+clkc, the inverter's channel charge
+lifted clkcb 100 mV over vdda} 2680 -470 0 0 0.18 0.18 {}
+T {stack of two, twice
+the width of one} 2600 -210 0 0 0.18 0.18 {}
+T {minimum,
+light load} 2620 120 0 0 0.18 0.18 {}
+T {minimum,
+light load} 2830 160 0 0 0.18 0.18 {}
+T {small gate on pre,
+keeps clkc's edges} 2940 -210 0 0 0.18 0.18 {}
+T {gate at vssa, starves pda's rise. Short, because
+as it turns on a long channel drew its charge
+from pda, 480 mV under vssa with l = 2} 2930 -130 0 0 0.18 0.18 {}
+T {minimum,
+clears pda as clk falls} 2940 120 0 0 0.18 0.18 {}
+T {squares the
+slow pda edge} 3300 -210 0 0 0.18 0.18 {}
+T {minimum,
+light load} 3300 120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -250 0 0 {name=M31 L=0.2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -160 0 0 {name=M33 L=0.2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 80 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 80 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2760 -280 2760 -340 {}
+N 2760 -250 2790 -250 {}
+N 2790 -250 2790 -340 {}
+N 2720 -250 2700 -250 {}
+C {devices/lab_pin.sym} 2700 -250 0 0 {name=l17 sig_type=std_logic lab=pre}
+N 2760 -220 2760 -190 {lab=nx}
+N 2760 -160 2790 -160 {}
+N 2790 -160 2790 -250 {}
+N 2720 -160 2700 -160 {}
+C {devices/lab_pin.sym} 2700 -160 0 0 {name=l18 sig_type=std_logic lab=pdb}
+N 2760 -130 2760 -90 {}
+N 2760 -90 2760 20 {}
+N 2760 20 2760 50 {}
+N 2760 110 2760 200 {}
+N 2760 80 2790 80 {}
+N 2790 80 2790 200 {}
+N 2720 80 2700 80 {}
+C {devices/lab_pin.sym} 2700 80 0 0 {name=l19 sig_type=std_logic lab=pre}
+N 2760 20 2880 20 {}
+N 2880 20 2880 50 {}
+N 2880 110 2880 200 {}
+N 2880 80 2910 80 {}
+N 2910 80 2910 200 {}
+N 2840 80 2820 80 {}
+C {devices/lab_pin.sym} 2820 80 0 0 {name=l20 sig_type=std_logic lab=pdb}
+N 2760 -90 2840 -90 {}
+C {devices/lab_pin.sym} 2840 -90 0 1 {name=l21 sig_type=std_logic lab=cbpre}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 -250 0 0 {name=M35 L=0.2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 -160 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 80 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3060 -280 3060 -340 {}
+N 3060 -250 3090 -250 {}
+N 3090 -250 3090 -340 {}
+N 3020 -250 3000 -250 {}
+C {devices/lab_pin.sym} 3000 -250 0 0 {name=l22 sig_type=std_logic lab=pre}
+N 3060 -220 3060 -190 {lab=ps}
+N 3060 -160 3090 -160 {}
+N 3090 -160 3090 -250 {}
+N 3020 -160 3000 -160 {}
+C {devices/lab_pin.sym} 3000 -160 0 0 {name=l23 sig_type=std_logic lab=vssa}
+N 3060 -130 3060 -90 {}
+N 3060 -90 3060 50 {}
+N 3060 110 3060 200 {}
+N 3060 80 3090 80 {}
+N 3090 80 3090 200 {}
+N 3020 80 3000 80 {}
+C {devices/lab_pin.sym} 3000 80 0 0 {name=l24 sig_type=std_logic lab=pre}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -250 0 0 {name=M38 L=0.2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 80 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 3060 -90 3120 -90 {lab=pda}
+N 3120 -90 3200 -90 {}
+N 3220 -250 3200 -250 {}
+N 3200 -250 3200 -90 {}
+N 3200 -90 3200 80 {}
+N 3200 80 3220 80 {}
+N 3260 -280 3260 -340 {}
+N 3260 -250 3290 -250 {}
+N 3290 -250 3290 -340 {}
+N 3260 -220 3260 -90 {}
+N 3260 -90 3260 50 {}
+N 3260 110 3260 200 {}
+N 3260 80 3290 80 {}
+N 3290 80 3290 200 {}
+N 3260 -90 3340 -90 {}
+C {devices/lab_pin.sym} 3340 -90 0 1 {name=l25 sig_type=std_logic lab=pdb}
+N 3580 -90 3620 -90 {}
+C {devices/lab_pin.sym} 3580 -90 0 0 {name=l26 sig_type=std_logic lab=cbpre}
+N 2570 -340 2760 -340 {}
+N 2760 -340 2790 -340 {}
+N 2790 -340 3060 -340 {}
+N 3060 -340 3090 -340 {}
+N 3090 -340 3260 -340 {}
+N 3260 -340 3290 -340 {}
+N 3290 -340 3680 -340 {}
+N 3680 -340 3710 -340 {}
+N 3710 -340 3760 -340 {}
+N 2570 200 2760 200 {}
+N 2760 200 2790 200 {}
+N 2790 200 2880 200 {}
+N 2880 200 2910 200 {}
+N 2910 200 3060 200 {}
+N 3060 200 3090 200 {}
+N 3090 200 3160 200 {}
+N 3160 200 3180 200 {}
+N 3180 200 3260 200 {}
+N 3260 200 3290 200 {}
+N 3290 200 3680 200 {}
+N 3680 200 3710 200 {}
+N 3710 200 3760 200 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 80 0 0 {name=M40 L=1.25 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 13 fF on pda, sets the
+delay with M36: 1.0 ns at tt and
+1.6 ns at ss, so the latch supply
+turns on as xa and xb fall, not
+against them} 3110 160 0 0 0.18 0.18 {}
+N 3120 80 3120 -90 {}
+N 3160 50 3180 50 {}
+N 3180 50 3180 80 {}
+N 3180 80 3180 200 {}
+N 3160 80 3180 80 {}
+N 3160 110 3160 200 {}

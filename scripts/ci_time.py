@@ -18,7 +18,11 @@ def run_seconds(folder):
     if start is None:
         raise ValueError(f"{folder}: no command file")
     end = max(os.path.getmtime(os.path.join(folder, name)) for name in ENDS if name in names)
-    return end - os.path.getmtime(os.path.join(folder, start))
+    seconds = end - os.path.getmtime(os.path.join(folder, start))
+    # a copy that did not keep the files' times reads zero for every run
+    if seconds <= 0:
+        raise ValueError(f"{folder}: its log is not newer than its command file")
+    return seconds
 
 
 def main():

@@ -7,7 +7,7 @@ cases through it at the worst corner. A second reading of the plan and the requi
 netlists, benches and waveforms the repairs in rows 13 to 17. A review of the finished design in
 long conversion, at cases that no bench covered, added rows 18 to 23, and a review of that work's
 landing (a fresh-clone CI run and whole-IP runs at cases that no bench covered) rows 24 to 30.
-Drawing the remaining leaves added rows 31 to 34, and a clock stopped in power-down row 35. The fix of each finding is in the
+Drawing the remaining leaves added rows 31 to 34, a clock stopped in power-down row 35, and the power with the code changing at every conversion row 36. The fix of each finding is in the
 architecture or the project, and the fifth column names the bench, test or run that covers it. The
 status column says what that bench showed in the sign-off run recorded in the README (every analog
 leaf extracted), or that it does not cover the finding yet.
@@ -339,4 +339,11 @@ leaf extracted), or that it does not cover the finding yet.
      - serious
      - pd clears the clock gate at once.
      - ipd_clk_stopped_high row (pd_stop bench) at every corner.
+     - met: see the README's Results
+   * - 36
+     - With the input stepping between +3.5 and -3.5 LSB at every conversion, the whole IP drew
+       156.5 uW at tt.
+     - serious
+     - clkcb falls about 1 ns after clkc rises, so the latch no longer fights its reset.
+     - power_alternating row (power_alt bench) at tt.
      - met: see the README's Results

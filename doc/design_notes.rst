@@ -372,12 +372,19 @@ Active power of 156.5 uW with the code changing at every conversion
    stack node rose 230 mV over vdda while pdb, at the rail, turned its device off after pre had
    turned off the other, so pre is at the rail. In the first extracted drawing pdb ran across the
    delay and beside cbpre and fell 106 mV under vssa at ss when pda was reset, so the nor now sits
-   beside the delay's inverter, and pre reaches it on a track of its own. With the finished
-   driver (`signoff sim`, extracted leaves) power_alt reads 140.45 uW at tt (bank 57.28, clock
-   driver 27.01 uW), the steady bench 428.7, 306.4 and 591.9 fJ a comparison at tt, ss and ff
-   against 558, 416 and 744 fJ before, with the lowest node 81.6, 85.2 and 74.1 mV under vssa, and
-   the offset run at ss gives sigmas of 8.3 to 11.1 mV on 30 samples. The input common-mode shift
-   at ss stays 0.281 LSB. The driver's slowest edge is 180.1 ps at ss, clkc falling.
+   beside the delay's inverter, and pre reaches it on a track of its own. In the CI run of commit
+   ca6a262 (extracted leaves) power_alt reads 140.45 uW at tt (bank 57.28, clock driver 27.00 uW)
+   with no wrong code, the sndr bench 127.59 uW against 143.6 uW before, and the steady bench
+   428.7, 306.4 and 591.9 fJ a comparison at tt, ss and ff against 558, 416 and 744 fJ before, with
+   the lowest node 81.6, 85.2 and 74.1 mV under vssa (the driver's pda at tt and ff, its s at ss
+   during the wake-up). The input common-mode shift at ss stays 0.281 LSB, the delay row 5.84 ns
+   and the wake row 349.8 ns at ss, and the driver's slowest edge is 180.1 ps at ss, clkc falling.
+   The 30 offset samples give sigmas of 8.3 to 11.7 mV against 7.0 to 11.8 mV before, and those of
+   comparators 2 and 3 rose from 8.5 to 9.4 mV to 10.8 to 11.7 mV. The driver, first in the
+   netlist, now has other devices, so each sample draws other values for the bank as well
+   (Offset sigmas on the drawn leaves), and these runs do not tell that apart from an effect of
+   the later latch supply. The steady-conversion gain error at ff went from 0.52 to 1.04%, trip
+   points 1 and 7 each one ramp step of 1/32 LSB inside their thresholds.
 
 Latch, decoder and sequencer
 ----------------------------
@@ -763,6 +770,13 @@ Search steps of the delay and offset benches
    and moved the readings by up to 0.3 nA (3.04 against 3.35 nA at ff), within the bench's
    resolution but for no gain. With the same benches, .ci/run of commit cc0d35f then took 182
    CPU minutes and 28.9 minutes of wall time on the same machine.
+
+   .ci/run of commit ca6a262, with the pd_stop and power_alt benches added (221 and 198 s), took
+   255 CPU minutes and 37.3 minutes of wall time on 8 cores, and 237 CPU minutes and 62.0 minutes
+   held to four cores by taskset, which puts a 2-core machine near the two hours in which a run
+   must end. The codes bench at tt alone took 156 CPU s on that commit and 157 s on commit
+   c7d8a29, so the clock driver's new devices cost no time, against 95 and 120 s in the runs
+   above. No bench was shortened for it, and the CI budget stays open.
 
 Bank layout
 -----------

@@ -32,7 +32,7 @@ leaf extracted), or that it does not cover the finding yet.
      - wake and wake_code rows at every corner, release 1 ns before and 1 ns after a falling clk
        edge; ladder_cm and ladder_settle rows of the steady bench, read before every decision from
        200 ns after en.
-     - met: ready after 349.9 ns at worst, no wrong code, and 8.98 mV of tap common-mode error at
+     - met: ready after 349.8 ns at worst, no wrong code, and 8.99 mV of tap common-mode error at
        ff in steady conversion
    * - 2
      - Kickback of seven comparators on each signal pin through 1 kOhm droops the differential
@@ -42,7 +42,7 @@ leaf extracted), or that it does not cover the finding yet.
        every comparator (row 22).
      - convert, missing_codes and dnl rows at every corner; trip_points, gain_error and kickback
        rows in steady conversion.
-     - met: no wrong or missing code at any corner, and a gain error of 0.52% at worst (tt and ff)
+     - met: no wrong or missing code at any corner, and a gain error of 1.04% at worst (ff)
    * - 3
      - pd high from power-up leaves every SR latch symmetric, the operating point converges to the
        NOR switching point, and the latches draw microamps at ff.
@@ -51,7 +51,7 @@ leaf extracted), or that it does not cover the finding yet.
        averages over ten whole periods from 3.6 us after pd rises (row 28), and fails when a latch
        or decoder node sits between 10% and 90% of vdda.
      - ipd row at every corner (pd bench, copies a and b).
-     - met: 3.35 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
+     - met: 3.66 nA at ff, 1.98 V, 70 C, with no latch or decoder node in the middle band
    * - 4
      - A measure that finds no crossing keeps its old value in ngspice, so a search can run on a
        stale decision.
@@ -122,7 +122,7 @@ leaf extracted), or that it does not cover the finding yet.
      - A larger input area and a smaller share from the second stage and latch, aiming at 10 mV on
        30 samples of the extracted bank; a 100-sample run at ss outside CI.
      - offset rows on the extracted bank; `make offset-ss100` (doc/offset_ss100.rst).
-     - open as a budget: 11.8 mV worst (comparator 7 at ss), under the 15 mV limit and over the
+     - open as a budget: 11.7 mV worst (comparator 3 at ff), under the 15 mV limit and over the
        10 mV aim, after the sizings recorded in doc/design_notes.rst; the 100-sample record
        (doc/offset_ss100.rst) belongs to the comparator before the split tails and was not rerun
    * - 13
@@ -132,7 +132,7 @@ leaf extracted), or that it does not cover the finding yet.
      - Two copies in one deck, one released at each phase; the bench prints the later ready time
        and the sum of the wrong codes.
      - wake and wake_code rows at every corner; tests/test_post.py (both orders).
-     - met: 349.9 ns at ss, no wrong code
+     - met: 349.8 ns at ss, no wrong code
    * - 14
      - iwf_cmp, iwf_srl, iwf_mux2 and iwf_clkdrv are grids of devices with net labels and no
        wires, so they cannot be read as circuits.
@@ -176,7 +176,7 @@ leaf extracted), or that it does not cover the finding yet.
        that this costs. The variants are in doc/design_notes.rst.
      - soa_over and soa_under rows of the steady bench at every corner (every node of the bank,
        the latches and the clock driver, from en on).
-     - met: 73.5 mV over vdda (op7, ff) and 73.0 mV under vssa (xclkdrv.s, ss) at worst, after the latch and clock-driver fixes and a shield between clkc and clkcb
+     - met: 74.0 mV over vdda (op6, ff) and 85.2 mV under vssa (the clock driver's s, ss) at worst, after the latch and clock-driver fixes and a shield between clkc and clkcb
    * - 19
      - The tap common mode was read during its rise, and in steady conversion it settles at 13.3
        mV at ff against 10 mV, from the reference pairs' kick at every clkc edge.
@@ -184,7 +184,7 @@ leaf extracted), or that it does not cover the finding yet.
      - Tap capacitors of 1.6 pF (28 x 28 um), with the wake rows rerun.
      - ladder_cm and ladder_settle rows of the steady bench, read before every decision from 200
        ns to 1.95 us after en, at every corner; wake and wake_code rows.
-     - met: 8.98 mV at ff and 0.0024 LSB at ss at worst; ready after 349.9 ns at ss with no wrong code
+     - met: 8.99 mV at ff and 0.0024 LSB at ss at worst; ready after 349.8 ns at ss with no wrong code
    * - 20
      - The offset search starts from an operating point that conversion never reaches. In
        conversion comparators 1 and 7 trip about twice as far out, a gain error of about 5%, and
@@ -195,7 +195,7 @@ leaf extracted), or that it does not cover the finding yet.
        points from fine ramps in the same state. The offset rows keep the specification's search.
      - trip_points and gain_error rows of the ramp bench at every corner; model_code_differences
        row at tt; offset means beside the trip points in doc/steady_trips.rst.
-     - met: every trip point within 1/32 LSB and a gain error of 0.52% at worst (tt and ff); 2 of 128 codes differ from the model at tt, on the steepest part of the sine
+     - met: every trip point within 1/32 LSB and a gain error of 1.04% at worst (ff); 2 of 128 codes differ from the model at tt, on the steepest part of the sine
    * - 21
      - A 50 mV shift of the input common mode moves the outer trip points by up to 0.69 LSB, and
        the datasheet gives no range.
@@ -211,7 +211,7 @@ leaf extracted), or that it does not cover the finding yet.
      - Two kick-cancellation units a pin in every comparator, input plates of 2.5 pF a pin, and a
        latch supply switch of 0.42/0.3 um.
      - kickback row at every corner and energy row at tt (steady bench).
-     - kickback met: 0.054 LSB at ff at worst; energy open: 558 fJ at tt, in signoff/pending after the attempts in doc/design_notes.rst
+     - kickback met: 0.054 LSB at ff at worst; energy open: 429 fJ at tt, in signoff/pending after the attempts in doc/design_notes.rst
    * - 23
      - The extracted inn-to-tail capacitance was 0.647 fF against 0.335 fF for inp in every slice.
      - moderate
@@ -247,9 +247,9 @@ leaf extracted), or that it does not cover the finding yet.
        the model and cm benches ramp over narrower windows with further windows beyond. Every
        method and sample count is kept (doc/design_notes.rst, Benches).
      - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the same run.
-     - open: 182 CPU minutes and 28.9 minutes of wall time on 8 cores in the run of the README,
-       on a machine on which commit 4a10f5b took 184 and 29.6 right after, against its 118 and 18.3
-       on 2026-12-25 (148 and 22.7 for the same benches at commit 42b193a), against 150 and 25
+     - open: 255 CPU minutes and 37.3 minutes of wall time on 8 cores in the run of the README,
+       and 237 CPU minutes held to four cores, so about two hours on 2 cores, on a day on which the
+       codes bench at tt alone took 156 CPU s against 95 to 120 s before, against 150 and 25
    * - 27
      - Behind 10 kOhm at ss the code-centre staircase read the first clock after two of its 1 LSB
        steps wrong, because each pin now carries 2.5 pF.
@@ -269,7 +269,7 @@ leaf extracted), or that it does not cover the finding yet.
        when the current of the window's second half lies more than a quarter of the reading (at
        least 1 nA) under its first half's. The cause is in doc/design_notes.rst.
      - ipd row at every corner (pd bench).
-     - met: 3.35 nA at ff at worst (0.39 nA at tt, 0.26 nA at ss), with the second half of
+     - met: 3.66 nA at ff at worst (0.58 nA at tt, 0.08 nA at ss), with the second half of
        the window at most 0.10 nA under the first, once the window starts 4.2 us after pd
    * - 29
      - With pd low and clk held high for 1.5 us at ff, the worst tap pair sat 17.9 mV from vdda/2
@@ -330,9 +330,9 @@ leaf extracted), or that it does not cover the finding yet.
        move more slowly than the bench's edges.
      - soa_under row of the steady bench at every corner, every latch node included, on the
        extracted leaves.
-     - covered: in steady conversion at ss the lowest latch node is 65.8 mV under vssa (thb3,
-       from 1.5 us after en), and the lowest node of all 73.0 mV (xclkdrv.s, at wake-up), in the
-       CI run of commit cc0d35f
+     - covered: in steady conversion at ss the lowest latch node is 65.5 mV under vssa (th4,
+       from 1.5 us after en, read from the steady bench's rawfile), and the lowest node of all
+       85.2 mV (the clock driver's s, at wake-up), in the CI run of commit ca6a262
    * - 35
      - pd rising while clk was high, with clk then stopped high, left clkc high, and vdda drew
        617 nA at ff.

@@ -41,15 +41,15 @@ adds the wake-up sequencer on sky130_fd_sc_hd cells, supplied from vccd.
 
 The datasheet (doc/datasheet.md) gives every figure as min, typical and max over the corners,
 with its source and run. The figures below come from the sign-off run of .ci/run in a fresh clone
-of commit cc0d35f on 2026-12-26 with an empty HOME (`make test`, which runs `signoff run` on every
+of commit ca6a262 on 2026-12-26 with an empty HOME (`make test`, which runs `signoff run` on every
 configuration in signoff/). CI passed: the configurations of the bank and of the five other leaves
 end in SIGNOFF PASS, and signoff/iwf.toml in SIGNOFF OPEN, with the two rows of signoff/pending
-below open. The run took 182 CPU minutes and 28.9 minutes of wall time on 8 cores
-(/usr/bin/time), over the 150 CPU minutes and 25 minutes that CI must keep. Right after it, on the
-same machine, .ci/run of commit 4a10f5b, with only the bank drawn, took 184 CPU minutes and 29.6
-minutes, against 118 CPU minutes and 18.3 minutes on 2026-12-25, so the drawn leaves cost no
-measurable time and the overrun is the machine's (doc/ci_time.rst). Later commits change documents
-only.
+below open. The run took 255 CPU minutes and 37.3 minutes of wall time on 8 cores
+(/usr/bin/time), over the 150 CPU minutes and 25 minutes that CI must keep. A second run of the
+same commit held to four cores took 237 CPU minutes and 62.0 minutes, and the codes bench at tt
+alone took 156 CPU s on this commit and 157 s before the clock driver's changes, against 95 to
+120 s on earlier days (doc/ci_time.rst). Later commits change documents and the wording of
+signoff/pending only.
 In every transistor row each analog leaf (the bank, the ladder, the input capacitors, the clock
 driver, the latches and the multiplexers) is simulated from its extracted layout (capacitance only),
 the upper levels from their SPICE netlists with estimated wire loads between the leaves, and the
@@ -63,17 +63,18 @@ where a row covers all three.
 | convert_tt, wrong codes on the code-centre staircase | 0 | 0 | tt | extracted leaves |
 | convert, the same at every corner | 0 | 0 | all three | extracted leaves |
 | sndr, 781.25 kHz full-scale sine, 128 points | at least 17 dB | 19.59 dB | tt | extracted leaves |
-| power, whole IP at 20 MS/s | at most 150 uW | 143.6 uW (vdda 140.2, vccd 3.4) | tt | extracted leaves |
-| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.53 dB | tt | extracted leaves |
-| dnl, codes 1 to 6, 256-step ramp in steady conversion | at most 0.5 LSB | 0.026 LSB | tt and ff (worst) | extracted leaves |
+| power, whole IP at 20 MS/s, the sndr row's 781.25 kHz sine | at most 150 uW | 127.6 uW (vdda 124.2, vccd 3.4) | tt | extracted leaves |
+| power_alternating, the same with the input stepping between +3.5 and -3.5 LSB after every falling clk edge (own row) | at most 150 uW | 140.5 uW (vdda 136.1, vccd 4.3) | tt | extracted leaves |
+| sndr_40ms (stretch), 1.5625 MHz at 40 MS/s | at least 17 dB | 19.45 dB | tt | extracted leaves |
+| dnl, codes 1 to 6, 256-step ramp in steady conversion | at most 0.5 LSB | 0.021 LSB | ff (worst) | extracted leaves |
 | missing_codes | 0 | 0 | all three | extracted leaves |
-| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 7.0 to 11.8 mV (worst: comparator 7 at ss) | all three | extracted leaves |
+| offset_c1 to offset_c7, sigma of 30 fixed-seed samples | at most 15 mV | 8.3 to 11.7 mV (worst: comparator 3 at ff) | all three | extracted leaves |
 | delay, 1 mV overdrive, worst comparator and sign | at most 10 ns | 5.84 ns | ss | extracted leaves |
-| wake, release to ready, worse of the two release phases | at most 500 ns | 349.9 ns | ss (worst) | extracted leaves |
+| wake, release to ready, worse of the two release phases | at most 500 ns | 349.8 ns | ss (worst) | extracted leaves |
 | wake_code, eight codes after ready at +3.5 LSB, both phases | 0 | 0 | all three | extracted leaves |
-| ipd, vdda in power-down with clk running, 4.2 us after pd rises | at most 250 nA | 3.35 nA | ff (worst) | extracted leaves |
-| ipd_50 (stretch) | at most 50 nA | 3.35 nA | ff (worst) | extracted leaves |
-| ipd_clk_stopped_high, the same with pd rising 12.5 ns into a high phase of clk and clk stopped high there (own row) | at most 250 nA | 3.38 nA (`signoff sim` of the pd_stop bench on the present clock driver) | ff (worst) | extracted leaves |
+| ipd, vdda in power-down with clk running, 4.2 us after pd rises | at most 250 nA | 3.66 nA | ff (worst) | extracted leaves |
+| ipd_50 (stretch) | at most 50 nA | 3.66 nA | ff (worst) | extracted leaves |
+| ipd_clk_stopped_high, the same with pd rising 12.5 ns into a high phase of clk and clk stopped high there (own row) | at most 250 nA | 3.44 nA | ff (worst) | extracted leaves |
 | model_sndr (stretch), the sndr row's 128-point record | none | 19.59 dB | tt | model |
 | model_sndr_error_db (goal), model against transistors | at most 1 dB | 0.00 dB | tt | model and extracted leaves |
 | model_code_differences (stretch, own row), codes of that record that differ | at most 2 | 2 | tt | model and extracted leaves |
@@ -88,12 +89,12 @@ where a row covers all three.
 | logic_leakage (stretch), sequencer | none | 0.23 nW | tt Liberty | routed netlist |
 | ladder_cm, tap common mode before every decision from 200 ns to 1.95 us after en (own row) | at most 10 mV | 8.98 mV | ff (worst) | extracted leaves |
 | ladder_settle, tap difference over the same decisions (own row) | at most 0.0625 LSB | 0.0024 LSB | ss (worst) | extracted leaves |
-| soa_over, highest node of the bank, latches and clock driver over vdda, from en on (own row) | at most 100 mV | 73.5 mV (op7) | ff (worst) | extracted leaves |
-| soa_under, lowest node under vssa (own row) | at most 100 mV | 73.0 mV (xclkdrv.s) | ss (worst) | extracted leaves |
+| soa_over, highest node of the bank, latches and clock driver over vdda, from en on (own row) | at most 100 mV | 74.0 mV (op6) | ff (worst) | extracted leaves |
+| soa_under, lowest node under vssa (own row) | at most 100 mV | 85.2 mV (the clock driver's s; its delay node pda reads 84.1 mV from 1.5 us after en) | ss (worst) | extracted leaves |
 | kickback, differential on the pins behind 1 kOhm at the decision instant (own row) | at most 0.0625 LSB | 0.054 LSB (6.7 mV) | ff (worst) | extracted leaves |
-| energy, bank per comparison (own row) | at most 250 fJ | 558 fJ, open | tt | extracted leaves |
-| trip_points, every trip point less its threshold, ramp in steady conversion (own row) | at most 0.1 LSB | 0.031 LSB (1/32 LSB steps) | tt and ff (worst) | extracted leaves |
-| gain_error, span of trip points 1 and 7 against 6 LSB (own row) | at most 3.3% | 0.52% | tt and ff (worst) | extracted leaves |
+| energy, bank per comparison (own row) | at most 250 fJ | 429 fJ, open | tt | extracted leaves |
+| trip_points, every trip point less its threshold, ramp in steady conversion (own row) | at most 0.1 LSB | 0.031 LSB (1/32 LSB steps) | ff (worst) | extracted leaves |
+| gain_error, span of trip points 1 and 7 against 6 LSB (own row) | at most 3.3% | 1.04% | ff (worst) | extracted leaves |
 | cm_shift, outer trip points for the input common mode 25 mV either side (own row) | at most 0.25 LSB | 0.281 LSB, open (0.188 at tt, 0.156 at ff) | ss (worst) | extracted leaves |
 | cmp_noise, comparator input-referred noise, estimate from .noise (own row) | at most 0.05 LSB | 0.0074 LSB (0.92 mV) | ff (worst) | extracted leaves |
 | tap_noise_ratio, tap noise from .noise against kT/C (own row) | 0.9 to 1.1 | 0.969 to 0.977 | all three | extracted leaves |
@@ -102,9 +103,9 @@ where a row covers all three.
 | bank_tail_match, extracted inp and inn coupling onto the tails, worst slice (own row) | at most 10% | 1.19% | extraction | extracted bank |
 | iwf_bank delay, extracted bank alone, 1 mV | at most 10 ns | 5.68 ns | ss | extracted bank |
 | iwf_bank DRC and LVS | 0 errors, match | 0 errors, match | | layout |
-| iwf_ladder settle, every tap within LSB/16 of its final value after en, under the bank's gates (own row) | at most 200 ns | 160.5 ns (123.3 at tt, 92.3 at ff) | ss (worst) | extracted ladder |
+| iwf_ladder settle, every tap within LSB/16 of its final value after en, under the bank's gates (own row) | at most 200 ns | 160.6 ns (123.3 at tt, 92.3 at ff) | ss (worst) | extracted ladder |
 | iwf_cin pin_match, C(inp) against C(inn) (own row) | at most 0.5% | 0.0033% | ff (worst) | extracted capacitors |
-| iwf_clkdrv clock_edges, slowest 10 to 90% edge of clkc and clkcb into the bank's clock gates (own row) | at most 200 ps | 177.1 ps (152.3 at tt, 142.6 at ff) | ss (worst) | extracted driver |
+| iwf_clkdrv clock_edges, slowest 10 to 90% edge of clkc and clkcb into the bank's clock gates (own row) | at most 200 ps | 180.1 ps (155.0 at tt, 145.0 at ff) | ss (worst) | extracted driver |
 | iwf_srl latch_delay, s or r to q or qb, th loaded as in the decoder (own row) | at most 1 ns | 0.525 ns | ss | extracted latch |
 | iwf_mux2 mux_delay, worst arc, loaded by the next level (own row) | at most 0.8 ns | 0.722 ns | ss | extracted multiplexer |
 | DRC and LVS of iwf_ladder, iwf_cin, iwf_clkdrv, iwf_srl and iwf_mux2 | 0 errors, match | 0 errors, match | | layout |
@@ -120,7 +121,7 @@ The offset of every comparator, as mean and sigma of the 30 samples at each corn
 datasheet. The offset search starts each step from the precharged operating point, as the
 specification sets it, while the ramp, model and cm benches read the trip points in steady
 conversion, at least 1.5 us after en with the input crossing the full scale at every clock. There
-every trip point lies within 1/32 LSB of its threshold and the gain error is 0.52% at worst
+every trip point lies within 1/32 LSB of its threshold and the gain error is 1.04% at worst
 (doc/steady_trips.rst sets the offset means beside them). The delay bench also prints
 tcq_100uv_ns, the delay at 0.1 mV, which is 6.95 ns at ss. The wake figure is the later of two
 copies, released 1 ns before a falling clk edge and 1 ns after one. The power-down bench resolves
@@ -128,7 +129,7 @@ about 1 nA, because the clock's displacement current leaves an integration error
 its 0.5 ns step (doc/design_notes.rst, Benches).
 
 Two of the project's own rows stay open, each after the attempts recorded in doc/design_notes.rst
-(Comparator), and are listed in signoff/pending: the bank's energy per comparison (558 fJ at tt
+(Comparator), and are listed in signoff/pending: the bank's energy per comparison (429 fJ at tt
 against 250 fJ) and the shift of the outer trip points for 25 mV of input common mode at ss
 (0.281 LSB against 0.25 LSB).
 
@@ -176,7 +177,7 @@ its layout, so that every transistor row of the converter simulates the extracte
 | iwf_bank | 217.4 um by 38.75 um | 8424 um2 | seven comparator slices of one pitch between dummy lanes, described below |
 | iwf_ladder | 247.2 um by 36.3 um | 8964 um2 | 32 res_high_po segments and four dummies in one row, the power-down switch in the middle in an isolated p-well over deep n-well with an n-well ring at vdda, the eight tap capacitors in tap order over the string, symmetric about the switch, and the tap rails leaving the right edge on metal4 at the bank's 0.8 um pitch |
 | iwf_cin | 62.7 um by 59.8 um | 3751 um2 | the four 25 um plates in a 2 by 2 common centroid (inp inn over inn inp), inp and inn entering on metal4 at the bottom edge as mirror images |
-| iwf_clkdrv | 23.0 um by 12.4 um | 285 um2 | row cell |
+| iwf_clkdrv | 30.9 um by 12.4 um | 383 um2 | row cell, the clock gate and the clkc buffer, then the delay of the latch-supply clock and its NOR gate and buffer |
 | iwf_srl | 10.6 um by 12.4 um | 131 um2 | row cell, the two NOR gates mirror images about the cell's axis |
 | iwf_mux2 | 9.2 um by 12.4 um | 114 um2 | row cell |
 
@@ -191,7 +192,7 @@ The junctions of the switch's isolated p-well and its deep n-well are in no simu
 extraction of the kit gives their capacitance only, and the kit's model of the p-well junction drew
 microamperes in a transient at 1.1 V of reverse bias (doc/design_notes.rst, Leaf layouts). Their
 leakage, about 13 pA at ff from the same models at the operating point, is listed in
-signoff/pending beside the power-down current of 3.35 nA at ff.
+signoff/pending beside the power-down current of 3.66 nA at ff.
 
 In the bank the seven comparators are slices of one pitch between dummy lanes. Each slice is mirror-symmetric about its axis, and the mirror maps inp onto
 inn, refp onto refn, xa onto xb and tailp onto tailn. The input units of a slice lie in two rows in
@@ -224,10 +225,10 @@ the specification.
 
 | Budget | Target | Reached |
 |---|---|---|
-| Comparator offset sigma, extracted leaves | 10 mV | 11.8 mV (comparator 7 at ss, sign-off run) |
-| Whole IP, active | 110 uW | 143.6 uW at tt (sign-off run) |
-| CI, the whole of .ci/run | 150 CPU minutes and 25 minutes of wall time on 8 cores | 182 CPU minutes and 28.9 minutes in the run of the Results, on a machine on which commit 4a10f5b took 184 CPU minutes and 29.6 minutes instead of its earlier 118 and 18.3 (doc/ci_time.rst) |
-| Clock driver power | 20 uW | 25.0 uW at tt in the sndr bench (the run of the Results). Its edges meet their 200 ps budget (177.1 ps at ss, clkc falling, in the row of signoff/iwf_clkdrv.toml on the extracted driver) |
+| Comparator offset sigma, extracted leaves | 10 mV | 11.7 mV (comparator 3 at ff, sign-off run); comparators 1, 2, 3, 5 and 7 exceed 10 mV at one corner or more |
+| Whole IP, active | 110 uW | 127.6 uW at tt on the sndr row's sine and 140.5 uW with the code changing at every conversion (sign-off run) |
+| CI, the whole of .ci/run | 150 CPU minutes and 25 minutes of wall time on 8 cores | 255 CPU minutes and 37.3 minutes in the run of the Results, and 237 CPU minutes in a run held to four cores, so about two hours on a 2-core machine, on a day on which the codes bench at tt alone took 156 CPU s against 95 to 120 s before (doc/ci_time.rst) |
+| Clock driver power | 20 uW | 27.0 uW at tt in the sndr bench (the run of the Results). Its edges meet their 200 ps budget (180.1 ps at ss, clkc falling, in the row of signoff/iwf_clkdrv.toml on the extracted driver) |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
 fixes are in doc/design_notes.rst. The review of the plan, with the

@@ -27,7 +27,9 @@ Comparator k (1 to 7) compares inp - inn with the tap pair t(12+k) - t(20-k), so
 opposite side (inp with refp, inn with refn), which keeps every gate between 12/32 and 20/32 of
 vdda and makes a shift of the input common mode move both first-stage nodes alike. Small
 capacitor units from the first-stage nodes to the tails hold those nodes within 0.1 V of vdda as
-the tails fall, and two units a pin on clkc give back the charge that the input channels draw. An SR latch holds each decision
+the tails fall, and two units a pin on clkc give back the charge that the input channels draw. iwf_clkdrv turns the
+latch supply on (clkcb falls) 0.8 to 2.1 ns after clkc rises, once the first stage has started to
+fall, so that the latch does not draw current against its reset, and off with clkc's fall. An SR latch holds each decision
 through the precharge, a three-level multiplexer decoder turns the thermometer code into d2..d0,
 and the wake-up sequencer iwf_seq registers the code and raises ready. The analog macro iwf_adc
 is supplied from vdda, and the IP iwf_top adds iwf_seq on sky130_fd_sc_hd cells, supplied from
@@ -86,46 +88,53 @@ the table.
 | LSB | vdda/16 | 101.25 | 112.5 | 123.75 | mV | design | |
 | Wrong codes | code-centre staircase up and down, two clocks a code | 0 | 0 | 0 | | extracted leaves | A |
 | Missing codes | 256-step full-scale ramp | 0 | 0 | 0 | | extracted leaves | A |
-| DNL, largest of codes 1 to 6 | 256-step ramp in steady conversion, LSB from the mean width of codes 1 to 6 | 0 (ss) | 0.026 | 0.026 (tt and ff) | LSB | extracted leaves | A |
+| DNL, largest of codes 1 to 6 | 256-step ramp in steady conversion, LSB from the mean width of codes 1 to 6 | 0 (tt and ss) | 0 | 0.021 (ff) | LSB | extracted leaves | A |
 | DNL of the model, largest of codes 1 to 6 | 4096-step ramp | 0 (ss) | 0.026 | 0.026 (tt) | LSB | model | A |
 | INL of the model, largest of codes 1 to 6 | the same ramp, end-point line | 0 (ss) | 0.024 | 0.024 (tt) | LSB | model | A |
-| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, ramp in steady conversion | 0.00 (ss) | 0.52 | 0.52 (ff) | % | extracted leaves | A |
-| Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (ss) | 0.031 | 0.031 (ff) | LSB | extracted leaves | A |
+| Gain error | span of the trip points of comparators 1 and 7 against 6 LSB, ramp in steady conversion | 0.00 (tt and ss) | 0.00 | 1.04 (ff) | % | extracted leaves | A |
+| Trip point less threshold, worst comparator | the same ramp, 1/32 LSB a step | 0.000 (tt and ss) | 0.000 | 0.031 (ff) | LSB | extracted leaves | A |
 | Trip-point shift for 25 mV of input common mode | comparators 1, 2, 6 and 7, fine ramps in steady conversion | 0.156 (ff) | 0.188 | 0.281 (ss) | LSB | extracted leaves | A |
-| Offset sigma, worst comparator | 30 fixed-seed samples, comparator 7 at every corner | 10.70 (ff) | 11.44 | 11.83 (ss) | mV | extracted leaves | A |
+| Offset sigma, worst comparator | 30 fixed-seed samples, the worst comparator at each corner (7 at tt, 2 at ss, 3 at ff) | 11.08 (ss) | 11.13 | 11.67 (ff) | mV | extracted leaves | A |
 | Input-referred noise sigma, worst comparator | estimate from .noise, comparator 1 | 0.75 (ss) | 0.82 | 0.92 (ff) | mV | extracted leaves | A |
 | Input-referred noise sigma, worst comparator | the same in LSB | 0.0073 (tt) | 0.0073 | 0.0074 (ff) | LSB | extracted leaves | A |
 | Tap noise | .noise of the ladder, 1 Hz to 1 THz, t16, the tap furthest from kT/C | 44.9 (ss) | 49.7 | 56.3 (ff) | uV rms | extracted leaves | A |
 | SNDR | 781.25 kHz full-scale sine, 128 points, 20 MS/s | | 19.59 | | dB | extracted leaves | A |
-| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.53 | | dB | extracted leaves | A |
+| SNDR | 1.5625 MHz full-scale sine, 128 points, 40 MS/s | | 19.45 | | dB | extracted leaves | A |
 | SNDR of the model | the same 128-point record as the transistors, 20 MS/s | | 19.59 | | dB | model | A |
 | SNDR of the model | 498.046875 kHz full-scale sine, 2048 points, bin 51 | 19.40 (ff) | 19.47 | 19.52 (ss) | dB | model | A |
 | Model SNDR less transistor SNDR | 128 points, at most 1 dB | | 0.00 | | dB | model | A |
 | Codes of that record where the model differs | 128 points | | 2 | | | model | A |
-| Active power, whole IP | 20 MS/s, full-scale sine | | 143.6 | | uW | extracted leaves | A |
-| of which vdda and vccd | 20 MS/s | | 140.2 and 3.4 | | uW | extracted leaves | A |
-| of which the ladder | 20 MS/s, full-scale sine | | 36.0 | | uW | extracted leaves | A |
-| of which the comparator bank | the same | | 77.2 | | uW | extracted leaves | A |
+| Active power, whole IP | 20 MS/s, full-scale 781.25 kHz sine | | 127.6 | | uW | extracted leaves | A |
+| of which vdda and vccd | the same | | 124.2 and 3.4 | | uW | extracted leaves | A |
+| of which the ladder | the same | | 36.0 | | uW | extracted leaves | A |
+| of which the comparator bank | the same | | 59.2 | | uW | extracted leaves | A |
 | of which the latches and the decoder | the same | | 2.0 | | uW | extracted leaves | A |
-| of which the clock driver | the same | | 25.0 | | uW | extracted leaves | A |
+| of which the clock driver | the same | | 27.0 | | uW | extracted leaves | A |
 | of which the sequencer (vccd) | the same | | 3.4 | | uW | extracted leaves | A |
-| Active power, whole IP | 40 MS/s, full-scale sine | | 251.1 | | uW | extracted leaves | A |
+| Active power, whole IP | 20 MS/s, input stepping between +3.5 and -3.5 LSB after every falling clk edge, so that the code changes at every conversion | | 140.5 | | uW | extracted leaves | A |
+| of which vdda and vccd | the same | | 136.1 and 4.3 | | uW | extracted leaves | A |
+| of which the ladder | the same | | 36.0 | | uW | extracted leaves | A |
+| of which the comparator bank | the same | | 57.3 | | uW | extracted leaves | A |
+| of which the latches and the decoder | the same | | 15.8 | | uW | extracted leaves | A |
+| of which the clock driver | the same | | 27.0 | | uW | extracted leaves | A |
+| of which the sequencer (vccd) | the same | | 4.3 | | uW | extracted leaves | A |
+| Active power, whole IP | 40 MS/s, full-scale 1.5625 MHz sine | | 219.1 | | uW | extracted leaves | A |
 | Input capacitance, each pin | 1 MHz small-signal, pd low, clk held low (precharge) | 2.50 (ff) | 2.80 | 3.11 (ss) | pF | extracted bank | S |
 | Input capacitance, each pin | the same, clk held high (evaluation) | 2.56 (ff) | 2.86 | 3.17 (ss) | pF | extracted bank | S |
-| vdda current in power-down | clk running at 20 MHz, entered from conversion, 4.2 us after pd rises | 0.26 (ss) | 0.39 | 3.35 (ff) | nA | extracted leaves | A |
-| vdda current in power-down | pd rising 12.5 ns into a high phase of clk and clk stopped high there, 4.2 us after pd rises | 1.32 (ss) | 1.42 | 3.38 (ff) | nA | extracted leaves | D |
+| vdda current in power-down | clk running at 20 MHz, entered from conversion, 4.2 us after pd rises | 0.08 (ss) | 0.58 | 3.66 (ff) | nA | extracted leaves | A |
+| vdda current in power-down | pd rising 12.5 ns into a high phase of clk and clk stopped high there, 4.2 us after pd rises | 1.32 (ss) | 1.54 | 3.44 (ff) | nA | extracted leaves | A |
 | Sequencer leakage | routed netlist, typical Liberty | | 0.23 | | nW | flow | A |
 | Comparator delay, clkc to latch output | 1 mV from the trip point, worst comparator and sign | | 5.84 | | ns | extracted leaves | A |
 | Comparator delay, clkc to latch output | 0.1 mV from the trip point | | 6.95 | | ns | extracted leaves | A |
-| Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.41 (ff) | 349.56 | 349.85 (ss) | ns | extracted leaves | A |
-| Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.40 (ff) | 301.55 | 301.85 (ss) | ns | extracted leaves | A |
+| Wake-up, pd falling to ready rising | released 1 ns after a falling clk edge | 349.37 (ff) | 349.49 | 349.78 (ss) | ns | extracted leaves | A |
+| Wake-up, pd falling to ready rising | released 1 ns before a falling clk edge | 301.37 (ff) | 301.50 | 301.78 (ss) | ns | extracted leaves | A |
 | Wrong codes after ready | eight clocks, input at +3.5 LSB, both releases | 0 | 0 | 0 | | extracted leaves | A |
-| Tap common-mode error | before every decision from 200 ns to 1.95 us after en, worst tap pair | 4.79 (ss) | 6.61 | 8.98 (ff) | mV | extracted leaves | A |
-| Tap difference error | the same decisions, worst tap pair | 0.00009 (ff) | 0.00024 | 0.0024 (ss) | LSB | extracted leaves | A |
-| Highest node over vdda | every node of the bank, the latches and the clock driver, from en on | 68.0 (ss) | 72.7 | 73.5 (ff) | mV | extracted leaves | A |
-| Lowest node under vssa | the same | 52.8 (ff) | 61.4 | 73.0 (ss) | mV | extracted leaves | A |
+| Tap common-mode error | before every decision from 200 ns to 1.95 us after en, worst tap pair | 4.80 (ss) | 6.62 | 8.99 (ff) | mV | extracted leaves | A |
+| Tap difference error | the same decisions, worst tap pair | 0.00010 (ff) | 0.00025 | 0.0024 (ss) | LSB | extracted leaves | A |
+| Highest node over vdda | every node of the bank, the latches and the clock driver, from en on | 68.5 (ss) | 73.5 | 74.0 (ff) | mV | extracted leaves | A |
+| Lowest node under vssa | the same | 74.1 (ff) | 81.6 | 85.2 (ss) | mV | extracted leaves | A |
 | Differential kickback on the pins | behind 1 kOhm, at the decision instant, from 1.5 us after en | 0.034 (ss) | 0.045 | 0.054 (ff) | LSB | extracted leaves | A |
-| Bank energy per comparison | whole periods from 1.5 us after en | 416 (ss) | 558 | 744 (ff) | fJ | extracted leaves | A |
+| Bank energy per comparison | whole periods from 1.5 us after en | 306 (ss) | 429 | 592 (ff) | fJ | extracted leaves | A |
 | Model parameter tcq, clk to the last code bit | nominal block simulation, half an LSB of overdrive | 3.22 (ff) | 4.28 | 6.57 (ss) | ns | extracted leaves | A |
 | Model parameter twake, pd falling to settled taps | nominal block simulation | 94.5 (ff) | 115.6 | 143.8 (ss) | ns | extracted leaves | A |
 | Sequencer bench failures | self-checking bench around the model | | 0 | | | RTL | A |
@@ -140,9 +149,8 @@ the table.
 
 | Run | What was run |
 |---|---|
-| A | the sign-off run of .ci/run (which runs `make test`) in a fresh clone of commit cc0d35f, whose figures the README lists |
+| A | the sign-off run of .ci/run (which runs `make test`) in a fresh clone of commit ca6a262, whose figures the README lists |
 | S | `make source-impedance` on commit b75adef (the Source impedance record), extracted bank with the other blocks on their schematics |
-| D | `signoff sim signoff/iwf.toml pd_stop` at tt, ss and ff on the clock driver in which pd clears the clock gate at once, extracted leaves |
 | C | `make clock-stops` on commit 6d87896, whose circuit and bank layout equal those of run A (the Clock stops with pd low record), extracted bank with the other blocks on their schematics |
 
 The mean and sigma of every comparator's offset over the 30 samples of run A are below. The means
@@ -152,11 +160,13 @@ their thresholds, and doc/steady_trips.rst sets both side by side.
 
 | Corner | os1 | os2 | os3 | os4 | os5 | os6 | os7 |
 |---|---|---|---|---|---|---|---|
-| tt, mean / sigma (mV) | 8.9 / 10.13 | 7.2 / 8.74 | 1.9 / 9.37 | 0.8 / 7.14 | 0.1 / 8.58 | -3.6 / 8.64 | -4.4 / 11.44 |
-| ss, mean / sigma (mV) | 8.4 / 10.48 | 6.1 / 8.50 | 1.1 / 9.38 | 0.9 / 7.04 | 0.8 / 7.87 | -2.8 / 9.00 | -3.1 / 11.83 |
-| ff, mean / sigma (mV) | 10.0 / 10.35 | 7.5 / 8.69 | 2.5 / 9.08 | 1.2 / 7.82 | -0.4 / 8.57 | -4.0 / 8.39 | -5.1 / 10.70 |
+| tt, mean / sigma (mV) | 10.3 / 10.07 | 5.3 / 11.02 | 0.9 / 11.16 | 0.4 / 8.64 | -2.0 / 10.02 | -4.9 / 8.53 | -7.3 / 11.13 |
+| ss, mean / sigma (mV) | 9.1 / 10.00 | 4.7 / 11.08 | 0.1 / 10.75 | 0.5 / 8.30 | -1.5 / 9.67 | -4.3 / 8.51 | -6.4 / 10.98 |
+| ff, mean / sigma (mV) | 11.3 / 9.98 | 6.5 / 10.75 | 2.1 / 11.67 | 1.3 / 8.41 | -1.9 / 9.25 | -6.1 / 8.37 | -7.5 / 10.94 |
 
-The block shares add up to the total within 0.1%, which the sndr bench checks. Each is the power
+The block shares add up to the total within 0.1%, which the sndr and power_alt benches check. The
+second input makes every comparator, latch and decoder node change state at each conversion, and
+the power_alt bench found no wrong code on it. Each is the power
 drawn at a block's own vdda pin, so the clock driver's share includes the charging of the bank's
 clock gates, and the ladder's share the charge that the comparators draw from the taps.
 
@@ -197,6 +207,7 @@ Both clk edges are used, so the duty cycle sets the time that the comparators ha
 | Event | What happens |
 |---|---|
 | clk rises | clkc rises, and the comparators integrate the input against their tap pairs for 1.8 to 3.3 ns (T of the noise estimate) and regenerate |
+| 0.8 to 2.1 ns after clkc rises | clkcb falls and turns the latches of the comparators on (ff to ss, midpoints, clock_edges bench of the extracted driver in run A) |
 | 5.84 ns after clkc rises | every latch output has settled, at ss and 1 mV from its trip point (6.95 ns at 0.1 mV) |
 | clk falls | the comparators precharge, the SR latches hold, and iwf_seq registers d2..d0 into code2..code0 |
 
@@ -291,7 +302,7 @@ the macro is not assembled yet, so its area is not known.
 | iwf_bank | seven comparator slices of one pitch between dummy lanes, each comparator's input units in common centroid in two rows, each slice mirror-symmetric about its axis | 217.4 um by 38.75 um | 8424 |
 | iwf_ladder | 32 res_high_po segments and four dummies in one row, the power-down switch in an isolated p-well over deep n-well in the middle, the tap capacitors over the string in tap order | 247.2 um by 36.3 um | 8964 |
 | iwf_cin | four 25 um MIM plates in a 2 by 2 common centroid | 62.7 um by 59.8 um | 3751 |
-| iwf_clkdrv | row cell | 23.0 um by 12.4 um | 285 |
+| iwf_clkdrv | row cell, the clock gate and the clkc buffer, then the latch-supply clock's delay, NOR gate and buffer | 30.9 um by 12.4 um | 383 |
 | iwf_srl | row cell, the two NOR gates mirror images | 10.6 um by 12.4 um | 131 |
 | iwf_mux2 | row cell | 9.2 um by 12.4 um | 114 |
 
@@ -302,7 +313,7 @@ macro, in run A.
 |---|---|---|---|---|---|---|---|
 | iwf_ladder | Settling of every tap to LSB/16 of its final value after en rises | under the bank's gates, clocked at 20 MS/s, inputs at mid-scale | 92.3 (ff) | 123.3 | 160.5 (ss) | 200 | ns |
 | iwf_cin | Mismatch of the two pins' capacitance | 1 MHz small-signal, the other pin held | 0.0026 (ss) | 0.0029 | 0.0033 (ff) | 0.5 | % |
-| iwf_clkdrv | Slowest 10 to 90% edge of clkc and clkcb | into the bank's clock gates and the clocks' wire estimate | 142.6 (ff) | 152.3 | 177.1 (ss) | 200 | ps |
+| iwf_clkdrv | Slowest 10 to 90% edge of clkc and clkcb | into the bank's clock gates and the clocks' wire estimate | 145.0 (ff) | 155.0 | 180.1 (ss) | 200 | ps |
 | iwf_srl | Set and reset delay, s or r to q or qb | 300 ps input edges, th loaded by a multiplexer input and its wire estimate | | | 0.525 (ss) | 1 | ns |
 | iwf_mux2 | Delay from a, b or s to y, worst arc | 800 ps input ramps, y loaded by a multiplexer's select and its wire estimate | | | 0.722 (ss) | 0.8 | ns |
 
@@ -331,9 +342,9 @@ The following were not measured or not met:
   leaves). The power-down current read at most 4.2 nA at six crossings, and at ss_1v62_70C and
   ss_1v98_0C it still fell across the bench's window by more than a quarter of its reading
   (1.39 and 0.79 nA), so the bench gave no figure there.
-- The bank's energy per comparison is 558 fJ at tt against the budget of 250 fJ, and the outer
+- The bank's energy per comparison is 429 fJ at tt against the budget of 250 fJ, and the outer
   trip points move 0.281 LSB at ss for 25 mV of input common mode against 0.25 LSB. Both rows
   stay open after the attempts recorded in the design notes (Comparator).
-- The offset sigma of comparators 1 (10.1 to 10.5 mV) and 7 (10.7 to 11.8 mV) exceeds the
-  architecture's aim of 10 mV on the extracted leaves, though every sigma meets the
-  specification's 15 mV.
+- The offset sigma of comparators 1 (10.07 mV at tt), 2 (10.75 to 11.08 mV), 3 (10.75 to
+  11.67 mV), 5 (10.02 mV at tt) and 7 (10.94 to 11.13 mV) exceeds the architecture's aim of 10 mV
+  on the extracted leaves, though every sigma meets the specification's 15 mV.

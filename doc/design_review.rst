@@ -334,16 +334,16 @@ leaf extracted), or that it does not cover the finding yet.
        from 1.5 us after en, read from the steady bench's rawfile), and the lowest node of all
        85.2 mV (the clock driver's s, at wake-up), in the CI run of commit ca6a262
    * - 35
-     - pd rising while clk was high, with clk then stopped high, left clkc high, and vdda drew
-       617 nA at ff.
+     - pd rising in a high phase of a clk that then stopped left clkc high: 617 nA at ff (pd_stop,
+       extracted leaves).
      - serious
      - pd clears the clock gate at once.
-     - ipd_clk_stopped_high row (pd_stop bench) at every corner.
+     - ipd_clk_stopped_high row at every corner.
      - met: see the README's Results
    * - 36
-     - With the input stepping between +3.5 and -3.5 LSB at every conversion, the whole IP drew
-       156.5 uW at tt.
+     - The whole IP drew 156.5 uW at tt with the code changing at every conversion (power_alt,
+       extracted leaves).
      - serious
-     - clkcb falls about 1 ns after clkc rises, so the latch no longer fights its reset.
-     - power_alternating row (power_alt bench) at tt.
+     - clkcb falls about 1 ns after clkc rises.
+     - power_alternating row at tt.
      - met: see the README's Results

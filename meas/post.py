@@ -85,10 +85,11 @@ def ramp(record, vdd, timing):
     return figures
 
 
-def power_window(falls, timing):
-    """Whole periods around the record's conversions."""
+def power_window(record, vdd, timing):
+    """The registered codes, and whole periods around the record's conversions."""
+    falls, _, codes = conversions(record, vdd, timing)
     begin = falls[0] - timing["period"] / 2
-    return begin, begin + timing["count"] * timing["period"]
+    return codes, begin, begin + timing["count"] * timing["period"]
 
 
 def supply_power(record, vdd, begin, end):
@@ -98,8 +99,7 @@ def supply_power(record, vdd, begin, end):
 
 
 def sndr(record, vdd, timing):
-    falls, _, codes = conversions(record, vdd, timing)
-    begin, end = power_window(falls, timing)
+    codes, begin, end = power_window(record, vdd, timing)
     return {"sndr_db": adc.sndr_db(codes, timing["bin"]), **supply_power(record, vdd, begin, end)}
 
 
@@ -124,20 +124,22 @@ def block_shares(record, vdd, begin, end, figures):
     return {**shares, "power_unassigned_uw": left}
 
 
-def sndr_by_block(record, vdd, timing):
-    figures = sndr(record, vdd, timing)
-    falls, _, _ = conversions(record, vdd, timing)
-    begin, end = power_window(falls, timing)
+def block_power(record, vdd, begin, end):
+    """Supply power and the block groups' shares of it."""
+    figures = supply_power(record, vdd, begin, end)
     return {**figures, **block_shares(record, vdd, begin, end, figures)}
+
+
+def sndr_by_block(record, vdd, timing):
+    codes, begin, end = power_window(record, vdd, timing)
+    return {"sndr_db": adc.sndr_db(codes, timing["bin"]), **block_power(record, vdd, begin, end)}
 
 
 def alternating_power(record, vdd, timing):
     """Power and block shares over the alternating input's conversions, and its wrong codes."""
-    falls, _, _ = conversions(record, vdd, timing)
-    begin, end = power_window(falls, timing)
-    figures = supply_power(record, vdd, begin, end)
+    _, begin, end = power_window(record, vdd, timing)
     errors, _ = staircase_errors(record, vdd, timing)
-    return {**figures, **block_shares(record, vdd, begin, end, figures), "code_errors": errors}
+    return {**block_power(record, vdd, begin, end), "code_errors": errors}
 
 
 def wake_copy(record, vdd, timing):

@@ -288,3 +288,13 @@ def test_alternating_power_counts_a_wrong_code():
 def test_alternating_power_of_a_short_record_fails():
     with pytest.raises(MeasurementError, match="conversions in the window"):
         post.alternating_power(alternating_record(), VDD, {**ALTERNATING, "count": 40})
+
+
+def test_sndr_and_its_block_shares_read_the_same_window():
+    # the wrong code puts content in every bin, so that bin 1 holds a signal
+    timing = {**ALTERNATING, "bin": 1}
+    whole = post.sndr(alternating_record(wrong_at=6), VDD, timing)
+    by_block = post.sndr_by_block(alternating_record(wrong_at=6), VDD, timing)
+    assert by_block["sndr_db"] == pytest.approx(whole["sndr_db"])
+    assert by_block["power_uw"] == pytest.approx(whole["power_uw"])
+    assert by_block["power_bank_uw"] == pytest.approx(45.0)

@@ -226,10 +226,10 @@ the specification.
 
 | Budget | Target | Reached |
 |---|---|---|
-| Comparator offset sigma, extracted leaves | 10 mV | 11.7 mV (comparator 3 at ff, sign-off run); comparators 1, 2, 3, 5 and 7 exceed 10 mV at one corner or more |
-| Whole IP, active | 110 uW | 127.6 uW at tt on the sndr row's sine and 140.5 uW with the code changing at every conversion (sign-off run) |
+| Comparator offset sigma, extracted leaves | 10 mV | 11.7 mV (comparator 3 at ff, sign-off run, extracted leaves); comparators 1, 2, 3, 5 and 7 exceed 10 mV at one corner or more |
+| Whole IP, active | 110 uW | 127.6 uW at tt on the sndr row's sine and 140.5 uW with the code changing at every conversion (sign-off run, extracted leaves) |
 | CI, the whole of .ci/run | 150 CPU minutes and 25 minutes of wall time on 8 cores | 255 CPU minutes and 37.3 minutes in the run of the Results (293 and 45.3 in a later run with the same figures), and 237 CPU minutes in a run held to four cores, so about two hours on a 2-core machine, on a day on which the codes bench at tt alone took 156 CPU s against 95 to 120 s before (doc/ci_time.rst) |
-| Clock driver power | 20 uW | 27.0 uW at tt in the sndr bench (the run of the Results). Its edges meet their 200 ps budget (180.1 ps at ss, clkc falling, in the row of signoff/iwf_clkdrv.toml on the extracted driver) |
+| Clock driver power | 20 uW | 27.0 uW at tt in the sndr bench (the run of the Results, extracted leaves). Its edges meet their 200 ps budget (180.1 ps at ss, clkc falling, in the row of signoff/iwf_clkdrv.toml on the extracted driver) |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their
 fixes are in doc/design_notes.rst. The review of the plan, with the

@@ -28,8 +28,9 @@ opposite side (inp with refp, inn with refn), which keeps every gate between 12/
 vdda and makes a shift of the input common mode move both first-stage nodes alike. Small
 capacitor units from the first-stage nodes to the tails hold those nodes within 0.1 V of vdda as
 the tails fall, and two units a pin on clkc give back the charge that the input channels draw. iwf_clkdrv turns the
-latch supply on (clkcb falls) 0.8 to 2.1 ns after clkc rises, once the first stage has started to
-fall, so that the latch does not draw current against its reset, and off with clkc's fall. An SR latch holds each decision
+latch supply on (clkcb falls) 0.8 to 2.1 ns after clkc rises (extracted driver, run A), once the
+first stage has started to fall, so that the latch does not draw current against its reset, and
+off with clkc's fall. An SR latch holds each decision
 through the precharge, a three-level multiplexer decoder turns the thermometer code into d2..d0,
 and the wake-up sequencer iwf_seq registers the code and raises ready. The analog macro iwf_adc
 is supplied from vdda, and the IP iwf_top adds iwf_seq on sky130_fd_sc_hd cells, supplied from

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {iwf_clkdrv} -160 -520 0 0 0.4 0.4 {}
-T {clock driver: clkc = clk and g, clkcb its inverse, en = not pd for the ladder switch} -160 -480 0 0 0.25 0.25 {}
+T {clock driver: clkc = clk and g, clkcb its inverse with a delayed fall, en = not pd for the ladder switch} -160 -480 0 0 0.25 0.25 {}
 T {pfets at l = 0.2 to cut power-down leakage at ff} -160 -450 0 0 0.2 0.2 {}
 T {en} -100 -320 0 0 0.25 0.25 {}
 T {enable request s = nor(pd, g, clk)} 240 -320 0 0 0.25 0.25 {}

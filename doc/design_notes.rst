@@ -776,7 +776,8 @@ Search steps of the delay and offset benches
    held to four cores by taskset, which puts a 2-core machine near the two hours in which a run
    must end. The codes bench at tt alone took 156 CPU s on that commit and 157 s on commit
    c7d8a29, so the clock driver's new devices cost no time, against 95 and 120 s in the runs
-   above. No bench was shortened for it, and the CI budget stays open.
+   above. Two later runs with the same figures took 293 and 318 CPU minutes (45.3 and 47.3
+   minutes). No bench was shortened for it, and the CI budget stays open.
 
 Bank layout
 -----------

@@ -49,8 +49,10 @@ below open. The run took 255 CPU minutes and 37.3 minutes of wall time on 8 core
 same commit held to four cores took 237 CPU minutes and 62.0 minutes, and the codes bench at tt
 alone took 156 CPU s on this commit and 157 s before the clock driver's changes, against 95 to
 120 s on earlier days. .ci/run of commit 771d4f9, which changes documents and the wording of
-signoff/pending only, gave the same figure in every row and took 293 CPU minutes and 45.3 minutes
-(doc/ci_time.rst). Later commits change documents only.
+signoff/pending only, and of commit c918704, which also reads the power benches' window in one
+place with the same arithmetic, gave the same figure in every row and took 293 CPU minutes and
+45.3 minutes, and 318 CPU minutes and 47.3 minutes (doc/ci_time.rst, from the run of c918704).
+Later commits change documents and the schematic's text only.
 In every transistor row each analog leaf (the bank, the ladder, the input capacitors, the clock
 driver, the latches and the multiplexers) is simulated from its extracted layout (capacitance only),
 the upper levels from their SPICE netlists with estimated wire loads between the leaves, and the
@@ -228,7 +230,7 @@ the specification.
 |---|---|---|
 | Comparator offset sigma, extracted leaves | 10 mV | 11.7 mV (comparator 3 at ff, sign-off run, extracted leaves); comparators 1, 2, 3, 5 and 7 exceed 10 mV at one corner or more |
 | Whole IP, active | 110 uW | 127.6 uW at tt on the sndr row's sine and 140.5 uW with the code changing at every conversion (sign-off run, extracted leaves) |
-| CI, the whole of .ci/run | 150 CPU minutes and 25 minutes of wall time on 8 cores | 255 CPU minutes and 37.3 minutes in the run of the Results (293 and 45.3 in a later run with the same figures), and 237 CPU minutes in a run held to four cores, so about two hours on a 2-core machine, on a day on which the codes bench at tt alone took 156 CPU s against 95 to 120 s before (doc/ci_time.rst) |
+| CI, the whole of .ci/run | 150 CPU minutes and 25 minutes of wall time on 8 cores | 255 CPU minutes and 37.3 minutes in the run of the Results (293 and 45.3, and 318 and 47.3, in two later runs with the same figures), and 237 CPU minutes in a run held to four cores, so about two hours on a 2-core machine, on a day on which the codes bench at tt alone took 156 CPU s against 95 to 120 s before (doc/ci_time.rst) |
 | Clock driver power | 20 uW | 27.0 uW at tt in the sndr bench (the run of the Results, extracted leaves). Its edges meet their 200 ps budget (180.1 ps at ss, clkc falling, in the row of signoff/iwf_clkdrv.toml on the extracted driver) |
 
 The datasheet is doc/datasheet.md and the noise estimate doc/noise.rst. The failures met and their

@@ -246,10 +246,11 @@ leaf extracted), or that it does not cover the finding yet.
        at every corner. The searches end at the decision, the offset search takes five steps, and
        the model and cm benches ramp over narrower windows with further windows beyond. Every
        method and sample count is kept (doc/design_notes.rst, Benches).
-     - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the same run.
+     - /usr/bin/time around .ci/run in a fresh clone, and doc/ci_time.rst from the last such run.
      - open: 255 CPU minutes and 37.3 minutes of wall time on 8 cores in the run of the README
-       (293 and 318 in two later runs with the same figures), and 237 CPU minutes held to four cores, so about two hours on 2 cores, on a day on which the
-       codes bench at tt alone took 156 CPU s against 95 to 120 s before, against 150 and 25
+       (293 and 318 in two later runs with the same figures), and 237 CPU minutes held to four
+       cores, so about two hours on 2 cores, on a day on which the codes bench at tt alone took
+       156 CPU s against 95 to 120 s before, against 150 and 25
    * - 27
      - Behind 10 kOhm at ss the code-centre staircase read the first clock after two of its 1 LSB
        steps wrong, because each pin now carries 2.5 pF.
